@@ -1,0 +1,93 @@
+# =============================================================================
+# record.py    waveform records written by the benches
+# =============================================================================
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+
+class RecordError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Reading
+# -----------------------------------------------------------------------------
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_wrdata(path, names, stop_s, min_points=10):
+    """Columns of an ngspice wrdata file (x y pairs) as named arrays.
+
+    The record must reach stop_s and hold only numbers, so a run cut
+    short or a damaged file raises RecordError instead of giving a figure.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    width = 2 * len(names)
+    rows = []
+    with path.open() as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width:
+                raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {width}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise RecordError(f"{path}:{number}: not a number") from None
+            if not all(math.isfinite(value) for value in values):
+                raise RecordError(f"{path}:{number}: not finite")
+            rows.append(values)
+    if len(rows) < min_points:
+        raise RecordError(f"{path}: {len(rows)} points, expected at least {min_points}")
+
+    data = np.array(rows)
+    time = data[:, 0]
+    for column in range(2, width, 2):
+        if not np.array_equal(data[:, column], time):
+            raise RecordError(f"{path}: time columns disagree")
+    if np.any(np.diff(time) < 0):
+        raise RecordError(f"{path}: time runs backwards")
+    if time[-1] < stop_s * (1 - 1e-6):
+        raise RecordError(f"{path}: record ends at {time[-1]:.4g} s, before the stop time {stop_s:.4g} s")
+
+    record = {"time": time}
+    for index, name in enumerate(names):
+        record[name] = data[:, 2 * index + 1]
+    return record
+
+
+# -----------------------------------------------------------------------------
+# Edges
+# -----------------------------------------------------------------------------
+
+def rising_edges(time, voltage, level=None):
+    """Times at which voltage rises through level (default: mid-swing)."""
+    if level is None:
+        level = 0.5 * (np.min(voltage) + np.max(voltage))
+    below = voltage[:-1] < level
+    above = voltage[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def require_edges(edges, count, what):
+    if len(edges) < count:
+        raise RecordError(f"{what}: {len(edges)} rising edges, expected at least {count}")
+    return edges
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")

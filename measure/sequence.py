@@ -1,0 +1,51 @@
+# =============================================================================
+# sequence.py    phase sequences of the clocked benches
+# =============================================================================
+# Phase is the divided-clock edge time less the reference edge time, so a
+# positive phase means the reference leads and UP is the longer pulse.
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Sequence:
+    name: str
+    period: float            # reference period (s)
+    first_edge: float        # first reference rising edge, 50 % point (s)
+    phases: tuple            # phase of every cycle (s)
+    measured: tuple          # (cycle index, phase) of each measured point
+    reset_s: float = 0.3e-9  # allowance for the reset pulse in the quiet gap
+
+    @property
+    def cycles(self):
+        return len(self.phases)
+
+    @property
+    def stop(self):
+        return self.first_edge + self.cycles * self.period
+
+
+def _build(name, period, warmup, points, zero_before, repeats):
+    phases = [0.0] * warmup
+    measured = []
+    for phase in points:
+        phases += [0.0] * zero_before
+        phases += [phase] * repeats
+        measured.append((len(phases) - 1, phase))
+    return Sequence(name, period, 5e-9, tuple(phases), tuple(measured))
+
+
+# -----------------------------------------------------------------------------
+# Sequences
+# -----------------------------------------------------------------------------
+
+# inl: 41 points 100 ps apart over +-2 ns, two cycles each, second measured
+INL = _build("inl", 10e-9, 3, [round((-20 + j) * 100e-12, 15) for j in range(41)], 0, 2)
+
+# wide: 19 points 1 ns apart over +-9 ns, each entered from zero phase
+WIDE = _build("wide", 10e-9, 3, [round((-9 + j) * 1e-9, 15) for j in range(19)], 1, 2)
+
+# drive: UP and DN charge at 200 MHz once vcn and vcp carry the driver load
+DRIVE = _build("drive", 5e-9, 60, [0.0, 1e-9, -1e-9], 0, 10)
+
+SEQUENCES = {sequence.name: sequence for sequence in (INL, WIDE, DRIVE)}
