@@ -1,0 +1,52 @@
+# =============================================================================
+# Makefile    sizing tables, benches, tests and sign-off of drumcp
+# =============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sizing stimulus sim test unit signoff inl-tight mismatch-300 clean
+
+all: sizing stimulus
+
+# -----------------------------------------------------------------------------
+# Generated inputs
+# -----------------------------------------------------------------------------
+
+sizing:
+	$(PYTHON) -m sizing.sweep
+
+stimulus:
+	$(PYTHON) -m benches.stimulus
+	git diff --exit-code -- benches/stimulus.spice
+
+# -----------------------------------------------------------------------------
+# Simulation
+# -----------------------------------------------------------------------------
+
+sim: stimulus
+	signoff sim signoff/drumcp.toml lock --corner tt
+
+inl-tight: stimulus
+	$(PYTHON) -m benches.tight
+
+mismatch-300:
+	signoff sim signoff/drumcp.toml mismatch --corner tt --samples 300 | tee build/mismatch-300.log
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test: sizing unit signoff
+
+unit: stimulus
+	$(PYTHON) -m pytest -q tests
+
+signoff: stimulus
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,54 @@
+* drive bench: UP and DN current at 200 MHz with the clocks running
+* =============================================================================
+* drive.sp    UP and DN current at 200 MHz
+* =============================================================================
+* 90 reference cycles of 5 ns (60 at zero phase for vcn and vcp to settle, then
+* 10 each at 0, +1 and -1 ns), stop at 455 ns. The post reads drive.dat.
+
+.include cells/drumcp.spice
+.include benches/stimulus.spice
+
+* supplies
+Vvdd    vdd    0  {vdd}
+Vvddio  vddio  0  {vddio}
+
+* clocks through 50 ohm, 50 ps edges
+Xclocks  ref_source div_source 0  drive_clocks
+Rref     ref_source ref  50
+Rdiv     div_source div  50
+
+* reference current from a PMOS source on vdd
+Iset     ref_gate 0  10u
+XMset    ref_gate ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
+XMref    iref     ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
+
+* default trim 01
+Vtrim0   trim0  0  {vdd}
+Vtrim1   trim1  0  0
+
+* output held at vdd/2 with the VCO load
+Vhold    vctrl  0  {vdd/2}
+XCvco    vctrl  0  cap_cmim w=18u l=18u
+
+Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
+
+.option chgtol=1e-16
+
+.control
+save v(ref) v(div) i(vhold) v(xdut.vcn) v(xdut.vcp)
+tran 5p 455n
+wrdata drive.dat v(ref) v(div) i(vhold)
+meas tran vcn_idle avg v(xdut.vcn) from=0 to=4n
+meas tran vcp_idle avg v(xdut.vcp) from=0 to=4n
+meas tran vcn_run avg v(xdut.vcn) from=300n to=450n
+meas tran vcp_run avg v(xdut.vcp) from=300n to=450n
+let vcn_shift = (vcn_run - vcn_idle) * 1000
+let vcp_shift = (vcp_run - vcp_idle) * 1000
+echo "vcn_shift_mv = $&vcn_shift"
+echo "vcp_shift_mv = $&vcp_shift"
+let points = length(time)
+echo "tran_points = $&points"
+rusage time
+.endc
+
+.end

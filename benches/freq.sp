@@ -1,0 +1,47 @@
+* freq bench: frequency detection with the divided clock 20 % off
+* =============================================================================
+* freq.sp    frequency detection at fref with div at ratio x fref
+* =============================================================================
+* 36 reference cycles after a 5 ns start (5 warm-up, 30 measured), stop at
+* 5 ns + 36 / fref. The post reads freq.dat. fref and ratio come from the row.
+
+.include cells/drumcp.spice
+
+* supplies
+Vvdd    vdd    0  {vdd}
+Vvddio  vddio  0  {vddio}
+
+* free-running clocks through 50 ohm, 50 ps edges
+Vref_source  ref_source 0  PULSE(0 {vdd} {5n - 25p} 50p 50p {0.5 / fref - 50p} {1 / fref})
+Vdiv_source  div_source 0  PULSE(0 {vdd} {5n + 0.2 / fref - 25p} 50p 50p {0.5 / (ratio * fref) - 50p} {1 / (ratio * fref)})
+Rref     ref_source ref  50
+Rdiv     div_source div  50
+
+* reference current from a PMOS source on vdd
+Iset     ref_gate 0  10u
+XMset    ref_gate ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
+XMref    iref     ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
+
+* default trim 01
+Vtrim0   trim0  0  {vdd}
+Vtrim1   trim1  0  0
+
+* output held at vdd/2 with the VCO load
+Vhold    vctrl  0  {vdd/2}
+XCvco    vctrl  0  cap_cmim w=18u l=18u
+
+Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
+
+.option chgtol=1e-16
+.tran 5p {5n + 36 / fref}
+
+.control
+save v(ref) v(div) i(vhold)
+run
+wrdata freq.dat v(ref) v(div) i(vhold)
+let points = length(time)
+echo "tran_points = $&points"
+rusage time
+.endc
+
+.end

@@ -1,0 +1,46 @@
+* inl bench: net charge over +-2 ns at 100 MHz, 41 points
+* =============================================================================
+* inl.sp    phase-to-charge transfer over +-2 ns
+* =============================================================================
+* 85 reference cycles of 10 ns (3 warm-up, 41 points of two cycles), stop at
+* 855 ns. The post reads inl.dat and measures the second cycle of each point.
+
+.include cells/drumcp.spice
+.include benches/stimulus.spice
+
+* supplies
+Vvdd    vdd    0  {vdd}
+Vvddio  vddio  0  {vddio}
+
+* clocks through 50 ohm, 50 ps edges
+Xclocks  ref_source div_source 0  inl_clocks
+Rref     ref_source ref  50
+Rdiv     div_source div  50
+
+* reference current from a PMOS source on vdd
+Iset     ref_gate 0  10u
+XMset    ref_gate ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
+XMref    iref     ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
+
+* default trim 01
+Vtrim0   trim0  0  {vdd}
+Vtrim1   trim1  0  0
+
+* output held at vdd/2 with the VCO load
+Vhold    vctrl  0  {vdd/2}
+XCvco    vctrl  0  cap_cmim w=18u l=18u
+
+Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
+
+.option chgtol=1e-16
+
+.control
+save v(ref) v(div) i(vhold)
+tran 5p 855n
+wrdata inl.dat v(ref) v(div) i(vhold)
+let points = length(time)
+echo "tran_points = $&points"
+rusage time
+.endc
+
+.end

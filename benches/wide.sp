@@ -1,0 +1,46 @@
+* wide bench: sign and monotonic charge over +-9 ns
+* =============================================================================
+* wide.sp    sign and monotonic charge over +-9 ns
+* =============================================================================
+* 60 reference cycles of 10 ns (3 warm-up, 19 points of one zero-phase and two
+* target cycles), stop at 605 ns. The post reads wide.dat.
+
+.include cells/drumcp.spice
+.include benches/stimulus.spice
+
+* supplies
+Vvdd    vdd    0  {vdd}
+Vvddio  vddio  0  {vddio}
+
+* clocks through 50 ohm, 50 ps edges
+Xclocks  ref_source div_source 0  wide_clocks
+Rref     ref_source ref  50
+Rdiv     div_source div  50
+
+* reference current from a PMOS source on vdd
+Iset     ref_gate 0  10u
+XMset    ref_gate ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
+XMref    iref     ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
+
+* default trim 01
+Vtrim0   trim0  0  {vdd}
+Vtrim1   trim1  0  0
+
+* output held at vdd/2 with the VCO load
+Vhold    vctrl  0  {vdd/2}
+XCvco    vctrl  0  cap_cmim w=18u l=18u
+
+Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
+
+.option chgtol=1e-16
+
+.control
+save v(ref) v(div) i(vhold)
+tran 5p 605n
+wrdata wide.dat v(ref) v(div) i(vhold)
+let points = length(time)
+echo "tran_points = $&points"
+rusage time
+.endc
+
+.end
