@@ -18,9 +18,12 @@ Rref     ref_source ref  50
 Rdiv     div_source div  50
 
 * reference current from a PMOS source on vdd
+* The mirror's diode runs from its own copy of vdd, so the supply figures
+* hold only the 10 uA that reaches iref.
+Vset     vdd_set 0  {vdd}
 Iset     ref_gate 0  10u
-XMset    ref_gate ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
-XMref    iref     ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
+XMset    ref_gate ref_gate vdd_set vdd_set  sg13_lv_pmos w=4u l=2u
+XMref    iref     ref_gate vdd     vdd      sg13_lv_pmos w=4u l=2u
 
 * default trim 01
 Vtrim0   trim0  0  {vdd}
@@ -34,9 +37,12 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
 .option chgtol=1e-16
 
+* TSPC nodes have no DC path at the operating point
+.ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0
+
 .control
 save v(ref) v(div) i(vhold) v(xdut.vcn) v(xdut.vcp)
-tran 5p 455n
+tran 50p 455n
 wrdata drive.dat v(ref) v(div) i(vhold)
 meas tran vcn_idle avg v(xdut.vcn) from=0 to=4n
 meas tran vcp_idle avg v(xdut.vcp) from=0 to=4n

@@ -17,9 +17,12 @@ Vref_source  ref_source 0  PULSE(0 {vdd} 4.975n 50p 50p 4.95n 10n)
 Rref     ref_source ref  50
 
 * reference current from a PMOS source on vdd
+* The mirror's diode runs from its own copy of vdd, so the supply figures
+* hold only the 10 uA that reaches iref.
+Vset     vdd_set 0  {vdd}
 Iset     ref_gate 0  10u
-XMset    ref_gate ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
-XMref    iref     ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
+XMset    ref_gate ref_gate vdd_set vdd_set  sg13_lv_pmos w=4u l=2u
+XMref    iref     ref_gate vdd     vdd      sg13_lv_pmos w=4u l=2u
 
 * default trim 01
 Vtrim0   trim0  0  {vdd}
@@ -39,12 +42,14 @@ XCvco    vctrl  0  cap_cmim w=18u l=18u
 
 Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
+* TSPC nodes have no DC path at the operating point, and the loop starts at vdd/2
 .ic v(vctrl) = {vdd / 2} v(xdut.xlf.zero) = {vdd / 2}
+.ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0
 .option chgtol=1e-16
 
 .control
 save v(ref) v(div) v(vctrl)
-tran 5p 2005n
+tran 50p 2005n
 wrdata lock.dat v(ref) v(div) v(vctrl)
 let points = length(time)
 echo "tran_points = $&points"

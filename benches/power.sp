@@ -3,8 +3,8 @@
 * power.sp    supply power at 100 MHz, zero phase
 * =============================================================================
 * 20 reference cycles after a 5 ns start, stop at 205 ns. Power is averaged
-* over cycles 10 to 20. The vdd figure includes the bench's own 10 uA
-* reference and its diode, as the core-domain reference would draw them.
+* over cycles 10 to 20. The vdd figure includes the 10 uA reference that
+* flows into iref.
 
 .include cells/drumcp.spice
 
@@ -19,9 +19,12 @@ Rref     ref_source ref  50
 Rdiv     div_source div  50
 
 * reference current from a PMOS source on vdd
+* The mirror's diode runs from its own copy of vdd, so the supply figures
+* hold only the 10 uA that reaches iref.
+Vset     vdd_set 0  {vdd}
 Iset     ref_gate 0  10u
-XMset    ref_gate ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
-XMref    iref     ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
+XMset    ref_gate ref_gate vdd_set vdd_set  sg13_lv_pmos w=4u l=2u
+XMref    iref     ref_gate vdd     vdd      sg13_lv_pmos w=4u l=2u
 
 * default trim 01
 Vtrim0   trim0  0  {vdd}
@@ -33,7 +36,10 @@ XCvco    vctrl  0  cap_cmim w=18u l=18u
 
 Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
-.tran 5p 205n
+* TSPC nodes have no DC path at the operating point
+.ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0
+
+.tran 50p 205n
 
 .control
 save i(vvdd) i(vvddio) v(vdd) v(vddio)
