@@ -3,6 +3,9 @@ mismatch: pump UP/DN currents and stack margins over the output window
 * mismatch.sp  pump UP/DN mismatch over the output window
 * ----------------------------------------------------------------------------
 
+* pump alone, so its steering state can be held
+.include cells/cp.spice
+
 * ============================================================================
 * Supplies
 * ============================================================================

@@ -3,6 +3,9 @@ noise: pump output current noise with UP steered to out
 * noise.sp  pump output current noise, UP on
 * ----------------------------------------------------------------------------
 
+* pump alone, so its steering state can be held
+.include cells/cp.spice
+
 * ============================================================================
 * Supplies
 * ============================================================================

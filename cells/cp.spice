@@ -9,17 +9,19 @@
 * ============================================================================
 
 * input diode, eight units
-XMin1  ibp ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1    $ gm/ID 13 at 1.25 uA, L as source unit
-XMin2  ibp ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMin3  ibp ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMin4  ibp ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMin5  ibp ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMin6  ibp ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMin7  ibp ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMin8  ibp ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+* The input units are 5 % wider than the branch units. That cancels the
+* higher Vds of the branches (2.4 %) and the 10.2 uA that bias sinks.
+XMin1  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1     $ gm/ID 13 at 1.25 uA, L as source unit
+XMin2  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
+XMin3  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
+XMin4  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
+XMin5  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
+XMin6  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
+XMin7  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
+XMin8  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
 
 * fixed branches, seven units
-XMtr1  gate_n ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1  $ unit of the input diode
+XMtr1  gate_n ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1  $ branch unit, 1.25 uA
 XMtr2  gate_n ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
 XMtr3  gate_n ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
 XMtr4  gate_n ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
@@ -87,44 +89,45 @@ XMup5  up_drain gate_p vdd vdd sg13_lv_pmos w=17u l=1.2u ng=1
 * fall in a model bin with a threshold 75 mV higher.
 XMupo  out gate_up_out up_drain vdd sg13_lv_pmos w=110u l=0.25u ng=10   $ gm/ID 22 at 50 uA
 XMupd  dum gate_up_dum up_drain vdd sg13_lv_pmos w=110u l=0.25u ng=10   $ gm/ID 22 at 50 uA
-
 * ============================================================================
 * DN steering logic
 * ============================================================================
 
-* Each on request spans the early and the late copy of dn, so the cascode
-* turning on leads the one turning off by two inverter delays and dn_drain
-* always has a path.
+* The out cascode is requested from dn_d1 to dn_d5 and the dum cascode is
+* released over dn_d3 alone. The dum window then lasts exactly as long as dn,
+* and each edge keeps two inverter delays of make-before-break.
 
 * delay chain
-XMdi1p dn_d1 dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1                 $ small load on the pfd
-XMdi1n dn_d1 dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMdi2p dn_d2 dn_d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1              $ two delays of overlap
+XMdi1p dn_d1 dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1                   $ 2.25 um load on the pfd, equal to up
+XMdi1n dn_d1 dn vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+XMdi2p dn_d2 dn_d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMdi2n dn_d2 dn_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMdi3p dn_d3 dn_d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMdi3n dn_d3 dn_d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMdi3p dn_d3 dn_d2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1              $ drives the dum request
+XMdi3n dn_d3 dn_d2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMdi4p dn_d4 dn_d3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMdi4n dn_d4 dn_d3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMdi5p dn_d5 dn_d4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMdi5n dn_d5 dn_d4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* out request, nand(dn_d1, dn_d3)
+* out request, nand(dn_d1, dn_d5)
 XMdon1 on_dn_out dn_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMdon2 on_dn_out dn_d3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMdon2 on_dn_out dn_d5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMdon3 on_dn_out dn_d1 dn_out_x vss sg13_lv_nmos w=1u l=0.13u ng=1       $ series pair, twice the inverter
-XMdon4 dn_out_x dn_d3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMdon4 dn_out_x dn_d5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* dum request, nor(dn_d1, dn_d3)
-XMdun1 dn_dum_x dn_d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1             $ series pair, twice the inverter
-XMdun2 off_dn_dum dn_d3 dn_dum_x vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMdun3 off_dn_dum dn_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMdun4 off_dn_dum dn_d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* dum request
+XMdunp off_dn_dum dn_d3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1           $ drives 12 um of driver gate
+XMdunn off_dn_dum dn_d3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * turn-on kicks, low for one inverter delay
 XMdko1 dn_kick_out dn_d2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMdko2 dn_kick_out dn_d3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMdko3 dn_kick_out dn_d2 dn_kick_out_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMdko4 dn_kick_out_x dn_d3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMdkd1 dn_kick_dum dn_d1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMdkd2 dn_kick_dum dn_d2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMdkd3 dn_kick_dum dn_d1 dn_kick_dum_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMdkd4 dn_kick_dum_x dn_d2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMdkd1 dn_kick_dum dn_d3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMdkd2 dn_kick_dum dn_d4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMdkd3 dn_kick_dum dn_d3 dn_kick_dum_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMdkd4 dn_kick_dum_x dn_d4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * local complements
 XMdoip off_dn_out on_dn_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ drives two driver gates
@@ -155,59 +158,59 @@ XMkdd  gate_dn_dum dn_kick_dum vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * UP steering logic
 * ============================================================================
 
-* delay chain
-XMui1p up_d1 up vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1                 $ small load on the pfd
-XMui1n up_d1 up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMui2p up_d2 up_d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1              $ two delays of overlap
+* delay chain, timed as on the DN side
+XMui1p up_d1 up vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1                   $ 2.25 um load on the pfd, equal to dn
+XMui1n up_d1 up vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+XMui2p up_d2 up_d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMui2n up_d2 up_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMui3p up_d3 up_d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMui3n up_d3 up_d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMui3p up_d3 up_d2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1              $ drives the dum request
+XMui3n up_d3 up_d2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMui4p up_d4 up_d3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMui4n up_d4 up_d3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMui5p up_d5 up_d4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMui5n up_d5 up_d4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
-* out request, nand(up_d1, up_d3)
-XMuon1 on_up_out up_d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMuon2 on_up_out up_d3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMuon3 on_up_out up_d1 up_out_x vss sg13_lv_nmos w=2u l=0.13u ng=1       $ series pair, drives the 16 um helper
-XMuon4 up_out_x up_d3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* out request, nand(up_d1, up_d5)
+XMuon1 on_up_out up_d1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMuon2 on_up_out up_d5 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMuon3 on_up_out up_d1 up_out_x vss sg13_lv_nmos w=3u l=0.13u ng=1       $ series pair, drives the 24 um helper
+XMuon4 up_out_x up_d5 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
-* dum request, nor(up_d1, up_d3)
-XMudn1 up_dum_x up_d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1             $ series pair, twice the inverter
-XMudn2 off_up_dum up_d3 up_dum_x vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMudn3 off_up_dum up_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMudn4 off_up_dum up_d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* dum request
+XMudnp off_up_dum up_d3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1           $ drives 25 um of driver gate
+XMudnn off_up_dum up_d3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * turn-on kicks, high for three inverter delays
 XMuko1 up_kick_x up_d1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMuko2 up_kick_out up_d4 up_kick_x vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMuko3 up_kick_out up_d1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMuko4 up_kick_out up_d4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMukd1 up_kick_y up vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XMukd2 up_kick_dum up_d3 up_kick_y vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XMukd3 up_kick_dum up vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMukd4 up_kick_dum up_d3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMukd1 up_kick_y up_d2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+XMukd2 up_kick_dum up_d5 up_kick_y vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+XMukd3 up_kick_dum up_d2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMukd4 up_kick_dum up_d5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * local complements
-XMuoip off_up_out on_up_out vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1       $ drives the 8 um pull-down
-XMuoin off_up_out on_up_out vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMudip on_up_dum off_up_dum vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMudin on_up_dum off_up_dum vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMuoip off_up_out on_up_out vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1       $ drives the 16 um pull-down
+XMuoin off_up_out on_up_out vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMudip on_up_dum off_up_dum vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+XMudin on_up_dum off_up_dum vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * ============================================================================
 * UP cascode gate drivers, vdd to vcp
 * ============================================================================
 
-XMgup1 gate_up_out on_up_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ pull-up to vdd, full Vsg
-XMgup2 gate_up_out off_up_out vcp vdd sg13_lv_pmos w=8u l=0.13u ng=2      $ pull-down to vcp, weak near vcp
-XMgup3 gate_up_out on_up_out vcp vss sg13_lv_nmos w=16u l=0.13u ng=4      $ helper near vcp
-XMgud1 gate_up_dum on_up_dum vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMgud2 gate_up_dum off_up_dum vcp vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMgud3 gate_up_dum on_up_dum vcp vss sg13_lv_nmos w=16u l=0.13u ng=4
+XMgup1 gate_up_out on_up_out vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       $ pull-up to vdd, full Vsg
+XMgup2 gate_up_out off_up_out vcp vdd sg13_lv_pmos w=16u l=0.13u ng=4      $ pull-down to vcp, weak near vcp
+XMgup3 gate_up_out on_up_out vcp vss sg13_lv_nmos w=24u l=0.13u ng=6      $ helper near vcp
+XMgud1 gate_up_dum on_up_dum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMgud2 gate_up_dum off_up_dum vcp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XMgud3 gate_up_dum on_up_dum vcp vss sg13_lv_nmos w=24u l=0.13u ng=6
 
 * The pass devices to vcp have under 0.6 V of drive and stall above vcp at
 * the slow corner. The kick pulls each gate toward vss at turn-on, and an
 * undershoot below vcp only opens the cascode further.
-XMkuo  gate_up_out up_kick_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ net vcp current near zero at tt
-XMkud  gate_up_dum up_kick_dum vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMkuo  gate_up_out up_kick_out vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 $ sets the charge at zero phase, tt
+XMkud  gate_up_dum up_kick_dum vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
 
 .ends cp

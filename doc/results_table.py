@@ -1,0 +1,63 @@
+# =============================================================================
+# results_table.py    README results table from a sign-off run
+# =============================================================================
+# Run from the project root after `signoff run signoff/drumcp.toml`. Prints
+# a Markdown table of every row's figure at each corner.
+
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+VALUES = Path("build/signoff/drumcp/spec/values.csv")
+CONFIGS = (Path("signoff/drumcp.limits.toml"), Path("signoff/drumcp.toml"))
+CORNERS = ("tt", "slow", "fast")
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts)
+
+
+def main():
+    if not VALUES.is_file():
+        print(f"{VALUES}: no such file", file=sys.stderr)
+        return 1
+    rows = []
+    for config in CONFIGS:
+        rows += tomllib.loads(config.read_text()).get("spec", [])
+    values = defaultdict(lambda: defaultdict(list))
+    netlist = {}
+    with VALUES.open() as handle:
+        for entry in csv.DictReader(handle):
+            corner = entry["where"].split()[0].split("_sample")[0]
+            values[entry["row"]][corner].append(float(entry["value"]))
+            netlist[entry["row"]] = entry["netlist"]
+
+    print("| Row | Figure | Limit | Unit | tt | slow | fast | From |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        name = row["name"]
+        cells = []
+        for corner in CORNERS:
+            found = values[name].get(corner)
+            if not found:
+                cells.append("no value" if corner in row.get("corners", CORNERS) else "")
+            elif len(found) == 1:
+                cells.append(f"{found[0]:.4g}")
+            else:
+                cells.append(f"{min(found):.4g} to {max(found):.4g}")
+        source = netlist.get(name, "no value")
+        note = " (stretch)" if row.get("stretch") else ""
+        print(f"| {name}{note} | {row['figure']} | {limit_text(row)} | {row.get('unit', '')} | "
+              + " | ".join(cells) + f" | {source} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
