@@ -3,7 +3,9 @@
 * buffer.sp    buffer loop gain in every steering state
 * =============================================================================
 * The loop is opened at inn by a 1 GH choke and a 1 F coupling capacitor,
-* so the operating point is the closed unity-gain loop.
+* so the operating point is the closed unity-gain loop. Each case first
+* prints its state from the pump's cascode gates and the trim pin, 1 when
+* the requested source is steered as intended.
 
 .param sel_up=0 sel_dn=0 sel_trim1=0
 
@@ -32,18 +34,23 @@ Lbreak   dum    inn  1G
 Cbreak   inn    drive  1
 Vdrive   drive  0  dc 0 ac 1
 
+* pump alone, so its steering state can be held
+.include cells/cp.spice
 Xpump    up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0  cp
 Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0        bias
 Xbuf     vctrl inn dum ibuf iload vdd vddio 0           buf
 
 .control
-save v(dum) v(inn)
+save v(dum) v(inn) v(trim1) v(vdd) v(xpump.gate_up_out) v(xpump.gate_up_dum) v(xpump.gate_dn_out) v(xpump.gate_dn_dum)
 
 * idle, trim 01
 alterparam sel_up = 0
 alterparam sel_dn = 0
 alterparam sel_trim1 = 0
 reset
+op
+let state = (v(xpump.gate_up_dum) lt v(xpump.gate_up_out)) * (v(xpump.gate_dn_dum) gt v(xpump.gate_dn_out)) * (v(trim1) lt v(vdd)/2)
+echo "state_idle_t01 = $&state"
 ac dec 40 1k 1g
 let loop_db = db(-v(dum)/v(inn))
 let loop_deg = 180/pi*cph(-v(dum)/v(inn))
@@ -61,6 +68,9 @@ alterparam sel_up = 1
 alterparam sel_dn = 0
 alterparam sel_trim1 = 0
 reset
+op
+let state = (v(xpump.gate_up_out) lt v(xpump.gate_up_dum)) * (v(xpump.gate_dn_dum) gt v(xpump.gate_dn_out)) * (v(trim1) lt v(vdd)/2)
+echo "state_up_t01 = $&state"
 ac dec 40 1k 1g
 let loop_db = db(-v(dum)/v(inn))
 let loop_deg = 180/pi*cph(-v(dum)/v(inn))
@@ -78,6 +88,9 @@ alterparam sel_up = 0
 alterparam sel_dn = 1
 alterparam sel_trim1 = 0
 reset
+op
+let state = (v(xpump.gate_dn_out) gt v(xpump.gate_dn_dum)) * (v(xpump.gate_up_dum) lt v(xpump.gate_up_out)) * (v(trim1) lt v(vdd)/2)
+echo "state_dn_t01 = $&state"
 ac dec 40 1k 1g
 let loop_db = db(-v(dum)/v(inn))
 let loop_deg = 180/pi*cph(-v(dum)/v(inn))
@@ -95,6 +108,9 @@ alterparam sel_up = 0
 alterparam sel_dn = 0
 alterparam sel_trim1 = 1
 reset
+op
+let state = (v(xpump.gate_up_dum) lt v(xpump.gate_up_out)) * (v(xpump.gate_dn_dum) gt v(xpump.gate_dn_out)) * (v(trim1) gt v(vdd)/2)
+echo "state_idle_t11 = $&state"
 ac dec 40 1k 1g
 let loop_db = db(-v(dum)/v(inn))
 let loop_deg = 180/pi*cph(-v(dum)/v(inn))
@@ -112,6 +128,9 @@ alterparam sel_up = 1
 alterparam sel_dn = 0
 alterparam sel_trim1 = 1
 reset
+op
+let state = (v(xpump.gate_up_out) lt v(xpump.gate_up_dum)) * (v(xpump.gate_dn_dum) gt v(xpump.gate_dn_out)) * (v(trim1) gt v(vdd)/2)
+echo "state_up_t11 = $&state"
 ac dec 40 1k 1g
 let loop_db = db(-v(dum)/v(inn))
 let loop_deg = 180/pi*cph(-v(dum)/v(inn))
@@ -129,6 +148,9 @@ alterparam sel_up = 0
 alterparam sel_dn = 1
 alterparam sel_trim1 = 1
 reset
+op
+let state = (v(xpump.gate_dn_out) gt v(xpump.gate_dn_dum)) * (v(xpump.gate_up_dum) lt v(xpump.gate_up_out)) * (v(trim1) gt v(vdd)/2)
+echo "state_dn_t11 = $&state"
 ac dec 40 1k 1g
 let loop_db = db(-v(dum)/v(inn))
 let loop_deg = 180/pi*cph(-v(dum)/v(inn))

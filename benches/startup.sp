@@ -36,6 +36,8 @@ Rhold    half   vctrl  100k
 Xfilter  vctrl 0  lf
 XCvco    vctrl 0  cap_cmim w=18u l=18u
 
+* pump alone, so its steering state can be held
+.include cells/cp.spice
 Xpump    up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0  cp
 Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0        bias
 Xbuf     vctrl dum dum ibuf iload vdd vddio 0           buf
