@@ -2,8 +2,8 @@
 * =============================================================================
 * inl.sp    phase-to-charge transfer over +-2 ns
 * =============================================================================
-* 85 reference cycles of 10 ns (3 warm-up, 41 points of two cycles), stop at
-* 855 ns. The post reads inl.dat and measures the second cycle of each point.
+* 97 reference cycles of 10 ns (15 warm-up, 41 points of two cycles), stop at
+* 975 ns. The post reads inl.dat and measures the second cycle of each point.
 
 .include cells/drumcp.spice
 .include benches/stimulus.spice
@@ -42,7 +42,7 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
 .control
 save v(ref) v(div) i(vhold)
-tran 50p 855n
+tran 50p 975n
 wrdata inl.dat v(ref) v(div) i(vhold)
 let points = length(time)
 echo "tran_points = $&points"

@@ -29,8 +29,8 @@ deck = "{deck}"
 post = "python3 -m measure.inl"
 """
 RUNS = {
-    "ci":    ("reltol=1e-4 method=gear", "tran 50p 855n"),
-    "tight": ("reltol=1e-5 method=gear", "tran 1p 855n 0 1p"),
+    "ci":    ("reltol=1e-4 method=gear", "tran 50p 975n"),
+    "tight": ("reltol=1e-5 method=gear", "tran 1p 975n 0 1p"),
 }
 FIGURES = ("inl_pct", "step_min_ua", "step_max_ua", "step_below_zero_ua",
            "step_above_zero_ua", "tran_points")
@@ -40,9 +40,9 @@ def run(name, options, tran):
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = Path("benches/inl.sp").read_text()
-    if "tran 50p 855n\n" not in deck:
+    if "tran 50p 975n\n" not in deck:
         raise SystemExit("benches/inl.sp: tran line not found")
-    (folder / "inl.sp").write_text(deck.replace("tran 50p 855n\n", tran + "\n"))
+    (folder / "inl.sp").write_text(deck.replace("tran 50p 975n\n", tran + "\n"))
     config = folder / f"tight_{name}.toml"
     config.write_text(CONFIG.format(options=options, deck=folder / "inl.sp"))
     result = subprocess.run(["signoff", "sim", str(config), "inl", "--corner", "tt"],

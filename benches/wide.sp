@@ -2,8 +2,8 @@
 * =============================================================================
 * wide.sp    sign and monotonic charge over +-9 ns
 * =============================================================================
-* 60 reference cycles of 10 ns (3 warm-up, 19 points of one zero-phase and two
-* target cycles), stop at 605 ns. The post reads wide.dat.
+* 72 reference cycles of 10 ns (15 warm-up, 19 points of one zero-phase and two
+* target cycles), stop at 725 ns. The post reads wide.dat.
 
 .include cells/drumcp.spice
 .include benches/stimulus.spice
@@ -42,7 +42,7 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
 .control
 save v(ref) v(div) i(vhold)
-tran 50p 605n
+tran 50p 725n
 wrdata wide.dat v(ref) v(div) i(vhold)
 let points = length(time)
 echo "tran_points = $&points"

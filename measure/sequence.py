@@ -39,11 +39,12 @@ def _build(name, period, warmup, points, zero_before, repeats):
 # Sequences
 # -----------------------------------------------------------------------------
 
-# inl: 41 points 100 ps apart over +-2 ns, two cycles each, second measured
-INL = _build("inl", 10e-9, 3, [round((-20 + j) * 100e-12, 15) for j in range(41)], 0, 2)
+# inl: 41 points 100 ps apart over +-2 ns, two cycles each, second measured.
+# The warm-up lets vcn and vcp settle under the drivers' load first.
+INL = _build("inl", 10e-9, 15, [round((-20 + j) * 100e-12, 15) for j in range(41)], 0, 2)
 
 # wide: 19 points 1 ns apart over +-9 ns, each entered from zero phase
-WIDE = _build("wide", 10e-9, 3, [round((-9 + j) * 1e-9, 15) for j in range(19)], 1, 2)
+WIDE = _build("wide", 10e-9, 15, [round((-9 + j) * 1e-9, 15) for j in range(19)], 1, 2)
 
 # drive: UP and DN charge at 200 MHz once vcn and vcp carry the driver load
 DRIVE = _build("drive", 5e-9, 60, [0.0, 1e-9, -1e-9], 0, 10)
