@@ -2,8 +2,9 @@
 * =============================================================================
 * inl.sp    phase-to-charge transfer over +-2 ns
 * =============================================================================
-* 97 reference cycles of 10 ns (15 warm-up, 41 points of two cycles), stop at
-* 975 ns. The post reads inl.dat and measures the second cycle of each point.
+* 97 reference cycles of 10 ns (15 warm-up cycles at -2 ns, then 41 points of
+* two cycles), stop at 975 ns. The post reads inl.dat and measures the second
+* cycle of each point.
 
 .include cells/drumcp.spice
 .include benches/stimulus.spice

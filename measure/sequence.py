@@ -25,8 +25,8 @@ class Sequence:
         return self.first_edge + self.cycles * self.period
 
 
-def _build(name, period, warmup, points, zero_before, repeats):
-    phases = [0.0] * warmup
+def _build(name, period, warmup, points, zero_before, repeats, warmup_phase=0.0):
+    phases = [warmup_phase] * warmup
     measured = []
     for phase in points:
         phases += [0.0] * zero_before
@@ -40,8 +40,10 @@ def _build(name, period, warmup, points, zero_before, repeats):
 # -----------------------------------------------------------------------------
 
 # inl: 41 points 100 ps apart over +-2 ns, two cycles each, second measured.
-# The warm-up lets vcn and vcp settle under the drivers' load first.
-INL = _build("inl", 10e-9, 15, [round((-20 + j) * 100e-12, 15) for j in range(41)], 0, 2)
+# The warm-up runs at the first point's phase, so the sweep starts with the
+# cascode lines and the buffer settled under that point's load.
+INL_POINTS = [round((-20 + j) * 100e-12, 15) for j in range(41)]
+INL = _build("inl", 10e-9, 15, INL_POINTS, 0, 2, warmup_phase=INL_POINTS[0])
 
 # wide: 19 points 1 ns apart over +-9 ns, each entered from zero phase
 WIDE = _build("wide", 10e-9, 15, [round((-9 + j) * 1e-9, 15) for j in range(19)], 1, 2)
