@@ -5,7 +5,7 @@
 import sys
 
 from measure import clocked
-from measure.record import RecordError, emit, run_folder
+from measure.record import run_folder, run_post
 from measure.sequence import DRIVE
 
 
@@ -22,15 +22,7 @@ def figures(record):
 
 
 def main():
-    try:
-        record = clocked.read(run_folder() / "drive.dat", DRIVE)
-        values = figures(record)
-    except RecordError as error:
-        print(f"drive: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        emit(name, value)
-    return 0
+    return run_post("drive", lambda: figures(clocked.read(run_folder() / "drive.dat", DRIVE)))
 
 
 if __name__ == "__main__":

@@ -5,10 +5,8 @@
 import os
 import sys
 
-import numpy as np
-
 from measure.charge import integrate
-from measure.record import RecordError, emit, read_wrdata, require_edges, rising_edges, run_folder
+from measure.record import RecordError, read_wrdata, require_edges, rising_edges, run_folder, run_post
 
 ICP = 50e-6
 WARMUP = 5
@@ -50,18 +48,14 @@ def parameter(name):
 
 
 def main():
-    try:
+    def compute():
         fref = parameter("fref")
         ratio = parameter("ratio")
         record = read_wrdata(run_folder() / "freq.dat", ("ref", "div", "iout"),
                              stop_time(fref), min_points=1000)
-        values = figures(record, fref, ratio)
-    except (RecordError, ValueError) as error:
-        print(f"freq: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        emit(name, value)
-    return 0
+        return figures(record, fref, ratio)
+
+    return run_post("freq", compute)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import numpy as np
 
 from measure import clocked
 from measure.charge import inl_pct, steps
-from measure.record import RecordError, emit, run_folder
+from measure.record import run_folder, run_post
 from measure.sequence import INL
 
 
@@ -29,15 +29,7 @@ def figures(record):
 
 
 def main():
-    try:
-        record = clocked.read(run_folder() / "inl.dat", INL)
-        values = figures(record)
-    except RecordError as error:
-        print(f"inl: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        emit(name, value)
-    return 0
+    return run_post("inl", lambda: figures(clocked.read(run_folder() / "inl.dat", INL)))
 
 
 if __name__ == "__main__":

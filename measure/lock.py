@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.record import RecordError, emit, read_wrdata, require_edges, rising_edges, run_folder
+from measure.record import read_wrdata, require_edges, rising_edges, run_folder, run_post
 
 PERIOD = 10e-9
 FIRST_EDGE = 5e-9
@@ -37,16 +37,12 @@ def figures(record):
 
 
 def main():
-    try:
+    def compute():
         record = read_wrdata(run_folder() / "lock.dat", ("ref", "div", "vctrl"),
                              stop_time(), min_points=10 * CYCLES)
-        values = figures(record)
-    except RecordError as error:
-        print(f"lock: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        emit(name, value)
-    return 0
+        return figures(record)
+
+    return run_post("lock", compute)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -91,3 +92,15 @@ def require_edges(edges, count, what):
 
 def emit(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def run_post(bench, compute):
+    """Print the figures that compute() returns, or fail with the reason."""
+    try:
+        values = compute()
+    except (RecordError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        emit(name, value)
+    return 0

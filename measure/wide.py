@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from measure import clocked
-from measure.record import RecordError, emit, run_folder
+from measure.record import run_folder, run_post
 from measure.sequence import WIDE
 
 
@@ -28,15 +28,7 @@ def figures(record):
 
 
 def main():
-    try:
-        record = clocked.read(run_folder() / "wide.dat", WIDE)
-        values = figures(record)
-    except RecordError as error:
-        print(f"wide: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        emit(name, value)
-    return 0
+    return run_post("wide", lambda: figures(clocked.read(run_folder() / "wide.dat", WIDE)))
 
 
 if __name__ == "__main__":

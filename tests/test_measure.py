@@ -130,16 +130,18 @@ def test_inl_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert values["step_min_ua"] == pytest.approx(50, abs=0.2)
 
 
-def test_inl_main_fails_on_truncated_record(tmp_path, monkeypatch, capsys):
-    record = synth.sequence_record(INL, 50e-6, 50e-6)
-    synth.write_wrdata(tmp_path / "inl.dat", record, clocked.COLUMNS, keep=0.6)
-    code, values = run_main(inl, tmp_path, monkeypatch, capsys)
+@pytest.mark.parametrize("module, sequence", [(inl, INL), (wide, WIDE), (drive, DRIVE)])
+def test_clocked_main_fails_on_truncated_record(module, sequence, tmp_path, monkeypatch, capsys):
+    record = synth.sequence_record(sequence, 50e-6, 50e-6)
+    synth.write_wrdata(tmp_path / f"{sequence.name}.dat", record, clocked.COLUMNS, keep=0.6)
+    code, values = run_main(module, tmp_path, monkeypatch, capsys)
     assert code != 0 and not values
 
 
-def test_inl_main_fails_on_garbled_record(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "garbled.dat", tmp_path / "inl.dat")
-    code, values = run_main(inl, tmp_path, monkeypatch, capsys)
+@pytest.mark.parametrize("module, name", [(inl, "inl"), (wide, "wide"), (drive, "drive")])
+def test_clocked_main_fails_on_garbled_record(module, name, tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "garbled.dat", tmp_path / f"{name}.dat")
+    code, values = run_main(module, tmp_path, monkeypatch, capsys)
     assert code != 0 and not values
 
 
@@ -173,19 +175,6 @@ def test_wide_smallest_step_in_both_orders(i_up, i_dn, smallest):
     assert values["step_min_fc"] == pytest.approx(smallest, abs=0.5)
 
 
-def test_wide_main_fails_on_truncated_record(tmp_path, monkeypatch, capsys):
-    record = synth.sequence_record(WIDE, 50e-6, 50e-6)
-    synth.write_wrdata(tmp_path / "wide.dat", record, clocked.COLUMNS, keep=0.6)
-    code, values = run_main(wide, tmp_path, monkeypatch, capsys)
-    assert code != 0 and not values
-
-
-def test_wide_main_fails_on_garbled_record(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "garbled.dat", tmp_path / "wide.dat")
-    code, values = run_main(wide, tmp_path, monkeypatch, capsys)
-    assert code != 0 and not values
-
-
 # -----------------------------------------------------------------------------
 # drive
 # -----------------------------------------------------------------------------
@@ -195,13 +184,6 @@ def test_drive_separates_up_and_down(i_up, i_dn):
     values = drive.figures(synth.sequence_record(DRIVE, i_up, i_dn, ))
     assert values["up_ua"] == pytest.approx(i_up * 1e6, abs=0.2)
     assert values["dn_ua"] == pytest.approx(i_dn * 1e6, abs=0.2)
-
-
-def test_drive_main_fails_on_truncated_record(tmp_path, monkeypatch, capsys):
-    record = synth.sequence_record(DRIVE, 50e-6, 50e-6)
-    synth.write_wrdata(tmp_path / "drive.dat", record, clocked.COLUMNS, keep=0.6)
-    code, values = run_main(drive, tmp_path, monkeypatch, capsys)
-    assert code != 0 and not values
 
 
 # -----------------------------------------------------------------------------
