@@ -30,7 +30,7 @@ post = "python3 -m measure.inl"
 """
 RUNS = {
     "ci":    ("reltol=1e-4 method=gear", "tran 50p 975n"),
-    "tight": ("reltol=1e-5 method=gear", "tran 1p 975n 0 1p"),
+    "tight": ("reltol=1e-5 method=gear maxord=2", "tran 1p 975n 0 1p"),
 }
 FIGURES = ("inl_pct", "step_min_ua", "step_max_ua", "step_below_zero_ua",
            "step_above_zero_ua", "tran_points")

@@ -2,8 +2,10 @@
 * =============================================================================
 * wide.sp    sign and monotonic charge over +-9 ns
 * =============================================================================
-* 72 reference cycles of 10 ns (15 warm-up, 19 points of one zero-phase and two
-* target cycles), stop at 725 ns. The post reads wide.dat.
+* 104 reference cycles of 10 ns (15 warm-up, then 19 points, each entered
+* from zero phase and left again at no more than 2 ns a cycle, held for two
+* cycles and measured in the second), stop at 1045 ns. The post reads
+* wide.dat.
 
 .include cells/drumcp.spice
 .include benches/stimulus.spice
@@ -42,7 +44,7 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
 .control
 save v(ref) v(div) i(vhold)
-tran 50p 725n
+tran 50p 1045n
 wrdata wide.dat v(ref) v(div) i(vhold)
 let points = length(time)
 echo "tran_points = $&points"

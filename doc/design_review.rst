@@ -100,8 +100,11 @@ fix and the run that covers it.
        that average, so a weak bias line drifts and the sources leave
        saturation while the static benches still pass.
      - high
-     - vcn and vcp are driven by source followers with at least 2 pF of
-       cap_cmim on each line.
+     - Source followers moved the lines by more than 20 mV under a 30 uA
+       load, so each line is held by an error amplifier driving one output
+       device, with a mirror path for current in the other direction and
+       2 pF of cap_cmim. The pump in fact draws from vcn and, at slow,
+       pushes into vcp (5 to 24 uA at 240 MHz).
      - drive bench: UP and DN current at 200 MHz with clocks running, held
        to the step limits (rows drive_up and drive_dn), and the shift of vcn
        and vcp

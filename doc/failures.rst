@@ -25,6 +25,16 @@ real inputs are lighter and unequal (3.9 um of gate on up, 0.9 um on dn), and
 the overlap fell to 144 ps at fast, under its 150 ps target. The output stage
 was re-centred on the real load (230 ps tt, 364 ps slow, 167 ps fast).
 
+1.3 Delayed reset doubled the gain near zero phase
+--------------------------------------------------
+
+The first try at a longer overlap delayed only the other flip-flop's output
+into each reset pair. Each flip-flop was then reset by its own undelayed
+output, so within one delay of zero phase the leading pulse grew and the
+trailing one shrank by the phase error, and the steps next to zero rose to
+110 to 120 uA (tt, slow and fast). Both devices of each pair now take
+delayed copies, and both flip-flops are reset at the same instant.
+
 2 Charge pump
 =============
 
@@ -51,7 +61,34 @@ The first whole-circuit inl run at tt gave 3.4 %FS with steps from 5.9 to
 112.6 uA, all within about 1 ns of zero phase, and -5.5 fC at zero phase. The
 UP source drain took 1.7 ns to settle after a steering edge, so the charge of
 a pulse shorter than that was not linear in its width, and the turn-on pulse
-added charge that depended on the width.
+added charge that depended on the width. Three changes were made, each
+measured by the inl bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - inl (%FS, tt)
+     - Steps (uA, tt)
+     - Steps (uA, fast)
+   * - First cut, 230 ps overlap
+     - 3.43
+     - 5.9 to 112.6
+     - not run
+   * - Steering retimed so that the dum-off window equals the input pulse,
+       turn-on pulses realigned, UP drivers widened, up and dn loads equal
+     - 1.18
+     - 31.0 to 73.6
+     - 50.4 to 94.8
+   * - Reset overlap lengthened to about 450 ps at tt by a symmetric
+       delayed reset in the phase detector
+     - 0.35
+     - 48.4 to 58.3
+     - 51.5 to 61.2
+
+The largest remaining steps sit next to zero phase on the UP side, where an
+UP pulse of 450 to 700 ps is still settling, and at the first point of the
+sweep, which followed too short a warm-up (now 15 cycles).
 
 3 Bias
 ======
@@ -96,4 +133,33 @@ in the pump (2.3).
 
 The first whole-circuit power run at tt gave 530 uW against 500 uW. The bias
 block drew 108 uW against the 36 uW planned, most of it in the standing
-currents of the line regulators.
+currents of the line regulators. The regulators now idle at 4 to 5 uA with
+1 uA amplifier tails, and the buffer runs a 5 uA tail and a 120 uA second
+stage, which gave 460 uW at tt.
+
+4.5 The pump loads the cascode lines the other way
+--------------------------------------------------
+
+The lines were first budgeted for the drivers pushing charge into vcp and
+drawing it from vcn. The pump's turn-on pulses instead draw from vcn, which
+pulled vcn 100 mV low at 100 MHz, and at slow and 240 MHz they push charge
+into vcp, which rose by 104 mV. Each line regulator now has a mirror path
+that carries current in the other direction (up to 20 uA into vcn and 30 uA
+out of vcp), and both lines move under 1 mV on average at 240 MHz.
+
+4.6 Edge lost at -9 ns at slow
+------------------------------
+
+With the longer reset overlap, the wide sweep at slow loses the divided
+clock's edge at -9 ns, and the detector then holds a 1 ns lead (one sign
+error, +53.8 fC at -9 ns, and +34 fC instead of about +450 fC at +9 ns). The
+edge arrives 1 ns after the reference edge that starts the reset, and at
+ss, 1.08 V, -40 C the reset and the weak precharge of the first stage take
+about that long. The sweep first stepped from zero phase straight to each
+target, which gave the divided clock one 1 ns cycle. It now enters and
+leaves each point at no more than 2 ns a cycle, the slew of a divided clock
+20 % off at 100 MHz, and holds the target for two cycles before the measured
+one. The edge is still lost in that steady state, so the blind zone itself
+is about 1 ns at slow. Reset delays of 0.35, 0.4 and 0.5 um channel length
+and a three-device reset stack all gave the same sign error, and tt and fast
+have none.

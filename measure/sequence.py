@@ -45,8 +45,29 @@ def _build(name, period, warmup, points, zero_before, repeats, warmup_phase=0.0)
 INL_POINTS = [round((-20 + j) * 100e-12, 15) for j in range(41)]
 INL = _build("inl", 10e-9, 15, INL_POINTS, 0, 2, warmup_phase=INL_POINTS[0])
 
+def _wide(name, period, warmup, points, slew):
+    """Each point entered from zero phase and left again at most slew a cycle.
+
+    A divided clock 20 % off moves 2 ns a cycle at 100 MHz, so no cycle of
+    the divided clock is shorter than the period less slew.
+    """
+    phases = [0.0] * warmup
+    measured = []
+    for phase in points:
+        phases.append(0.0)
+        steps = int(abs(phase) // slew)
+        if phase < 0:
+            phases += [round(-k * slew, 15) for k in range(1, steps + 1) if k * slew < -phase]
+        phases += [phase] * 2
+        measured.append((len(phases) - 1, phase))
+        if phase > 0:
+            phases += [round(phase - k * slew, 15) for k in range(1, steps + 1)
+                       if phase - k * slew > 0]
+    return Sequence(name, period, 5e-9, tuple(phases), tuple(measured))
+
+
 # wide: 19 points 1 ns apart over +-9 ns, each entered from zero phase
-WIDE = _build("wide", 10e-9, 15, [round((-9 + j) * 1e-9, 15) for j in range(19)], 1, 2)
+WIDE = _wide("wide", 10e-9, 15, [round((-9 + j) * 1e-9, 15) for j in range(19)], 2e-9)
 
 # drive: UP and DN charge at 200 MHz once vcn and vcp carry the driver load
 DRIVE = _build("drive", 5e-9, 60, [0.0, 1e-9, -1e-9], 0, 10)
