@@ -35,7 +35,7 @@ def main():
     netlist = {}
     with VALUES.open() as handle:
         for entry in csv.DictReader(handle):
-            corner = entry["where"].split()[0].split("_sample")[0]
+            corner = entry["where"].replace(",", " ").split()[0]
             values[entry["row"]][corner].append(float(entry["value"]))
             netlist[entry["row"]] = entry["netlist"]
 
@@ -46,8 +46,13 @@ def main():
         cells = []
         for corner in CORNERS:
             found = values[name].get(corner)
-            if not found:
+            if "samples" in row and corner != "tt":
+                cells.append("")
+            elif not found:
                 cells.append("no value" if corner in row.get("corners", CORNERS) else "")
+            elif "samples" in row:
+                cells.append(f"{min(found):.4g} to {max(found):.4g} (mean +- 3 sigma, "
+                             f"{row['samples']} samples)")
             elif len(found) == 1:
                 cells.append(f"{found[0]:.4g}")
             else:
