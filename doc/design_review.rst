@@ -49,7 +49,9 @@ fix and the run that covers it.
      - A class-A 80 uA buffer keeps 17.5 uA while it sinks 62.5 uA of dummy
        current, and its phase margin falls to 28 to 45 degrees.
      - medium-high
-     - Second stage at 150 uA, 3 pF on dum, GBW near 15 MHz.
+     - Second stage raised to 150 uA, then set to 120 uA for the power
+       limit (it keeps 57 uA while sourcing 62.5 uA), 3 pF on dum, unity
+       gain near 10 MHz. The worst state is UP on at trim 11.
      - buffer bench, worst of idle, UP on and DN on at trims 01 and 11
    * - R5
      - Charge sharing at the steering node as dum droops costs 7 % of a
@@ -107,4 +109,5 @@ fix and the run that covers it.
        pushes into vcp (5 to 24 uA at 240 MHz).
      - drive bench: UP and DN current at 200 MHz with clocks running, held
        to the step limits (rows drive_up and drive_dn), and the shift of vcn
-       and vcp
+       and vcp from the operating point to the running average (18.8 mV on
+       vcn and 4.2 mV on vcp at tt, under 2.2 mV at slow and fast)

@@ -83,7 +83,7 @@ The blocks are listed below with their files and ports, in order.
 | cp | cells/cp.spice | up dn out dum ibp vcn vcp trim0 trim1 vdd vss | Trim mirror, matched NMOS and PMOS sources, switched cascodes to out and dum, make-before-break drivers |
 | core | cells/core.spice | ref div out dum ibp vcn vcp trim0 trim1 vdd vss | pfd and cp, the part to be drawn |
 | bias | cells/bias.spice | iref ibp vcn vcp ibuf iload vdd vddio vss | Cascoded mirror of iref, regulated cascode lines vcn and vcp, buffer currents |
-| buf | cells/buf.spice | inp inn out ibuf iload vdd vddio vss | Two-stage Miller buffer at unity gain, hv input stage on vddio, 150 uA output stage on vdd, 3 pF on out |
+| buf | cells/buf.spice | inp inn out ibuf iload vdd vddio vss | Two-stage Miller buffer at unity gain, hv input stage on vddio, 120 uA output stage on vdd, 3 pF on out |
 | lf | cells/lf.spice | vctrl vss | 8 kohm rppd in series with 20 pF, 2 pF across |
 | drumcp | cells/drumcp.spice | ref div trim0 trim1 iref vctrl vdd vddio vss | The whole circuit |
 
