@@ -163,3 +163,13 @@ one. The edge is still lost in that steady state, so the blind zone itself
 is about 1 ns at slow. Reset delays of 0.35, 0.4 and 0.5 um channel length
 and a three-device reset stack all gave the same sign error, and tt and fast
 have none.
+
+4.7 Tight inl run stopped
+-------------------------
+
+The inl run with reltol 1e-5 and a 1 ps largest step (``make inl-tight``)
+stopped with "timestep too small" at 554.975 ns (tt), with and without
+maxord=2, after about 25 minutes. That instant starts an edge of both clocks
+at zero phase, where the reference PULSE and the divided clock's PWL break
+together. No fix is in yet. Writing the reference as a PWL from the same
+times is the next try, and the run stays on the pending list.

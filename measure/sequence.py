@@ -25,11 +25,10 @@ class Sequence:
         return self.first_edge + self.cycles * self.period
 
 
-def _build(name, period, warmup, points, zero_before, repeats, warmup_phase=0.0):
+def _build(name, period, warmup, points, repeats, warmup_phase=0.0):
     phases = [warmup_phase] * warmup
     measured = []
     for phase in points:
-        phases += [0.0] * zero_before
         phases += [phase] * repeats
         measured.append((len(phases) - 1, phase))
     return Sequence(name, period, 5e-9, tuple(phases), tuple(measured))
@@ -43,7 +42,8 @@ def _build(name, period, warmup, points, zero_before, repeats, warmup_phase=0.0)
 # The warm-up runs at the first point's phase, so the sweep starts with the
 # cascode lines and the buffer settled under that point's load.
 INL_POINTS = [round((-20 + j) * 100e-12, 15) for j in range(41)]
-INL = _build("inl", 10e-9, 15, INL_POINTS, 0, 2, warmup_phase=INL_POINTS[0])
+INL = _build("inl", 10e-9, 15, INL_POINTS, 2, warmup_phase=INL_POINTS[0])
+
 
 def _wide(name, period, warmup, points, slew):
     """Each point entered from zero phase and left again at most slew a cycle.
@@ -70,6 +70,6 @@ def _wide(name, period, warmup, points, slew):
 WIDE = _wide("wide", 10e-9, 15, [round((-9 + j) * 1e-9, 15) for j in range(19)], 2e-9)
 
 # drive: UP and DN charge at 200 MHz once vcn and vcp carry the driver load
-DRIVE = _build("drive", 5e-9, 60, [0.0, 1e-9, -1e-9], 0, 10)
+DRIVE = _build("drive", 5e-9, 60, [0.0, 1e-9, -1e-9], 10)
 
 SEQUENCES = {sequence.name: sequence for sequence in (INL, WIDE, DRIVE)}
