@@ -14,9 +14,7 @@ Vvdd     vdd    0  {vdd}
 Vvddio   vddio  0  {vddio}
 
 * reference current from a PMOS source on vdd
-Iset     ref_gate 0  10u
-XMset    ref_gate ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
-XMref    iref     ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
+Xiref    iref   vdd  reference
 
 * steering and trim, held through resistors
 Vup      up_source  0  {sel_up*vdd}
@@ -36,6 +34,7 @@ Vdrive   drive  0  dc 0 ac 1
 
 * pump alone, so its steering state can be held
 .include cells/cp.spice
+.include benches/frame.spice
 Xpump    up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0  cp
 Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0        bias
 Xbuf     vctrl inn dum ibuf iload vdd vddio 0           buf

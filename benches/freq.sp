@@ -6,32 +6,17 @@
 * 5 ns + 36 / fref. The post reads freq.dat. fref and ratio come from the row.
 
 .include cells/drumcp.spice
+.include benches/frame.spice
 
-* supplies
-Vvdd    vdd    0  {vdd}
-Vvddio  vddio  0  {vddio}
-
-* free-running clocks through 50 ohm, 50 ps edges
+* free-running clocks, 50 ps edges
 Vref_source  ref_source 0  PULSE(0 {vdd} {5n - 25p} 50p 50p {0.5 / fref - 50p} {1 / fref})
 Vdiv_source  div_source 0  PULSE(0 {vdd} {5n + 0.2 / fref - 25p} 50p 50p {0.5 / (ratio * fref) - 50p} {1 / (ratio * fref)})
-Rref     ref_source ref  50
-Rdiv     div_source div  50
-
-* reference current from a PMOS source on vdd
-* The mirror's diode runs from its own copy of vdd, so the supply figures
-* hold only the 10 uA that reaches iref.
-Vset     vdd_set 0  {vdd}
-Iset     ref_gate 0  10u
-XMset    ref_gate ref_gate vdd_set vdd_set  sg13_lv_pmos w=4u l=2u
-XMref    iref     ref_gate vdd     vdd      sg13_lv_pmos w=4u l=2u
-
-* default trim 01
-Vtrim0   trim0  0  {vdd}
-Vtrim1   trim1  0  0
 
 * output held at vdd/2 with the VCO load
 Vhold    vctrl  0  {vdd/2}
-XCvco    vctrl  0  cap_cmim w=18u l=18u
+
+* supplies, 50 ohm clock sources, reference current, trim 01 and VCO load
+Xframe   ref_source div_source ref div iref trim0 trim1 vctrl vdd vddio  clocked
 
 Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 

@@ -7,32 +7,17 @@
 * cycle of each point.
 
 .include cells/drumcp.spice
+.include benches/frame.spice
 .include benches/stimulus.spice
 
-* supplies
-Vvdd    vdd    0  {vdd}
-Vvddio  vddio  0  {vddio}
-
-* clocks through 50 ohm, 50 ps edges
+* clocks, 50 ps edges
 Xclocks  ref_source div_source 0  inl_clocks
-Rref     ref_source ref  50
-Rdiv     div_source div  50
-
-* reference current from a PMOS source on vdd
-* The mirror's diode runs from its own copy of vdd, so the supply figures
-* hold only the 10 uA that reaches iref.
-Vset     vdd_set 0  {vdd}
-Iset     ref_gate 0  10u
-XMset    ref_gate ref_gate vdd_set vdd_set  sg13_lv_pmos w=4u l=2u
-XMref    iref     ref_gate vdd     vdd      sg13_lv_pmos w=4u l=2u
-
-* default trim 01
-Vtrim0   trim0  0  {vdd}
-Vtrim1   trim1  0  0
 
 * output held at vdd/2 with the VCO load
 Vhold    vctrl  0  {vdd/2}
-XCvco    vctrl  0  cap_cmim w=18u l=18u
+
+* supplies, 50 ohm clock sources, reference current, trim 01 and VCO load
+Xframe   ref_source div_source ref div iref trim0 trim1 vctrl vdd vddio  clocked
 
 Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 

@@ -5,6 +5,7 @@ noise: pump output current noise with UP steered to out
 
 * pump alone, so its steering state can be held
 .include cells/cp.spice
+.include benches/frame.spice
 
 * ============================================================================
 * Supplies
@@ -18,9 +19,7 @@ Vss    vss   0 0
 * Reference current
 * ============================================================================
 
-Ibench   iref_gate 0         10u
-XMrefin  iref_gate iref_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-XMrefout iref      iref_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+Xiref iref vdd reference
 
 * ============================================================================
 * Circuit

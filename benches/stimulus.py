@@ -12,32 +12,47 @@ EDGE = 50e-12
 TARGET = Path(__file__).with_name("stimulus.spice")
 
 
-def div_points(sequence):
-    """PWL corners of the divided clock, 50 ps edges centred on each edge."""
-    edges = [sequence.first_edge + k * sequence.period + phase
-             for k, phase in enumerate(sequence.phases)]
-    points = [(0.0, 0.0)]
-    for k, edge in enumerate(edges):
-        following = edges[k + 1] if k + 1 < len(edges) else edge + sequence.period
-        fall = min(edge + sequence.period / 2, 0.5 * (edge + following))
+def pwl_points(edges, falls):
+    """PWL corners of a clock, 50 ps edges centred on each edge time."""
+    points = [(0.0, 0)]
+    for edge, fall in zip(edges, falls):
         points += [(edge - EDGE / 2, 0), (edge + EDGE / 2, 1),
                    (fall - EDGE / 2, 1), (fall + EDGE / 2, 0)]
     return points
 
 
-def subcircuit(sequence):
-    period = sequence.period
-    delay = sequence.first_edge - EDGE / 2
-    lines = [
-        f"* {sequence.name}: {sequence.cycles} cycles of {period * 1e9:g} ns, stop {sequence.stop * 1e9:g} ns",
-        f".subckt {sequence.name}_clocks ref div vss",
-        f"Vref ref vss PULSE(0 {{vdd}} {delay:.6g} {EDGE:g} {EDGE:g} {period / 2 - EDGE:.6g} {period:.6g})",
-        "Vdiv div vss PWL(",
-    ]
-    for time, level in div_points(sequence):
+def ref_points(sequence):
+    edges = [sequence.first_edge + k * sequence.period for k in range(sequence.cycles)]
+    return pwl_points(edges, [edge + sequence.period / 2 for edge in edges])
+
+
+def div_points(sequence):
+    edges = [sequence.first_edge + k * sequence.period + phase
+             for k, phase in enumerate(sequence.phases)]
+    following = edges[1:] + [edges[-1] + sequence.period]
+    falls = [min(edge + sequence.period / 2, 0.5 * (edge + after))
+             for edge, after in zip(edges, following)]
+    return pwl_points(edges, falls)
+
+
+def pwl_source(name, points):
+    # Both clocks are written from the same rounded times, so edges that
+    # coincide give one breakpoint and not two a femtosecond apart.
+    lines = [f"{name} PWL("]
+    for time, level in points:
         value = "{vdd}" if level else "0"
         lines.append(f"+ {time:.6g} {value}")
     lines.append("+ )")
+    return lines
+
+
+def subcircuit(sequence):
+    lines = [
+        f"* {sequence.name}: {sequence.cycles} cycles of {sequence.period * 1e9:g} ns, stop {sequence.stop * 1e9:g} ns",
+        f".subckt {sequence.name}_clocks ref div vss",
+    ]
+    lines += pwl_source("Vref ref vss", ref_points(sequence))
+    lines += pwl_source("Vdiv div vss", div_points(sequence))
     lines.append(f".ends {sequence.name}_clocks")
     return "\n".join(lines)
 
