@@ -1,18 +1,19 @@
 * startup bench: bias and buffer settling after a supply ramp
 * =============================================================================
-* startup.sp    one supply ramps in 10 us, run stops at 30 us
+* startup.sp    one supply ramps in 1 us, run stops at 21 us
 * =============================================================================
 * ramp_io = 0 ramps vdd with vddio on, ramp_io = 1 ramps vddio with vdd on.
-* Every node is written at 1501 evenly spaced samples (startup.txt), and the
-* operating point at full supply is written first (startup_op.txt).
+* The operating point at full supply is written first (startup_op.txt). The
+* settling signals (startup.txt) and every node (startup_nodes.txt) are then
+* written at 1051 evenly spaced samples, 20 ns apart, from a run whose largest
+* step is 5 ns. The expanded netlist (startup_devices.txt) gives each
+* transistor's terminals for the stress figures.
 
-.param stop_time=30u
-.param samples=1501
-.param ramp_end=10u
+.param ramp_end=1u
 .param full=0
 
 * supplies
-Vvdd     vdd    0  PWL(0 {vdd*min(1, ramp_io + full)}   {ramp_end} {vdd})
+Vvdd     vdd    0  PWL(0 {vdd*min(1, ramp_io + full)}       {ramp_end} {vdd})
 Vvddio   vddio  0  PWL(0 {vddio*min(1, 1 - ramp_io + full)} {ramp_end} {vddio})
 
 * The reference source scales with vdd below 0.9 V because the core-domain
@@ -42,24 +43,24 @@ Xpump    up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0  cp
 Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0        bias
 Xbuf     vctrl dum dum ibuf iload vdd vddio 0           buf
 
-.tran {stop_time/(samples - 1)} {stop_time}
-
 .control
 set wr_vecnames
 set wr_singlescale
+listing e > startup_devices.txt
 
 * operating point at full supply
 alterparam full = 1
 reset
 op
-wrdata startup_op.txt all
+wrdata startup_op.txt v(vdd) v(vddio) v(dum) v(vctrl) v(vcn) v(vcp) v(ibp) v(ibuf) v(iload)
 
 * supply ramp
 alterparam full = 0
 reset
-run
+tran 20n 21u 0 5n
 linearize
-wrdata startup.txt all
+wrdata startup.txt v(vdd) v(vddio) v(dum) v(vctrl) v(vcn) v(vcp) v(ibp) v(ibuf) v(iload)
+wrdata startup_nodes.txt all
 rusage time
 .endc
 

@@ -2,32 +2,59 @@
 * bias.spice  Cascoded bias mirror and regulated cascode gate lines
 * -----------------------------------------------------------------------------
 
-.subckt bias iref ibp vcn vcp ibuf iload vdd vddio vss
+.subckt bias_open iref ibp vcn vcp vcn_sense vcp_sense ibuf iload vdd vddio vss
 
 * -----------------------------------------------------------------------------
 * Reference and core mirror
 * -----------------------------------------------------------------------------
 
 * reference diode
-* The cascode puts the reference drain at the level of the output sinks, and
-* while ncas is still low the gate rises to vdd, so there is no zero state.
-XMref     refsrc   iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ pump source unit, gm/ID 13 at 10 uA
-XMrefc    iref     ncas     refsrc   vss      sg13_lv_nmos w=7.2u   l=0.25u  ng=1      $ pump cascode density at 10 uA
+XMref     iref     iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ pump source unit, gm/ID 13 at 10 uA
 
 * pmos mirror feed
 XMfeed    pgate    iref     vss      vss      sg13_lv_nmos w=5.25u  l=3u     ng=1      $ half unit, 5 uA
 XMpdiode  pgate    pgate    vdd      vdd      sg13_lv_pmos w=7u     l=1u     ng=1      $ gm/ID 13 at 5 uA
 
-* hv gate diode
-XMhvfeed  hvgate   pgate    vdd      vdd      sg13_lv_pmos w=3.5u   l=1u     ng=1      $ 2.5 uA, half copy
-XMhvdiode hvgate   hvgate   vss      vss      sg13_hv_nmos w=12.5u  l=3u     ng=1      $ gm/ID 13 at 2.5 uA, L 3 for output resistance
+* -----------------------------------------------------------------------------
+* Sink cascode levels
+* -----------------------------------------------------------------------------
 
-* vddio mirror
-XMiofeed  iogate   hvgate   vss      vss      sg13_hv_nmos w=5u     l=3u     ng=1      $ 1 uA, sets both error amplifier tails
-XMiodiode iogate   iogate   vddio    vddio    sg13_hv_pmos w=4.66u  l=1u     ng=1      $ gm/ID 13 at 1 uA
+* Every sink unit is cascoded so that its drain sits at the reference diode's
+* Vgs, the reference's own drain voltage. The lv level is a cascode diode on a
+* diode copy of the reference, fed from units rather than from pgate, which is
+* 20 % low at slow. Quarter currents use four units in series, because narrower
+* fingers fall in another model bin and sit 27 mV higher.
+XMsunitc  sdiode   ncas     sunit1   vss      sg13_lv_nmos w=10u    l=4u     ng=1      $ on ncas, keeps the units near their own level
+XMsunit1  sunit1   iref     sunit2   vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ four units in series, 2.5 uA
+XMsunit2  sunit2   iref     sunit3   vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
+XMsunit3  sunit3   iref     sunit4   vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
+XMsunit4  sunit4   iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
+XMsdiode  sdiode   sdiode   vdd      vdd      sg13_lv_pmos w=3.5u   l=1u     ng=1      $ gm/ID 13 at 2.5 uA
+XMsfeed   scas     sdiode   vdd      vdd      sg13_lv_pmos w=3.5u   l=1u     ng=1      $ 1:1
+XMscas    scas     scas     sbot     vss      sg13_lv_nmos w=10u    l=4u     ng=1      $ one lv cascode finger at 2.5 uA
+XMsbot1   sbot     sbot     sstack1  vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ four units in series, 2.5 uA
+XMsbot2   sstack1  sbot     sstack2  vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
+XMsbot3   sstack2  sbot     sstack3  vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
+XMsbot4   sstack3  sbot     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
+
+* The hv level only shields lv cascodes from drains on vddio, so two hv diodes
+* are close enough. It sits above vdd at slow and is fed from vddio.
+XMhfeed   hcas     iogate   vddio    vddio    sg13_hv_pmos w=4.66u  l=1u     ng=1      $ 1 uA copy
+XMhcas1   hcas     hcas     hstack   vss      sg13_hv_nmos w=5.2u   l=1u     ng=1      $ 1.2 V at fast to 1.6 V at slow
+XMhcas2   hstack   hstack   vss      vss      sg13_hv_nmos w=5.2u   l=1u     ng=1
+
+* error amplifier tails
+* The tail reference is shielded by an hv device with its gate on vdd, so it
+* does not depend on the hv level that it feeds.
+XMiofeed  iofeed   iref     iostack1 vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ four units in series, 2.5 uA
+XMiostk2  iostack1 iref     iostack2 vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
+XMiostk3  iostack2 iref     iostack3 vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
+XMiostk4  iostack3 iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
+XMioshld  iogate   vdd      iofeed   vss      sg13_hv_nmos w=5.2u   l=1u     ng=1      $ shield, drain on vddio
+XMiodiode iogate   iogate   vddio    vddio    sg13_hv_pmos w=11.65u l=1u     ng=1      $ gm/ID 13 at 2.5 uA
 
 * -----------------------------------------------------------------------------
-* Cascode gate replicas
+* Line references
 * -----------------------------------------------------------------------------
 
 * Each level comes from one diode at 5 uA, much denser than the pump cascode.
@@ -47,55 +74,49 @@ XMpsink   pcas     iref     vss      vss      sg13_lv_nmos w=5.25u  l=3u     ng=
 * vcn line
 * -----------------------------------------------------------------------------
 
+* The pump draws the cascode drivers' charge from vcn at every corner, up to
+* 16 uA at 240 MHz, so an amplifier-driven source pushes the load current and
+* a fixed sink keeps it conducting. Each output stage is a single device, so
+* the Miller loop around it has one pole.
+
 * error amplifier
 XMntail   ntail    iogate   vddio    vddio    sg13_hv_pmos w=4.66u  l=1u     ng=1      $ 1 uA copy
-XMnsense  nmirror  vcn      ntail    ntail    sg13_hv_pmos w=15.4u  l=2u     ng=2      $ gm/ID 18 at 0.5 uA, L 2 for offset
-XMnref    ngatedrv ncas     ntail    ntail    sg13_hv_pmos w=15.4u  l=2u     ng=2      $ gm/ID 18 at 0.5 uA, L 2 for offset
+XMnsense  nmirror  vcn_sense ntail   ntail    sg13_hv_pmos w=15.4u  l=2u     ng=2      $ gm/ID 18 at 0.5 uA, L 2 for offset
+XMnref    ndrive   ncas     ntail    ntail    sg13_hv_pmos w=15.4u  l=2u     ng=2      $ gm/ID 18 at 0.5 uA, L 2 for offset
 XMnload1  nmirror  nmirror  vss      vss      sg13_hv_nmos w=1.2u   l=2u     ng=1      $ gm/ID 12 at 0.5 uA
-XMnload2  ngatedrv nmirror  vss      vss      sg13_hv_nmos w=1.2u   l=2u     ng=1      $ gm/ID 12 at 0.5 uA
+XMnload2  ndrive   nmirror  vss      vss      sg13_hv_nmos w=1.2u   l=2u     ng=1      $ gm/ID 12 at 0.5 uA
 
-* sink with Miller compensation
-XMnsinkcs vcn      ngatedrv vss      vss      sg13_hv_nmos w=20u    l=1u     ng=2      $ 25 uA within the gate range, hv for the amplifier swing
-XCnmiller vcn      ngatedrv cap_cmim     w=26u    l=26u                                $ 1 pF, 1.4 MHz with the pair gm
+* push source with Miller compensation
+XMnpush   vcn      ndrive   vdd      vdd      sg13_hv_pmos w=96u    l=0.6u   ng=8      $ 25 uA at slow within the gate range, hv for the amplifier swing
+XCnmiller vcn      ndrive   cap_cmim     w=26u    l=26u                                $ 1 pF, 1.4 MHz with the pair gm
 
-* push source
-* A half-size copy of the sink current is subtracted from 2.5 uA and the rest
-* is mirrored 1:8 into vcn. The line then sources up to 20 uA as the sink
-* turns off, in case the pump draws charge from vcn instead of returning it,
-* and idles with about 5 uA in both devices.
-XMnsplit  nsplit   pgate    vdd      vdd      sg13_lv_pmos w=3.5u   l=1u     ng=1      $ 2.5 uA, half copy
-XMncopy   nsplit   ngatedrv vss      vss      sg13_hv_nmos w=10u    l=1u     ng=1      $ half of the sink, same fingers
-XMnsdiode nsplit   nsplit   vss      vss      sg13_lv_nmos w=1u     l=1u     ng=1      $ gm/ID 13 at 2.5 uA
-XMnsflip  npush    nsplit   vss      vss      sg13_lv_nmos w=1u     l=1u     ng=1      $ 1:1
-XMnpdiode npush    npush    vdd      vdd      sg13_lv_pmos w=3.5u   l=1u     ng=1      $ gm/ID 13 at 2.5 uA
-XMnpush   vcn      npush    vdd      vdd      sg13_lv_pmos w=28u    l=1u     ng=4      $ 1:8, 20 uA
+* standing sink
+XMnkeep1  vcn      iref     nkeep    vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ two units in series, 5 uA
+XMnkeep2  nkeep    iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
 
 * -----------------------------------------------------------------------------
 * vcp line
 * -----------------------------------------------------------------------------
 
+* The pump pushes charge into vcp at slow and draws up to 7 uA at fast and
+* 240 MHz, so an amplifier-driven sink takes up to 30 uA and a fixed 15 uA
+* source covers the draw and keeps the sink conducting.
+
 * error amplifier
 XMptail   ptail    iogate   vddio    vddio    sg13_hv_pmos w=4.66u  l=1u     ng=1      $ 1 uA copy
-XMpsense  pmirror  vcp      ptail    ptail    sg13_hv_pmos w=15.4u  l=2u     ng=2      $ gm/ID 18 at 0.5 uA, L 2 for offset
-XMpref    pgatedrv pcas     ptail    ptail    sg13_hv_pmos w=15.4u  l=2u     ng=2      $ gm/ID 18 at 0.5 uA, L 2 for offset
+XMpsense  pmirror  vcp_sense ptail   ptail    sg13_hv_pmos w=15.4u  l=2u     ng=2      $ gm/ID 18 at 0.5 uA, L 2 for offset
+XMpref    pdrive   pcas     ptail    ptail    sg13_hv_pmos w=15.4u  l=2u     ng=2      $ gm/ID 18 at 0.5 uA, L 2 for offset
 XMpload1  pmirror  pmirror  vss      vss      sg13_hv_nmos w=1.2u   l=2u     ng=1      $ gm/ID 12 at 0.5 uA
-XMpload2  pgatedrv pmirror  vss      vss      sg13_hv_nmos w=1.2u   l=2u     ng=1      $ gm/ID 12 at 0.5 uA
+XMpload2  pdrive   pmirror  vss      vss      sg13_hv_nmos w=1.2u   l=2u     ng=1      $ gm/ID 12 at 0.5 uA
 
-* source with Miller compensation
-XMpsrccs  vcp      pgatedrv vdd      vdd      sg13_hv_pmos w=120u   l=0.6u   ng=6      $ 35 uA at gm/ID 16 at slow, hv for the amplifier swing
-XCpmiller vcp      pgatedrv cap_cmim     w=26u    l=26u                                $ 1 pF, 1.4 MHz with the pair gm
+* pull sink with Miller compensation
+XMppull   vcp      pdrive   vss      vss      sg13_hv_nmos w=20u    l=0.6u   ng=2      $ 45 uA at slow within the gate range, hv for the amplifier swing
+XCpmiller vcp      pdrive   cap_cmim     w=26u    l=26u                                $ 1 pF, 1.4 MHz with the pair gm
 
-* pull sink
-* A half-size copy of the source current is subtracted from 2.5 uA and the
-* rest is mirrored 1:16 out of vcp. The line then sinks up to 30 uA as the
-* source turns off, because at slow the pump pushes charge into vcp instead
-* of drawing it, and idles with about 4 uA in both devices.
-XMpcopy   psplit   pgatedrv vdd      vdd      sg13_hv_pmos w=60u    l=0.6u   ng=3      $ half of the source, same fingers
-XMpsplit  psplit   iref     vss      vss      sg13_lv_nmos w=2.625u l=3u     ng=1      $ quarter unit, 2.5 uA
-XMpsdiode psplit   psplit   vdd      vdd      sg13_lv_pmos w=3.5u   l=1u     ng=1      $ gm/ID 13 at 2.5 uA
-XMpsflip  ppull    psplit   vdd      vdd      sg13_lv_pmos w=3.5u   l=1u     ng=1      $ 1:1
-XMppdiode ppull    ppull    vss      vss      sg13_lv_nmos w=1u     l=1u     ng=1      $ gm/ID 13 at 2.5 uA
-XMppull   vcp      ppull    vss      vss      sg13_lv_nmos w=16u    l=1u     ng=16     $ 1:16, 40 uA
+* standing source
+XMpkeep1  vcp      pgate    vdd      vdd      sg13_lv_pmos w=7u     l=1u     ng=1      $ 5 uA copy
+XMpkeep2  vcp      pgate    vdd      vdd      sg13_lv_pmos w=7u     l=1u     ng=1      $ 5 uA copy
+XMpkeep3  vcp      pgate    vdd      vdd      sg13_lv_pmos w=7u     l=1u     ng=1      $ 5 uA copy
 
 * line decoupling
 XCn1      vcn      vss      cap_cmim     w=26u    l=26u                                $ 1 pF
@@ -108,14 +129,28 @@ XCp2      vcp      vss      cap_cmim     w=26u    l=26u                         
 * -----------------------------------------------------------------------------
 
 * ibp sink
-XMibp     ibpsrc   iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ pump source unit, 10 uA
-XMibpc    ibp      ncas     ibpsrc   vss      sg13_lv_nmos w=7.2u   l=0.25u  ng=1      $ pump cascode density at 10 uA
+XMibp     ibpsrc   iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ unit, 10 uA
+XMibpc    ibp      scas     ibpsrc   vss      sg13_lv_nmos w=40u    l=4u     ng=4      $ four lv cascode fingers
 
 * iload sink
-XMload    loadsrc  iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ pump source unit, 10 uA
-XMloadc   iload    ncas     loadsrc  vss      sg13_lv_nmos w=7.2u   l=0.25u  ng=1      $ pump cascode density at 10 uA
+XMload    loadsrc  iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ unit, 10 uA
+XMloadc   iload    scas     loadsrc  vss      sg13_lv_nmos w=40u    l=4u     ng=4      $ four lv cascode fingers
 
 * ibuf sink
-XMbuf     ibuf     hvgate   vss      vss      sg13_hv_nmos w=25u    l=3u     ng=1      $ 5 uA, twice the hv diode
+* A whole unit is split by two equal cascode stacks, because a unit stack
+* in series carries up to 4 % less than half. The other half goes to vdd.
+XMbuf     bufsrc   iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ unit, 10 uA
+XMbufc    bufmid   scas     bufsrc   vss      sg13_lv_nmos w=20u    l=4u     ng=2      $ two lv cascode fingers
+XMbufh    ibuf     hcas     bufmid   vss      sg13_hv_nmos w=26u    l=1u     ng=5      $ shield, drain on vddio
+XMdumpc   dumpmid  scas     bufsrc   vss      sg13_lv_nmos w=20u    l=4u     ng=2      $ two lv cascode fingers
+XMdumph   vdd      hcas     dumpmid  vss      sg13_hv_nmos w=26u    l=1u     ng=5      $ shield, equal to the ibuf side
 
+.ends bias_open
+
+* -----------------------------------------------------------------------------
+* Closed block
+* -----------------------------------------------------------------------------
+
+.subckt bias iref ibp vcn vcp ibuf iload vdd vddio vss
+Xopen     iref ibp vcn vcp vcn vcp ibuf iload vdd vddio vss  bias_open
 .ends bias

@@ -69,6 +69,57 @@ def read_wrdata(path, names, stop_s, min_points=10):
     return record
 
 
+def read_named(path, stop_s=None, min_points=1):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale.
+
+    Names are taken from the header line, in lower case and with any v( )
+    removed. With stop_s the first column is time and must reach stop_s.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise RecordError(f"{path}: empty record")
+    names = [plain_name(name) for name in lines[0].split()]
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: not finite")
+        rows.append(values)
+    if len(rows) < min_points:
+        raise RecordError(f"{path}: {len(rows)} points, expected at least {min_points}")
+
+    data = np.array(rows)
+    record = {}
+    for index, name in enumerate(names):
+        # wrdata all repeats the scale as a vector of its own
+        if name in record and not np.array_equal(record[name], data[:, index]):
+            raise RecordError(f"{path}: two different columns named {name}")
+        record[name] = data[:, index]
+    if stop_s is not None:
+        time = data[:, 0]
+        if np.any(np.diff(time) <= 0):
+            raise RecordError(f"{path}: time does not increase")
+        if time[-1] < stop_s * (1 - 1e-6):
+            raise RecordError(f"{path}: record ends at {time[-1]:.4g} s, before the stop time {stop_s:.4g} s")
+    return record
+
+
+def plain_name(name):
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
 # -----------------------------------------------------------------------------
 # Edges
 # -----------------------------------------------------------------------------

@@ -2,225 +2,130 @@
 # startup.py    settling, offset and device stress of the startup bench
 # =============================================================================
 
-import math
-import os
 import re
 import sys
-from pathlib import Path
+
+import numpy as np
+
+from measure.record import RecordError, read_named, run_folder, run_post
+
+RAMP_END = 1e-6
+STOP = 21e-6
+SAMPLES = 1051
+QUIET = 5e-6
 
 ERROR_TOLERANCE = 2e-3
 OUTPUT_TOLERANCE = 0.01
 BIAS_OUTPUTS = ("vcn", "vcp", "ibp", "ibuf", "iload")
-DEVICE_CLASSES = {
-    "sg13_lv_nmos": "lv",
-    "sg13_lv_pmos": "lv",
-    "sg13_hv_nmos": "hv",
-    "sg13_hv_pmos": "hv",
-}
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SIGNALS = ("vdd", "vddio", "dum", "vctrl") + BIAS_OUTPUTS
 
-
-class StartupError(Exception):
-    pass
+DEVICE = re.compile(r"^\s*(?:\d+\s*:\s*)?(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S*:sg13g2_(lv|hv)_[np]mos",
+                    re.IGNORECASE)
 
 
 # -----------------------------------------------------------------------------
-# Deck and netlist
+# Records
 # -----------------------------------------------------------------------------
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*",
-                         text.strip().lower())
-    if not match:
-        raise StartupError(f"not a number: {text}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+def require(record, names, what):
+    missing = [name for name in names if name not in record]
+    if missing:
+        raise RecordError(f"{what} has no column {', '.join(missing)}")
 
 
-def spice_lines(path):
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        line = re.split(r"\s[$;]|^[$;]", raw)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line.strip())
-    return lines
+def read_run(folder):
+    record = read_named(folder / "startup.txt", STOP, SAMPLES)
+    require(record, ("time",) + SIGNALS, "startup.txt")
+    if len(record["time"]) != SAMPLES:
+        raise RecordError(f"startup.txt: {len(record['time'])} samples, the bench writes {SAMPLES}")
+    point = read_named(folder / "startup_op.txt")
+    require(point, SIGNALS, "startup_op.txt")
+    return record, {name: values[0] for name, values in point.items()}
 
 
-def deck_parameters(path):
-    values = {}
-    for line in spice_lines(path):
-        if line.lower().startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line[6:]):
-                try:
-                    values[name.lower()] = spice_number(value)
-                except StartupError:
-                    pass
-    for name in ("stop_time", "samples", "ramp_end"):
-        if name not in values:
-            raise StartupError(f"the deck states no {name}")
-    return values
+def check_ramp(record):
+    """The supply that starts at zero must reach full supply at RAMP_END."""
+    time = record["time"]
+    ramped = [name for name in ("vdd", "vddio") if abs(record[name][0]) < 1e-3 * record[name][-1]]
+    if len(ramped) != 1:
+        raise RecordError(f"expected one ramped supply, found {len(ramped)}")
+    supply = record[ramped[0]]
+    full = supply[-1]
+    half = np.interp(RAMP_END / 2, time, supply)
+    end = np.interp(RAMP_END, time, supply)
+    if abs(half - full / 2) > 0.02 * full or abs(end - full) > 0.01 * full:
+        raise RecordError(f"{ramped[0]} does not ramp to {full:.3g} V in {RAMP_END * 1e6:g} us")
+    return ramped[0]
 
 
-def instance_parts(line):
-    tokens = [token for token in line.split() if "=" not in token]
-    return tokens[0].lower(), [node.lower() for node in tokens[1:-1]], tokens[-1].lower()
-
-
-def read_subcircuits(paths):
-    subcircuits = {}
-    top = []
-    current = None
-    for path in paths:
-        for line in spice_lines(path):
-            word = line.split()[0].lower()
-            if word == ".subckt":
-                tokens = line.split()
-                current = (tokens[1].lower(), [port.lower() for port in tokens[2:] if "=" not in port], [])
-            elif word == ".ends":
-                subcircuits[current[0]] = current
-                current = None
-            elif word.startswith("x"):
-                (current[2] if current else top).append(instance_parts(line))
-    return subcircuits, top
-
-
-def flatten_devices(subcircuits, instances, nets=None, prefix=""):
-    devices = []
-    nets = nets or {}
-    for name, nodes, model in instances:
-        mapped = [nets.get(node, node if node == "0" else prefix + node) for node in nodes]
-        if model in DEVICE_CLASSES:
-            devices.append((prefix + name, DEVICE_CLASSES[model], mapped))
-        elif model in subcircuits:
-            _, ports, body = subcircuits[model]
-            inner = dict(zip(ports, mapped))
-            devices += flatten_devices(subcircuits, body, inner, prefix + name + ".")
-    return devices
-
-
-# -----------------------------------------------------------------------------
-# Waveform records
-# -----------------------------------------------------------------------------
-
-def read_record(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StartupError(f"missing record {path.name}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise StartupError(f"empty record {path.name}")
-    names = [name.lower() for name in lines[0].split()]
-    columns = [[] for _ in names]
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise StartupError(f"{path.name} line {number}: {len(fields)} fields, {len(names)} names")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise StartupError(f"{path.name} line {number}: garbled")
-        if not all(math.isfinite(value) for value in values):
-            raise StartupError(f"{path.name} line {number}: not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
-    return dict(zip(names, columns))
-
-
-def signal(record, name):
-    if name == "0":
-        return [0.0] * len(record["time"])
-    if name not in record:
-        raise StartupError(f"no waveform of {name}")
-    return record[name]
-
-
-def check_length(record, parameters):
-    time = record.get("time")
-    if time is None:
-        raise StartupError("record has no time column")
-    samples = int(round(parameters["samples"]))
-    stop = parameters["stop_time"]
-    if time[-1] < stop * (1 - 1e-6):
-        raise StartupError(f"record stops at {time[-1] * 1e6:.3f} us of {stop * 1e6:.3f} us")
-    if len(time) != samples:
-        raise StartupError(f"{len(time)} samples, the deck states {samples}")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise StartupError("time does not increase")
+def check_operating_point(record, point):
+    final_error = record["dum"][-1] - record["vctrl"][-1]
+    point_error = point["dum"] - point["vctrl"]
+    if abs(final_error - point_error) > ERROR_TOLERANCE:
+        raise RecordError(f"buffer error {final_error * 1e3:.2f} mV at the end, "
+                          f"{point_error * 1e3:.2f} mV at the operating point")
+    for name in BIAS_OUTPUTS:
+        final = record[name][-1]
+        if abs(final - point[name]) > OUTPUT_TOLERANCE * abs(point[name]):
+            raise RecordError(f"{name} ends at {final:.4f} V, operating point {point[name]:.4f} V")
 
 
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
 
-def settle_time(record, ramp_end):
+def settle_time(record):
+    """Time after the ramp until every trace stays within its tolerance."""
     time = record["time"]
-    error = [out - ctrl for out, ctrl in zip(signal(record, "dum"), signal(record, "vctrl"))]
-    traces = [(error, ERROR_TOLERANCE)]
-    for name in BIAS_OUTPUTS:
-        trace = signal(record, name)
-        traces.append((trace, OUTPUT_TOLERANCE * abs(trace[-1])))
+    traces = [(record["dum"] - record["vctrl"], ERROR_TOLERANCE)]
+    traces += [(record[name], OUTPUT_TOLERANCE * abs(record[name][-1])) for name in BIAS_OUTPUTS]
 
-    last_violation = -1
+    settled = time[0]
     for trace, tolerance in traces:
-        final = trace[-1]
-        for index in range(len(trace) - 1, -1, -1):
-            if abs(trace[index] - final) > tolerance:
-                last_violation = max(last_violation, index)
-                break
-    settled = time[last_violation + 1]
-    return max(0.0, settled - ramp_end)
+        outside = np.nonzero(np.abs(trace - trace[-1]) > tolerance)[0]
+        if len(outside):
+            settled = max(settled, time[outside[-1] + 1])
+    if settled > STOP - QUIET:
+        raise RecordError(f"not settled {QUIET * 1e6:g} us before the end of the run")
+    return settled - RAMP_END
 
 
-def check_operating_point(record, point):
-    final_error = record["dum"][-1] - record["vctrl"][-1]
-    point_error = signal(point, "dum")[0] - signal(point, "vctrl")[0]
-    if abs(final_error - point_error) > ERROR_TOLERANCE:
-        raise StartupError(f"buffer error {final_error * 1e3:.2f} mV at the end, "
-                           f"{point_error * 1e3:.2f} mV at the operating point")
-    for name in BIAS_OUTPUTS:
-        final = record[name][-1]
-        expected = signal(point, name)[0]
-        if abs(final - expected) > OUTPUT_TOLERANCE * abs(expected):
-            raise StartupError(f"{name} ends at {final:.4f} V, operating point {expected:.4f} V")
+def read_devices(path):
+    if not path.is_file():
+        raise RecordError(f"{path}: no such netlist")
+    devices = []
+    for line in path.read_text().splitlines():
+        match = DEVICE.match(line)
+        if match:
+            name, drain, gate, source, bulk, kind = match.groups()
+            devices.append((name.lower(), kind.lower(), [drain.lower(), gate.lower(), source.lower(), bulk.lower()]))
+    if not devices:
+        raise RecordError(f"{path}: no lv or hv transistor")
+    return devices
 
 
-def largest_stress(record, devices):
+def largest_stress(nodes, devices):
+    """Largest voltage between any two terminals of any lv and any hv device."""
     stress = {"lv": 0.0, "hv": 0.0}
-    for _, kind, nodes in devices:
-        traces = [signal(record, node) for node in nodes]
-        for first in range(len(traces)):
-            for second in range(first + 1, len(traces)):
-                span = max(abs(a - b) for a, b in zip(traces[first], traces[second]))
-                stress[kind] = max(stress[kind], span)
+    zero = np.zeros_like(nodes["time"])
+    for name, kind, terminals in devices:
+        missing = [node for node in terminals if node != "0" and node not in nodes]
+        if missing:
+            raise RecordError(f"no waveform of {missing[0]} ({name})")
+        traces = np.array([zero if node == "0" else nodes[node] for node in terminals])
+        span = np.max(traces.max(axis=0) - traces.min(axis=0))
+        stress[kind] = max(stress[kind], span)
     return stress
 
 
-def measure(folder):
-    folder = Path(folder)
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise StartupError("missing run.sp")
-    parameters = deck_parameters(deck)
-    record = read_record(folder / "startup.txt")
-    point = read_record(folder / "startup_op.txt")
-    check_length(record, parameters)
-    for name in ("dum", "vctrl") + BIAS_OUTPUTS:
-        signal(record, name)
+def figures(folder):
+    record, point = read_run(folder)
+    check_ramp(record)
     check_operating_point(record, point)
-
-    netlists = [path for path in (folder / "cells.spice", deck) if path.is_file()]
-    subcircuits, top = read_subcircuits(netlists)
-    devices = flatten_devices(subcircuits, top)
-    if not devices:
-        raise StartupError("no lv or hv device found in the netlist")
-    stress = largest_stress(record, devices)
-
+    nodes = read_named(folder / "startup_nodes.txt", STOP, SAMPLES)
+    stress = largest_stress(nodes, read_devices(folder / "startup_devices.txt"))
     return {
-        "settle_us": round(settle_time(record, parameters["ramp_end"]) * 1e6, 6),
+        "settle_us": settle_time(record) * 1e6,
         "offset_mv": (record["dum"][-1] - record["vctrl"][-1]) * 1e3,
         "vmax_lv": stress["lv"],
         "vmax_hv": stress["hv"],
@@ -228,18 +133,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("startup: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(folder)
-    except (StartupError, OSError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return run_post("startup", lambda: figures(run_folder()))
 
 
 if __name__ == "__main__":
