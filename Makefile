@@ -5,7 +5,11 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing stimulus sim test unit signoff inl-tight mismatch-300 clean
+.PHONY: all sizing stimulus sim test unit signoff inl-tight mismatch-300 crossings clean
+
+CROSSING_CORNERS := slow_cold_high slow_hot_low fast_hot_low fast_cold_high \
+                    typical_wcs typical_bcs slow_bcs fast_wcs
+CROSSING_BENCHES := buffer regulator startup drive wide
 
 all: sizing stimulus
 
@@ -32,6 +36,20 @@ inl-tight: stimulus
 
 mismatch-300:
 	signoff sim signoff/drumcp.toml mismatch --corner tt --samples 300 | tee build/mismatch-300.log
+
+# Each block's shortest bench at the crossings of the ranges, outside CI;
+# make -j2 crossings runs two benches side by side.
+crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
+	$(PYTHON) doc/crossings_table.py $(CROSSING_BENCHES)
+
+crossings-%: stimulus
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+		echo "signoff sim crossings/drumcp.toml $* --corner $$corner"; \
+		rm -f build/crossings/$*.$$corner.csv; \
+		signoff sim crossings/drumcp.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; \
+		cp build/signoff/crossings.sim.$*/spec/values.csv build/crossings/$*.$$corner.csv || echo "no values at $$corner"; \
+	done
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -2,8 +2,9 @@
 * =============================================================================
 * freq.sp    frequency detection at fref with div at ratio x fref
 * =============================================================================
-* 36 reference cycles after a 5 ns start (5 warm-up, 30 measured), stop at
-* 5 ns + 36 / fref. The post reads freq.dat. fref and ratio come from the row.
+* 13 reference cycles after a 5 ns start (2 warm-up, then 10 measured, two
+* whole beats of a clock 20 % off), stop at 5 ns + 13 / fref. The post reads
+* freq.dat. fref and ratio come from the row.
 
 .include cells/drumcp.spice
 .include benches/frame.spice
@@ -24,7 +25,7 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
 * TSPC nodes have no DC path at the operating point
 .ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0
-.tran 50p {5n + 36 / fref}
+.tran 50p {5n + 13 / fref}
 
 .control
 save v(ref) v(div) i(vhold)

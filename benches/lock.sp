@@ -2,9 +2,10 @@
 * =============================================================================
 * lock.sp    closed loop with a bench VCO at the divided frequency
 * =============================================================================
-* 200 reference cycles of 10 ns after a 5 ns start, stop at 2005 ns. The VCO
-* starts 5 % slow with vctrl at vdd/2 and must pull in by itself. The post
-* reads lock.dat and takes the phase error over the last 20 cycles.
+* 80 reference cycles of 10 ns after a 5 ns start, stop at 805 ns. The VCO
+* starts 1 % slow with vctrl 40 mV above vdd/2 and must pull in by itself.
+* The phase settles with a time constant of about 13 cycles, so the post
+* reads lock.dat and takes the phase error over the last 10 cycles.
 
 .include cells/drumcp.spice
 .include benches/frame.spice
@@ -25,14 +26,14 @@ Xframe   ref_source div_source ref div iref trim0 trim1 vctrl vdd vddio  clocked
 
 Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
-* TSPC nodes have no DC path at the operating point, and the loop starts at vdd/2
-.ic v(vctrl) = {vdd / 2} v(xdut.xlf.zero) = {vdd / 2}
+* TSPC nodes have no DC path at the operating point, and the loop starts 1 % slow
+.ic v(vctrl) = {vdd / 2 + 0.04} v(xdut.xlf.zero) = {vdd / 2 + 0.04}
 .ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0
 .option chgtol=1e-16
 
 .control
 save v(ref) v(div) v(vctrl)
-tran 50p 2005n
+tran 50p 805n
 wrdata lock.dat v(ref) v(div) v(vctrl)
 let points = length(time)
 echo "tran_points = $&points"

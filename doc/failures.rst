@@ -101,6 +101,42 @@ Plain followers on vcn and vcp with 30 uA standing moved by -22 mV and
 work at slow, where vcp is about 0.46 V and its gate would have to go below
 ground. Both lines are now regulated by hv error amplifiers on vddio.
 
+3.2 Reference diode with no defined state
+-----------------------------------------
+
+With tt transistors and wcs passives the startup bench found no operating
+point: dynamic gmin, true gmin and source stepping failed, and the poly
+resistors reported terminal voltages beyond vmax on the way. The reference
+diode was cascoded, and its cascode took its gate from ncas, a level made
+from the reference's own current, so iref was defined only through that
+loop. The reference is now a plain diode, and every cascode level hangs from
+it. The old circuit with only that change found its operating point at the
+same crossing.
+
+3.3 vcp line oscillated after a vddio ramp
+------------------------------------------
+
+At ff, -40 C, 1.32 V and 3.6 V, with vdd already on, vcp swung by +-19 mV
+around 0.738 V for the whole run after vddio ramped. Each line had a Miller
+compensated output device and a second output path, a chain of mirrors from
+the amplifier's output to a device of the other polarity. That chain's poles
+lay outside the compensated loop and are the likely cause; no loop-gain run
+of the old line was made. Each line now has one output device driven by
+its amplifier (a push source on vcn, a pull sink on vcp) and a fixed current
+the other way, so the Miller loop has one pole at its output. The regulator
+bench opens each loop at its sense input with the pump held in each steering
+state.
+
+3.4 Pump bias current moved with the corner
+-------------------------------------------
+
+The ibp sink gave 10.04, 10.18 and 10.39 uA at slow, tt and fast against
+9.99, 10.06 and 10.11 uA of reference, because its short cascode let the
+sink's drain follow the pump's diode voltage. Every sink is now a unit with
+a long cascode whose gate comes from a replica stack, so its drain sits at
+the reference diode's voltage. The regulator bench prints each sink against
+the reference diode.
+
 4 Whole circuit
 ===============
 

@@ -9,8 +9,8 @@ from measure.charge import integrate
 from measure.record import RecordError, read_wrdata, require_edges, rising_edges, run_folder, run_post
 
 ICP = 50e-6
-WARMUP = 5
-MEASURED = 30
+WARMUP = 2
+MEASURED = 10
 FIRST_EDGE = 5e-9
 
 

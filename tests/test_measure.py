@@ -278,18 +278,18 @@ def lock_record(errors):
             "div": synth.clock(time, div_edges, half), "vctrl": np.full_like(time, 0.6)}
 
 
-@pytest.mark.parametrize("where", [-20, -1])
-def test_lock_worst_of_last_twenty_in_both_orders(where):
+@pytest.mark.parametrize("where", [-lock.LAST, -1])
+def test_lock_worst_of_last_cycles_in_both_orders(where):
     errors = np.full(lock.CYCLES, 10e-12)
-    errors[:100] = 2e-9
+    errors[:lock.CYCLES // 2] = 2e-9
     errors[where] = -35e-12
     values = lock.figures(lock_record(errors))
     assert values["phase_error_ps"] == pytest.approx(35, abs=1)
 
 
-def test_lock_ignores_errors_before_the_last_twenty():
+def test_lock_ignores_errors_before_the_last_cycles():
     errors = np.full(lock.CYCLES, 10e-12)
-    errors[-21] = 3e-9
+    errors[-lock.LAST - 1] = 3e-9
     assert lock.figures(lock_record(errors))["phase_error_ps"] == pytest.approx(10, abs=1)
 
 
