@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing stimulus sim test unit signoff inl-tight mismatch-300 clean
+.PHONY: all sizing stimulus sim layout test unit signoff inl-tight mismatch-300 clean
 
 all: sizing stimulus
 
@@ -34,6 +34,14 @@ mismatch-300:
 	signoff sim signoff/drumcp.toml mismatch --corner tt --samples 300 | tee build/mismatch-300.log
 
 # -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) -m layout.core --png
+	$(PYTHON) -m layout.rules build/layout/core.gds
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
@@ -42,7 +50,7 @@ test: sizing unit signoff
 unit: stimulus
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus
+signoff: stimulus layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
