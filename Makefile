@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing stimulus sim layout test unit signoff inl-tight mismatch-300 clean
+.PHONY: all sizing stimulus sim layout lvs-kit test unit signoff inl-tight mismatch-300 clean
 
 all: sizing stimulus
 
@@ -37,9 +37,19 @@ mismatch-300:
 # Layout
 # -----------------------------------------------------------------------------
 
+KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+
 layout:
 	$(PYTHON) -m layout.core --png
 	$(PYTHON) -m layout.rules build/layout/core.gds
+
+# The kit's script exits 0 on a mismatch, so its summary is read.
+lvs-kit: layout
+	$(PYTHON) -m layout.cdl build/layout/core.cdl
+	rm -rf build/layout/lvs
+	$(PYTHON_EXE) $(KIT_LVS) --layout=build/layout/core.gds --netlist=build/layout/core.cdl \
+		--topcell=core --run_dir=build/layout/lvs > build/layout/lvs-kit.log 2>&1
+	grep -q "PASS (netlists match)" build/layout/lvs-kit.log
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
