@@ -72,25 +72,32 @@ WELL_MARGIN  = 0.40
 # -----------------------------------------------------------------------------
 
 def read_subcircuits(paths):
-    """Subcircuits by name: ports and element lines."""
-    subcircuits, current = {}, None
+    """Subcircuits by name: ports and element lines, each with its section.
+
+    A section starts at a ruled comment line.
+    """
+    subcircuits, current, section = {}, None, 0
     for path in paths:
         lines = []
         for raw in path.read_text().splitlines():
             line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
             if line.startswith("+") and lines:
                 lines[-1] += " " + line[1:]
+            elif re.match(r"\*\s*[-=]{20}", line):
+                lines.append("*section")
             elif line and not line.startswith("*"):
                 lines.append(line)
         for line in lines:
             words = line.split()
             keyword = words[0].lower()
-            if keyword == ".subckt":
+            if keyword == "*section":
+                section += 1
+            elif keyword == ".subckt":
                 current = subcircuits.setdefault(words[1], {"ports": words[2:], "elements": []})
             elif keyword == ".ends":
                 current = None
             elif current is not None:
-                current["elements"].append(words)
+                current["elements"].append((section, words))
     return subcircuits
 
 
@@ -98,7 +105,7 @@ def flatten(subcircuits, name, nets, path=""):
     """Devices of a subcircuit as (path, model, terminal nets, parameters)."""
     local = dict(zip(subcircuits[name]["ports"], nets))
     devices = []
-    for words in subcircuits[name]["elements"]:
+    for section, words in subcircuits[name]["elements"]:
         positional = [word for word in words[1:] if "=" not in word]
         params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
         if words[0][0].upper() != "X":
@@ -109,6 +116,7 @@ def flatten(subcircuits, name, nets, path=""):
             devices += flatten(subcircuits, model, connected, f"{path}{words[0]}/")
         elif model in MODELS:
             drain, gate, source, bulk = connected
+            params["section"] = section
             devices.append((f"{path}{words[0]}", MODELS[model],
                             {"d": drain, "g": gate, "s": source, "b": bulk}, params))
         else:
@@ -278,10 +286,11 @@ def build_rows(devices, cells):
         return (device[0], (device[1], key_of(device[3])), device[2])
 
     def logic_pairs(chosen):
-        """Cut the devices in file order, so that a gate's two halves share a pair."""
+        """Cut the devices in file order at each section and where a row is full."""
         pairs, pair, widths = [], ([], []), {"nmos": 0.0, "pmos": 0.0}
-        for device in chosen:
-            if widths[device[1]] + width(device) > ROW_WIDTH:
+        for index, device in enumerate(chosen):
+            new_section = index and device[3]["section"] != chosen[index - 1][3]["section"]
+            if widths[device[1]] + width(device) > ROW_WIDTH or (new_section and any(pair)):
                 pairs.append(pair)
                 pair, widths = ([], []), {"nmos": 0.0, "pmos": 0.0}
             pair[device[1] == "pmos"].append(entry(device))
