@@ -155,6 +155,7 @@ echo "iup_ua = $&iup_mid"
 echo "idn_ua = $&idn_mid"
 echo "window_pct = $&window"
 echo "mid_pct = $&middle"
+rusage time
 .endc
 
 .end

@@ -56,6 +56,7 @@ echo "out_pa = $&density"
 op
 let state = (v(xdut.gate_up_out) lt v(xdut.gate_up_dum)) * (v(xdut.gate_dn_dum) gt v(xdut.gate_dn_out))
 echo "state_up = $&state"
+rusage time
 .endc
 
 .end
