@@ -207,5 +207,11 @@ The inl run with reltol 1e-5 and a 1 ps largest step (``make inl-tight``)
 stopped with "timestep too small" at 554.975 ns (tt), with and without
 maxord=2, after about 25 minutes. That instant starts an edge of both clocks
 at zero phase, where the reference PULSE and the divided clock's PWL break
-together. No fix is in yet. Writing the reference as a PWL from the same
-times is the next try, and the run stays on the pending list.
+together. Two more tries stopped at the same instant. With both clocks
+written as PWL from the same rounded times, so that the coincident edges
+give one breakpoint, the run stopped after about 24 minutes with a timestep
+of 1.25e-24 s and the trouble node v.xframe.xiref.vset#branch, the branch
+current of the reference diode's own supply. With itl4=100 added, it stopped
+in the same way. The step at the stop is below the resolution of a time near
+555 ns (about 1e-22 s), so ngspice cannot step past that edge once it cuts
+the step there. The run stays on the pending list.
