@@ -29,7 +29,25 @@ SOURCE_ROWS = {
     "p_source":  ["Dp1", "XMup1", "XMup2", "XMpd", "XMup3", "XMup4", "XMup5", "Dp2"],
 }
 
+# source rows beside the axis, from the axis outward, UP side first
+SOURCE_LEVELS = [("p_cascode", "n_cascode"), ("p_source", "n_source")]
+
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+# -----------------------------------------------------------------------------
+# Mirror: sections drawn as images of each other about the axis
+# -----------------------------------------------------------------------------
+
+# From the axis outward, UP side first. A section belongs to the pair whose
+# text starts its title. Every other device lies beyond the NMOS source.
+MIRRORED = [
+    ("Reference flip-flop", "Divided-clock flip-flop"),
+    ("UP steering",         "DN steering"),
+    ("UP cascode gate",     "DN cascode gate"),
+]
+
+# name parts that swap between the sides
+SWAP = {"up": "dn", "dn": "up", "ref": "div", "div": "ref"}
 
 # -----------------------------------------------------------------------------
 # Layers and rule values (um)
@@ -57,6 +75,8 @@ STUB         = 0.20
 TRACK        = 0.30
 PITCH        = 0.60
 BAR_OVERHANG = 0.10
+GATE_BAR     = 0.20
+GATE_TOP     = 0.60
 GATE_VIA     = 0.40
 STACK_PAD    = (0.28, 0.52)
 TIE_HEIGHT   = 0.50
@@ -65,6 +85,7 @@ ROW_GAP      = 0.80
 ROW_WIDTH    = 60.0
 CHANNEL_MIN  = 2.40
 WELL_MARGIN  = 0.40
+HALF_GAP     = 0.30
 
 
 # -----------------------------------------------------------------------------
@@ -74,31 +95,53 @@ WELL_MARGIN  = 0.40
 def read_subcircuits(paths):
     """Subcircuits by name: ports and element lines, each with its section.
 
-    A section starts at a ruled comment line.
+    A section is named by the comment line under a ruled line.
     """
-    subcircuits, current, section = {}, None, 0
+    subcircuits = {}
     for path in paths:
-        lines = []
+        entries = []
         for raw in path.read_text().splitlines():
             line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif re.match(r"\*\s*[-=]{20}", line):
-                lines.append("*section")
-            elif line and not line.startswith("*"):
-                lines.append(line)
-        for line in lines:
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == "*section":
-                section += 1
-            elif keyword == ".subckt":
-                current = subcircuits.setdefault(words[1], {"ports": words[2:], "elements": []})
-            elif keyword == ".ends":
-                current = None
-            elif current is not None:
-                current["elements"].append((section, words))
+            if re.match(r"\*\s*[-=]{20}", line):
+                entries.append(["rule", ""])
+            elif line.startswith("*"):
+                entries.append(["comment", line.lstrip("*").strip()])
+            elif line.startswith("+") and entries and entries[-1][0] == "element":
+                entries[-1][1] += " " + line[1:]
+            elif line:
+                entries.append(["element", line])
+
+        current, section, state = None, path.stem, None
+        for kind, line in entries:
+            if kind == "rule":
+                state = None if state == "titled" else "open"
+            elif kind == "comment":
+                if state == "open" and line:
+                    section, state = line, "titled"
+                continue
+            else:
+                state = None
+                words = line.split()
+                keyword = words[0].lower()
+                if keyword == ".subckt":
+                    current = subcircuits.setdefault(words[1], {"ports": words[2:], "elements": []})
+                elif keyword == ".ends":
+                    current = None
+                elif current is not None:
+                    current["elements"].append((section, words))
     return subcircuits
+
+
+def mirror_name(net):
+    return re.sub(r"[^/_]+", lambda part: SWAP.get(part.group(0).lower(), part.group(0)), net)
+
+
+def side_of(nets, default):
+    """The side whose name parts the nets carry most often."""
+    parts = [part.lower() for net in nets for part in re.split(r"[/_]", net)]
+    up = sum(part in ("up", "ref") for part in parts)
+    dn = sum(part in ("dn", "div") for part in parts)
+    return "up" if up > dn else "dn" if dn > up else default
 
 
 def flatten(subcircuits, name, nets, path=""):
@@ -206,21 +249,23 @@ def tie(cell, kind, x1, x2, y):
 # -----------------------------------------------------------------------------
 
 def draw_row(cells, row, name):
-    """Place devices from the left in a cell of their own.
+    """Place devices from the left with the tops of their active areas on y = 0.
 
-    Returns the cell, its terminals and its height. A terminal is (net, x, y),
-    the foot of the stub that leaves the row for the net's track. Each gate
-    gets a poly bar beyond its fingers, and its bus leaves the device on the
-    right so that its stub clears the strips.
+    Returns the cell, its terminals, its right end and its depth below y = 0.
+    A terminal is (net, x, y), the foot of the stub that leaves the row for
+    the net's track. Since every terminal lies at the top, equal devices get
+    equal stubs in rows of any depth. Each gate gets a poly bar above its
+    fingers up to GATE_TOP, and its bus leaves the device on the right so that
+    its stub clears the strips.
     """
     cell_row = gdstk.Cell(name)
-    x = 0.0
-    terminals, height = [], 0.0
+    x, depth = 0.0, 0.0
+    terminals = []
     for _, key, nets in row:
         cell = cells[key]
         activ = max(layer_boxes(cell, ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
-        shift = x - activ[0]
-        cell_row.add(gdstk.Reference(cell, (shift, -activ[1])))
+        shift, lift = x - activ[0], -activ[3]
+        cell_row.add(gdstk.Reference(cell, (shift, lift)))
         gates = layer_boxes(cell, GATPOLY)
         strips = sorted({(box[0], box[2]): box for box in layer_boxes(cell, METAL1)}.values())
 
@@ -228,38 +273,42 @@ def draw_row(cells, row, name):
         for index, (sx1, sy1, sx2, sy2) in enumerate(strips):
             net = nets["s"] if index % 2 == 0 else nets["d"]
             xc = shift + (sx1 + sx2) / 2
-            yc = max(sy1 + PAD_HEIGHT / 2, sy2 - 0.2)
+            yc = max(sy1 + PAD_HEIGHT / 2, sy2 - 0.2) + lift
             via1(cell_row, xc, yc)
             terminals.append((net, xc, yc))
 
         # poly bar and gate bus
-        bar = (activ[3] + 0.20, activ[3] + 0.60)
-        rect(cell_row, GATPOLY, shift + gates[0][0] - BAR_OVERHANG, gates[0][3],
-             shift + gates[-1][2] + BAR_OVERHANG, bar[1])
+        rect(cell_row, GATPOLY, shift + gates[0][0] - BAR_OVERHANG, gates[0][3] + lift,
+             shift + gates[-1][2] + BAR_OVERHANG, GATE_TOP)
         for gx1, _, gx2, _ in gates:
             middle = shift + (gx1 + gx2) / 2
-            rect(cell_row, CONT, middle - CONT_SIZE / 2, bar[0] + 0.12, middle + CONT_SIZE / 2, bar[0] + 0.28)
+            rect(cell_row, CONT, middle - CONT_SIZE / 2, GATE_BAR + 0.12, middle + CONT_SIZE / 2, GATE_BAR + 0.28)
         xv = x + (activ[2] - activ[0]) + GATE_VIA
-        rect(cell_row, METAL1, shift + gates[0][0] - BAR_OVERHANG, bar[0] + 0.06, xv + 0.15, bar[0] + 0.34)
-        via1(cell_row, xv, bar[0] + 0.20)
-        terminals.append((nets["g"], xv, bar[0] + 0.20))
+        rect(cell_row, METAL1, shift + gates[0][0] - BAR_OVERHANG, GATE_BAR + 0.06, xv + 0.15, GATE_BAR + 0.34)
+        via1(cell_row, xv, GATE_BAR + 0.20)
+        terminals.append((nets["g"], xv, GATE_BAR + 0.20))
 
-        height = max(height, activ[3] + 0.60)
+        depth = max(depth, activ[3] - activ[1])
         x = xv + 0.15 + ROW_GAP
-    return cell_row, terminals, x - ROW_GAP, height
+    return cell_row, terminals, x - ROW_GAP, depth
 
 
 def key_of(params):
     return tuple(sorted((name, params[name]) for name in ("w", "l", "ng")))
 
 
-def build_rows(devices, cells):
-    """Stack from the bottom as (rows, tie kind, bulk); a pair shares a channel.
+# -----------------------------------------------------------------------------
+# Levels: slots of the two halves, from the axis outward
+# -----------------------------------------------------------------------------
 
-    The NMOS source array and its cascodes lie at the bottom, the PMOS ones
-    at the top. Between them the logic stands in pairs, an NMOS row under its
+def build_levels(devices, cells):
+    """Pairs of slots (UP, DN) at equal distance from the axis.
+
+    A slot is (kind, rows, bulk): kind "pair" holds an NMOS row under its
     channel and a flipped PMOS row over it, so that most of its nets need one
-    track. PMOS on a bulk other than vdd gets rows and a well of its own.
+    track; kind "row" holds one row on its bulk. A row is a list of (name,
+    cell key, nets). A slot missing on one side is None. PMOS on a bulk other
+    than vdd gets a row and a well of its own.
     """
     by_name = {path.split("/")[-1]: (path, kind, nets, params) for path, kind, nets, params in devices
                if path.startswith("Xcp/")}
@@ -285,35 +334,57 @@ def build_rows(devices, cells):
     def entry(device):
         return (device[0], (device[1], key_of(device[3])), device[2])
 
-    def logic_pairs(chosen):
-        """Cut the devices in file order at each section and where a row is full."""
-        pairs, pair, widths = [], ([], []), {"nmos": 0.0, "pmos": 0.0}
-        for index, device in enumerate(chosen):
-            new_section = index and device[3]["section"] != chosen[index - 1][3]["section"]
+    def slots(chosen, cut_sections):
+        """Pairs cut in file order where a row is full, then well rows."""
+        paired = [device for device in chosen if device[1] == "nmos" or device[2]["b"] == "vdd"]
+        result, pair, widths = [], ([], []), {"nmos": 0.0, "pmos": 0.0}
+        for index, device in enumerate(paired):
+            new_section = cut_sections and index and device[3]["section"] != paired[index - 1][3]["section"]
             if widths[device[1]] + width(device) > ROW_WIDTH or (new_section and any(pair)):
-                pairs.append(pair)
+                result.append(("pair", list(pair), None))
                 pair, widths = ([], []), {"nmos": 0.0, "pmos": 0.0}
             pair[device[1] == "pmos"].append(entry(device))
             widths[device[1]] += width(device)
-        return pairs + [pair]
+        if any(pair):
+            result.append(("pair", list(pair), None))
+        wells = [device for device in chosen if device not in paired]
+        for bulk in sorted({device[2]["b"] for device in wells}):
+            result.append(("row", [[entry(device) for device in wells if device[2]["b"] == bulk]], bulk))
+        return result
 
-    source = {name: source_row(names) for name, names in SOURCE_ROWS.items()}
-    stack = [([source["n_source"]], "vss"), ([source["n_cascode"]], "vss")]
-    rest = [device for device in devices if device[0] not in placed]
+    def match(up, dn):
+        levels = []
+        for kind in ("pair", "row"):
+            sides = [[slot for slot in side if slot[0] == kind] for side in (up, dn)]
+            for index in range(max(map(len, sides))):
+                levels.append(tuple(side[index] if index < len(side) else None for side in sides))
+        return levels
 
-    for path, kind, nets, _ in rest:
+    for path, kind, nets, _ in devices:
         if kind == "nmos" and nets["b"] != "vss":
             raise SystemExit(f"{path}: NMOS bulk {nets['b']}, the substrate is vss")
-    paired = [device for device in rest if device[1] == "nmos" or device[2]["b"] == "vdd"]
-    for nmos, pmos in logic_pairs(paired):
-        stack.append(([row for row in (nmos, pmos) if row], "vss" if nmos else "vdd"))
-    wells = [device for device in rest if device not in paired]
-    for bulk in sorted({device[2]["b"] for device in wells}):
-        row = [entry(device) for device in wells if device[2]["b"] == bulk]
-        stack.append(([row], bulk))
 
-    stack += [([source["p_cascode"]], "vdd"), ([source["p_source"]], "vdd")]
-    return stack
+    source = [(("row", [source_row(SOURCE_ROWS[up])], "vdd"), ("row", [source_row(SOURCE_ROWS[dn])], "vss"))
+              for up, dn in SOURCE_LEVELS]
+
+    levels = []
+    for titles in MIRRORED:
+        sides = {"up": [], "dn": []}
+        for device in devices:
+            section = device[3]["section"].lower()
+            if device[0] in placed or not section.startswith(tuple(title.lower() for title in titles)):
+                continue
+            default = "up" if section.startswith(titles[0].lower()) else "dn"
+            sides[side_of(device[2].values(), default)].append(device)
+            placed.add(device[0])
+        if not sides["up"] or not sides["dn"]:
+            raise SystemExit(f"no devices on one side of sections {titles}")
+        levels += match(slots(sides["up"], False), slots(sides["dn"], False))
+    levels += source
+
+    rest = [device for device in devices if device[0] not in placed]
+    levels += [(None, slot) for slot in slots(rest, True)]
+    return levels
 
 
 # -----------------------------------------------------------------------------
@@ -337,6 +408,122 @@ def stub(cell, layer, via, x, y, track_y):
 
 
 # -----------------------------------------------------------------------------
+# Halves
+# -----------------------------------------------------------------------------
+
+def place_level(library, halves, cells, index, level, y, tracks, ties):
+    """Draw one level into both halves from y; return where the next starts.
+
+    Both slots get the depths and track order of the larger, so that the
+    channels, stubs and tracks of mirrored nets lie at the same distance from
+    the axis. A DN net takes the track of its UP image where the UP slot has
+    that net.
+    """
+    kind = next(slot[0] for slot in level if slot is not None)
+    drawn = []
+    for side, slot in zip(("up", "dn"), level):
+        rows = slot[1] if slot else ([], []) if kind == "pair" else [[]]
+        drawn.append([draw_row(cells, row, f"{side}{index}_{number}") if row else None
+                      for number, row in enumerate(rows)])
+        for row in drawn[-1]:
+            if row:
+                library.add(row[0])
+    depths = [max((side[number][3] for side in drawn if side[number]), default=0.0)
+              for number in range(len(drawn[0]))]
+
+    up_nets = [net for row in drawn[0] if row for net, _, _ in row[1]]
+    keys = {side: {} for side in ("up", "dn")}
+    for net in up_nets:
+        keys["up"][net] = net
+    for row in drawn[1]:
+        for net, _, _ in row[1] if row else []:
+            keys["dn"][net] = mirror_name(net) if mirror_name(net) in keys["up"] else net
+    order = list(dict.fromkeys(list(keys["up"].values()) + list(keys["dn"].values())))
+
+    if kind == "pair":
+        origin = y + TIE_HEIGHT + TIE_GAP + depths[0]
+        channel = origin + GATE_TOP + 0.6
+        channel_top = channel + max(len(order) * PITCH, CHANNEL_MIN)
+        flipped = channel_top + 0.6 + GATE_TOP
+        tie_top = flipped + depths[1] + TIE_GAP
+        frames = [(origin, False, METAL4, VIA3), (flipped, True, METAL2, VIA2)]
+        following = tie_top + TIE_HEIGHT + 1.0 + 0.6
+    else:
+        lone = any(slot and slot[2] != "vss" for slot in level)
+        tie_y = y + (1.0 if lone else 0.0)
+        origin = tie_y + TIE_HEIGHT + TIE_GAP + depths[0]
+        channel = origin + GATE_TOP + 0.6
+        following = channel + max(len(order) * PITCH, CHANNEL_MIN) + 0.6
+        frames = [(origin, False, METAL2, VIA2)]
+
+    for side, slot, rows in zip(("up", "dn"), level, drawn):
+        if slot is None:
+            continue
+        cell = halves[side]
+        feet = []
+        for (row_y, flip, layer, via), row in zip(frames, rows):
+            if row is None:
+                continue
+            cell_row, terminals, right, _ = row
+            cell.add(gdstk.Reference(cell_row, (0, row_y), x_reflection=flip))
+            for net, tx, ty in terminals:
+                foot_y = row_y - ty if flip else row_y + ty
+                feet.append((net, tx, foot_y, layer, via))
+                if layer == METAL4:
+                    stack_up(cell, tx, foot_y)
+
+            # ties and wells
+            if kind == "pair" and not flip:
+                ties.append((side, "ptap", "vss", y, right))
+            elif kind == "pair":
+                ties.append((side, "ntap", "vdd", tie_top, right))
+                rect(cell, NWELL, -0.5 - WELL_MARGIN, row_y - GATE_TOP, right + 0.5 + WELL_MARGIN,
+                     tie_top + TIE_HEIGHT + WELL_MARGIN)
+            elif slot[2] == "vss":
+                ties.append((side, "ptap", "vss", tie_y, right))
+            else:
+                ties.append((side, "ntap", slot[2], tie_y, right))
+                rect(cell, NWELL, -0.5 - WELL_MARGIN, tie_y - WELL_MARGIN, right + 0.5 + WELL_MARGIN,
+                     row_y + GATE_TOP)
+
+        for net in dict.fromkeys(foot[0] for foot in feet):
+            track_y = channel + order.index(keys[side][net]) * PITCH
+            xs = [foot[1] for foot in feet if foot[0] == net]
+            tracks.append({"side": side, "net": net, "x1": min(xs), "x2": max(xs), "y": track_y,
+                           "group": (index, keys[side][net])})
+            for name, tx, ty, layer, via in feet:
+                if name == net:
+                    stub(cell, layer, via, tx, ty, track_y)
+    return following
+
+
+def spine_columns(tracks, ties):
+    """Spine x of every net with more than one track or a tie.
+
+    A net whose tracks lie in one half shares its column with its image in
+    the other half, so both see the same neighbours. These columns lie next
+    to the rows, the nets that cross the axis further out.
+    """
+    points = {}
+    for track in tracks:
+        points.setdefault(track["net"], []).append(track["side"])
+    for side, _, bulk, _, _ in ties:
+        points.setdefault(bulk, []).extend([side, side])
+    spined = {net for net, sides in points.items() if len(sides) > 1}
+    local = {net: sides[0] for net, sides in points.items() if net in spined and len(set(sides)) == 1}
+
+    columns = []
+    for net in sorted(local, key=lambda net: (local[net] != "up", net)):
+        image = mirror_name(net)
+        if local[net] == "up" and local.get(image) == "dn":
+            columns.append([net, image])
+        elif not (local[net] == "dn" and local.get(image) == "up"):
+            columns.append([net])
+    columns += [[net] for net in sorted(spined - set(local))]
+    return {net: -2.0 - index * PITCH for index, column in enumerate(columns) for net in column}
+
+
+# -----------------------------------------------------------------------------
 # Assembly
 # -----------------------------------------------------------------------------
 
@@ -350,84 +537,53 @@ def build(path):
     for cell in cells.values():
         library.add(cell)
     top = library.new_cell("core")
+    halves = {side: library.new_cell(f"core_{side}") for side in ("up", "dn")}
 
-    # rows upward: tie, row, channel and, in a pair, the flipped PMOS row and its tie
-    y = 0.0
-    tracks, ties = {}, []
-    for index, (rows, bulk) in enumerate(build_rows(devices, cells)):
-        drawn = [draw_row(cells, row, f"row{index}_{side}") for side, row in enumerate(rows)]
-        for cell_row, *_ in drawn:
-            library.add(cell_row)
-        lone_pmos = len(rows) == 1 and bulk != "vss"
-        well_gap = 1.0 if lone_pmos or len(rows) == 2 else 0.0
-        y += well_gap if lone_pmos else 0.0
-        ties.append(("ntap" if lone_pmos else "ptap", bulk, y, drawn[0][2]))
-        y0 = y + TIE_HEIGHT + TIE_GAP
-        cell_row, terminals, right, height = drawn[0]
-        top.add(gdstk.Reference(cell_row, (0, y0)))
-        feet = [(net, tx, y0 + ty, METAL2, VIA2) for net, tx, ty in terminals]
-        if lone_pmos:
-            rect(top, NWELL, -0.5 - WELL_MARGIN, y - WELL_MARGIN, right + 0.5 + WELL_MARGIN, y0 + height)
-        channel = y0 + height + 0.6
+    # levels outward from the axis; the DN half is drawn upward and reflected
+    tracks, ties = [], []
+    y = HALF_GAP
+    for index, level in enumerate(build_levels(devices, cells)):
+        y = place_level(library, halves, cells, index, level, y, tracks, ties)
+    top.add(gdstk.Reference(halves["up"]))
+    top.add(gdstk.Reference(halves["dn"], x_reflection=True))
 
-        # the NMOS row of a pair reaches its tracks on Metal4
-        if len(rows) == 2:
-            feet = [(net, tx, ty, METAL4, VIA3) for net, tx, ty, _, _ in feet]
-            for net, tx, ty, _, _ in feet:
-                stack_up(top, tx, ty)
-
-        nets = list(dict.fromkeys([foot[0] for foot in feet] +
-                                  [net for net, _, _ in (drawn[1][1] if len(rows) == 2 else [])]))
-        channel_top = channel + max(len(nets) * PITCH, CHANNEL_MIN)
-        if len(rows) == 2:
-            cell_row, terminals, right_p, height_p = drawn[1]
-            mirror = channel_top + 0.6 + height_p
-            top.add(gdstk.Reference(cell_row, (0, mirror), x_reflection=True))
-            feet += [(net, tx, mirror - ty, METAL2, VIA2) for net, tx, ty in terminals]
-            tie_y = mirror + TIE_GAP
-            ties.append(("ntap", "vdd", tie_y, right_p))
-            rect(top, NWELL, -0.5 - WELL_MARGIN, mirror - height_p, right_p + 0.5 + WELL_MARGIN,
-                 tie_y + TIE_HEIGHT + WELL_MARGIN)
-            channel_top = tie_y + TIE_HEIGHT + well_gap
-
-        for order, net in enumerate(nets):
-            track_y = channel + order * PITCH
-            xs = [foot[1] for foot in feet if foot[0] == net]
-            tracks.setdefault(net, []).append([min(xs), max(xs), track_y])
-            for name, tx, ty, layer, via in feet:
-                if name == net:
-                    stub(top, layer, via, tx, ty, track_y)
-        y = channel_top + 0.6
+    # mirrored tracks take the extent of the longer
+    extent = {}
+    for track in tracks:
+        low, high = extent.get(track["group"], (track["x1"], track["x2"]))
+        extent[track["group"]] = (min(low, track["x1"]), max(high, track["x2"]))
+    for track in tracks:
+        track["x1"], track["x2"] = extent[track["group"]]
 
     # spines on the left join a net's tracks and ties
-    tied = {bulk for _, bulk, _, _ in ties}
-    spined = sorted(net for net in tracks if len(tracks[net]) > 1 or net in tied)
-    spine_x = {net: -2.0 - index * PITCH for index, net in enumerate(spined)}
-    for kind, bulk, tie_y, right in ties:
-        tie(top, kind, -0.5, right + 0.5, tie_y)
-        rect(top, METAL1, spine_x[bulk] - VIA_PAD / 2, tie_y + 0.07, -0.45, tie_y + TIE_HEIGHT - 0.07)
-        via1(top, spine_x[bulk], tie_y + TIE_HEIGHT / 2)
-        tracks[bulk].append([None, None, tie_y + TIE_HEIGHT / 2])
+    spine_x = spine_columns(tracks, ties)
+    sign = {"up": 1.0, "dn": -1.0}
+    spans = {}
+    for side, kind, bulk, tie_y, right in ties:
+        cell = halves[side]
+        tie(cell, kind, -0.5, right + 0.5, tie_y)
+        rect(cell, METAL1, spine_x[bulk] - VIA_PAD / 2, tie_y + 0.07, -0.45, tie_y + TIE_HEIGHT - 0.07)
+        via1(cell, spine_x[bulk], tie_y + TIE_HEIGHT / 2)
+        spans.setdefault(bulk, []).append(sign[side] * (tie_y + TIE_HEIGHT / 2))
 
-    for net, runs in tracks.items():
-        for run in runs:
-            x1, x2, track_y = run
-            if x1 is None:
-                continue
-            if net in spine_x:
-                x1 = spine_x[net]
-                via2(top, x1, track_y)
-            x2 = max(x2, x1 + 0.35)
-            rect(top, METAL3, x1 - 0.15, track_y - TRACK / 2, x2 + 0.15, track_y + TRACK / 2)
+    for track in tracks:
+        net, cell = track["net"], halves[track["side"]]
+        x1, x2 = track["x1"], track["x2"]
         if net in spine_x:
-            ys = [run[2] for run in runs]
-            rect(top, METAL2, spine_x[net] - TRACK / 2, min(ys) - 0.2, spine_x[net] + TRACK / 2, max(ys) + 0.2)
+            x1 = spine_x[net]
+            via2(cell, x1, track["y"])
+            spans.setdefault(net, []).append(sign[track["side"]] * track["y"])
+        x2 = max(x2, x1 + 0.35)
+        rect(cell, METAL3, x1 - 0.15, track["y"] - TRACK / 2, x2 + 0.15, track["y"] + TRACK / 2)
+
+    for net, ys in spans.items():
+        rect(top, METAL2, spine_x[net] - TRACK / 2, min(ys) - 0.2, spine_x[net] + TRACK / 2, max(ys) + 0.2)
 
     # port labels on each port's first track
     for net in PORTS:
-        x1, _, track_y = next(run for run in tracks[net] if run[0] is not None)
-        x = spine_x[net] + 0.3 if net in spine_x else x1
-        top.add(gdstk.Label(net, (x, track_y), layer=M3_TEXT[0], texttype=M3_TEXT[1]))
+        track = next(track for track in tracks if track["net"] == net)
+        x = spine_x[net] + 0.3 if net in spine_x else track["x1"]
+        top.add(gdstk.Label(net, (x, sign[track["side"]] * track["y"]), layer=M3_TEXT[0], texttype=M3_TEXT[1]))
 
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
