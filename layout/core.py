@@ -2,7 +2,9 @@
 # core.py    placement and wiring of the core from its netlists
 # =============================================================================
 
+import argparse
 import json
+import math
 import os
 import re
 import subprocess
@@ -32,7 +34,12 @@ SOURCE_ROWS = {
 # source rows beside the axis, from the axis outward, UP side first
 SOURCE_LEVELS = [("p_cascode", "n_cascode"), ("p_source", "n_source")]
 
-MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
+
+# terminals in netlist order; passives lie in the substrate row of a pair
+TERMINALS = {"nmos": "dgsb", "pmos": "dgsb", "rppd": "pmb", "cmim": "pm"}
+PASSIVES  = ("rppd", "cmim")
+SIZES     = ("w", "l", "ng", "b")
 
 # -----------------------------------------------------------------------------
 # Mirror: sections drawn as images of each other about the axis
@@ -53,39 +60,45 @@ SWAP = {"up": "dn", "dn": "up", "ref": "div", "div": "ref"}
 # Layers and rule values (um)
 # -----------------------------------------------------------------------------
 
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-METAL1  = (8, 0)
-VIA1    = (19, 0)
-METAL2  = (10, 0)
-VIA2    = (29, 0)
-METAL3  = (30, 0)
-VIA3    = (49, 0)
-METAL4  = (50, 0)
-PSD     = (14, 0)
-NWELL   = (31, 0)
-M3_TEXT = (30, 25)
+ACTIV     = (1, 0)
+GATPOLY   = (5, 0)
+CONT      = (6, 0)
+METAL1    = (8, 0)
+VIA1      = (19, 0)
+METAL2    = (10, 0)
+VIA2      = (29, 0)
+METAL3    = (30, 0)
+VIA3      = (49, 0)
+METAL4    = (50, 0)
+VIA4      = (66, 0)
+MIM       = (36, 0)
+TOPMETAL1 = (126, 0)
+PSD       = (14, 0)
+NWELL     = (31, 0)
+M3_TEXT   = (30, 25)
 
-CONT_SIZE    = 0.16
-VIA_SIZE     = 0.19
-VIA_PAD      = 0.29
-PAD_HEIGHT   = 0.36
-STUB         = 0.20
-TRACK        = 0.30
-PITCH        = 0.60
-BAR_OVERHANG = 0.10
-GATE_BAR     = 0.20
-GATE_TOP     = 0.60
-GATE_VIA     = 0.40
-STACK_PAD    = (0.28, 0.52)
-TIE_HEIGHT   = 0.50
-TIE_GAP      = 1.20
-ROW_GAP      = 0.80
-ROW_WIDTH    = 60.0
-CHANNEL_MIN  = 2.40
-WELL_MARGIN  = 0.40
-HALF_GAP     = 0.30
+CONT_SIZE     = 0.16
+VIA_SIZE      = 0.19
+VIA_PAD       = 0.29
+PAD_HEIGHT    = 0.36
+STUB          = 0.20
+TRACK         = 0.30
+PITCH         = 0.60
+BAR_OVERHANG  = 0.10
+GATE_BAR      = 0.20
+GATE_TOP      = 0.60
+GATE_VIA      = 0.40
+STACK_PAD     = (0.28, 0.52)
+TIE_HEIGHT    = 0.50
+TIE_GAP       = 1.20
+ROW_GAP       = 0.80
+ROW_WIDTH     = 60.0
+CHANNEL_MIN   = 2.40
+WELL_MARGIN   = 0.40
+HALF_GAP      = 0.30
+STACK_TOP     = 1.64
+MIM_TOP_SPACE = 0.60
+MIM_PLATE     = 0.60
 
 
 # -----------------------------------------------------------------------------
@@ -158,10 +171,11 @@ def flatten(subcircuits, name, nets, path=""):
         if model in subcircuits:
             devices += flatten(subcircuits, model, connected, f"{path}{words[0]}/")
         elif model in MODELS:
-            drain, gate, source, bulk = connected
+            kind = MODELS[model]
+            if len(connected) != len(TERMINALS[kind]):
+                raise SystemExit(f"{path}{words[0]}: {len(connected)} nets for a {model}")
             params["section"] = section
-            devices.append((f"{path}{words[0]}", MODELS[model],
-                            {"d": drain, "g": gate, "s": source, "b": bulk}, params))
+            devices.append((f"{path}{words[0]}", kind, dict(zip(TERMINALS[kind], connected)), params))
         else:
             raise SystemExit(f"no layout rule for model {model} of {path}{words[0]}")
     return devices
@@ -186,21 +200,62 @@ for name, kind, params, path in json.loads(sys.argv[1]):
 
 
 def cell_name(kind, params):
-    text = f"{kind}_w{params['w']}_l{params['l']}_ng{params['ng']}"
-    return text.replace(".", "p")
+    text = kind + "".join(f"_{name}{value}" for name, value in params)
+    return re.sub(r"[^A-Za-z0-9_]", "p", text)
 
 
 def device_cells(keys):
+    """Kit cells by key, passives wired up to Metal4 (see passive_cell)."""
     folder = BUILD / "devices"
     folder.mkdir(parents=True, exist_ok=True)
-    jobs = [(cell_name(kind, dict(params)), kind, dict(params), str(folder / f"{cell_name(kind, dict(params))}.gds"))
+    if any(kind == "cmim" for kind, _ in keys):
+        keys = keys + [STACK]
+    jobs = [(cell_name(kind, params), kind, dict(params), str(folder / f"{cell_name(kind, params)}.gds"))
             for kind, params in keys]
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
     subprocess.run([python, "-c", PCELL, json.dumps(jobs)], check=True)
     cells = {}
     for key, (name, _, _, path) in zip(keys, jobs):
         cells[key] = next(cell for cell in gdstk.read_gds(path).cells if cell.name == name)
-    return cells
+    pins = {}
+    for key in keys:
+        if key[0] in PASSIVES:
+            cells[key], pins[key] = passive_cell(key, cells[key], cells.get(STACK))
+    return cells, pins
+
+
+# via stack from Metal4 to TopMetal1 for a MIM top plate
+STACK = ("via_stack", (("b_layer", "Metal4"), ("t_layer", "TopMetal1"), ("vn_columns", 1), ("vn_rows", 1)))
+
+
+def passive_cell(key, kit_cell, stack):
+    """A passive with its terminals on Metal1 or Metal4, and those terminals.
+
+    The rppd is turned to lie along the row, so that both heads face the
+    channel. The MIM top plate leaves on TopMetal1 to a via stack beyond the
+    bottom plate, at the 0.6 um that MIM.e asks of TopMetal1, and the bottom
+    plate drops to Metal4 in its own margin. The kit's top plate of a small
+    MIM is narrower than TM1.a, so the strip widens it to 1.64 um.
+    """
+    cell = gdstk.Cell(kit_cell.name + "_wired")
+    if key[0] == "rppd":
+        cell.add(gdstk.Reference(kit_cell, rotation=math.pi / 2))
+        flat = cell.copy(cell.name + "_flat").flatten()
+        heads = sorted(layer_boxes(flat, METAL1))
+        pins = [("p", heads[0]), ("m", heads[-1])]
+        return cell, [(name, (x1 + x2) / 2, (y1 + y2) / 2, METAL1) for name, (x1, y1, x2, y2) in pins]
+
+    cell.add(gdstk.Reference(kit_cell))
+    mx1, my1, mx2, my2 = layer_boxes(kit_cell, MIM)[0]
+    half = STACK_TOP / 2
+    sx, sy = mx2 + MIM_TOP_SPACE + half + 0.08, (my1 + my2) / 2
+    cell.add(gdstk.Reference(stack, (sx, sy)))
+    plate = layer_boxes(kit_cell, TOPMETAL1)[0]
+    rect(cell, TOPMETAL1, plate[0], min(plate[1], sy - half), sx, max(plate[3], sy + half))
+    bx, by = mx1 - MIM_PLATE / 2, my2 + MIM_PLATE / 2
+    rect(cell, VIA4, bx - VIA_SIZE / 2, by - VIA_SIZE / 2, bx + VIA_SIZE / 2, by + VIA_SIZE / 2)
+    rect(cell, METAL4, bx - 0.145, by - 0.145, bx + 0.145, by + 0.145)
+    return cell, [("p", sx, sy, METAL4), ("m", bx, by, METAL4)]
 
 
 def layer_boxes(cell, layer):
@@ -248,7 +303,7 @@ def tie(cell, kind, x1, x2, y):
 # Rows
 # -----------------------------------------------------------------------------
 
-def draw_row(cells, row, name):
+def draw_row(cells, pins, row, name):
     """Place devices from the left with the tops of their active areas on y = 0.
 
     Returns the cell, its terminals, its right end and its depth below y = 0.
@@ -263,6 +318,17 @@ def draw_row(cells, row, name):
     terminals = []
     for _, key, nets in row:
         cell = cells[key]
+        if key in pins:
+            (x1, y1), (x2, y2) = cell.bounding_box()
+            shift, lift = x - x1, -y2
+            cell_row.add(gdstk.Reference(cell, (shift, lift)))
+            for terminal, px, py, layer in pins[key]:
+                if layer == METAL1:
+                    via1(cell_row, shift + px, lift + py)
+                terminals.append((nets[terminal], shift + px, lift + py))
+            depth = max(depth, y2 - y1)
+            x += x2 - x1 + ROW_GAP
+            continue
         activ = max(layer_boxes(cell, ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
         shift, lift = x - activ[0], -activ[3]
         cell_row.add(gdstk.Reference(cell, (shift, lift)))
@@ -294,7 +360,7 @@ def draw_row(cells, row, name):
 
 
 def key_of(params):
-    return tuple(sorted((name, params[name]) for name in ("w", "l", "ng")))
+    return tuple(sorted((name, params[name]) for name in SIZES if name in params))
 
 
 # -----------------------------------------------------------------------------
@@ -336,15 +402,16 @@ def build_levels(devices, cells):
 
     def slots(chosen, cut_sections):
         """Pairs cut in file order where a row is full, then well rows."""
-        paired = [device for device in chosen if device[1] == "nmos" or device[2]["b"] == "vdd"]
+        paired = [device for device in chosen if device[1] != "pmos" or device[2]["b"] == "vdd"]
         result, pair, widths = [], ([], []), {"nmos": 0.0, "pmos": 0.0}
         for index, device in enumerate(paired):
             new_section = cut_sections and index and device[3]["section"] != paired[index - 1][3]["section"]
-            if widths[device[1]] + width(device) > ROW_WIDTH or (new_section and any(pair)):
+            if widths["pmos" if device[1] == "pmos" else "nmos"] + width(device) > ROW_WIDTH or (new_section and any(pair)):
                 result.append(("pair", list(pair), None))
                 pair, widths = ([], []), {"nmos": 0.0, "pmos": 0.0}
-            pair[device[1] == "pmos"].append(entry(device))
-            widths[device[1]] += width(device)
+            row = device[1] == "pmos"
+            pair[row].append(entry(device))
+            widths["pmos" if row else "nmos"] += width(device)
         if any(pair):
             result.append(("pair", list(pair), None))
         wells = [device for device in chosen if device not in paired]
@@ -361,8 +428,8 @@ def build_levels(devices, cells):
         return levels
 
     for path, kind, nets, _ in devices:
-        if kind == "nmos" and nets["b"] != "vss":
-            raise SystemExit(f"{path}: NMOS bulk {nets['b']}, the substrate is vss")
+        if kind in ("nmos", "rppd") and nets["b"] != "vss":
+            raise SystemExit(f"{path}: {kind} bulk {nets['b']}, the substrate is vss")
 
     source = [(("row", [source_row(SOURCE_ROWS[up])], "vdd"), ("row", [source_row(SOURCE_ROWS[dn])], "vss"))
               for up, dn in SOURCE_LEVELS]
@@ -411,7 +478,7 @@ def stub(cell, layer, via, x, y, track_y):
 # Halves
 # -----------------------------------------------------------------------------
 
-def place_level(library, halves, cells, index, level, y, tracks, ties):
+def place_level(library, halves, cells, pins, index, level, y, tracks, ties):
     """Draw one level into both halves from y; return where the next starts.
 
     Both slots get the depths and track order of the larger, so that the
@@ -423,7 +490,7 @@ def place_level(library, halves, cells, index, level, y, tracks, ties):
     drawn = []
     for side, slot in zip(("up", "dn"), level):
         rows = slot[1] if slot else ([], []) if kind == "pair" else [[]]
-        drawn.append([draw_row(cells, row, f"{side}{index}_{number}") if row else None
+        drawn.append([draw_row(cells, pins, row, f"{side}{index}_{number}") if row else None
                       for number, row in enumerate(rows)])
         for row in drawn[-1]:
             if row:
@@ -527,14 +594,15 @@ def spine_columns(tracks, ties):
 # Assembly
 # -----------------------------------------------------------------------------
 
-def build(path):
-    subcircuits = read_subcircuits(CELLS)
+def build(path, sources=CELLS):
+    subcircuits = read_subcircuits(sources)
     devices = flatten(subcircuits, "core", subcircuits["core"]["ports"])
     keys = sorted({(kind, key_of(params)) for _, kind, _, params in devices})
-    cells = device_cells(keys)
+    cells, pins = device_cells(keys)
 
     library = gdstk.Library("drumcp", unit=1e-6, precision=1e-9)
-    for cell in cells.values():
+    kit = {id(cell): cell for top_cell in cells.values() for cell in [top_cell, *top_cell.dependencies(True)]}
+    for cell in kit.values():
         library.add(cell)
     top = library.new_cell("core")
     halves = {side: library.new_cell(f"core_{side}") for side in ("up", "dn")}
@@ -543,7 +611,7 @@ def build(path):
     tracks, ties = [], []
     y = HALF_GAP
     for index, level in enumerate(build_levels(devices, cells)):
-        y = place_level(library, halves, cells, index, level, y, tracks, ties)
+        y = place_level(library, halves, cells, pins, index, level, y, tracks, ties)
     top.add(gdstk.Reference(halves["up"]))
     top.add(gdstk.Reference(halves["dn"], x_reflection=True))
 
@@ -608,8 +676,14 @@ def render(gds, png):
 
 
 def main():
-    gds = build(BUILD / "core.gds")
-    if "--png" in sys.argv:
+    parser = argparse.ArgumentParser(description="core layout from its netlists")
+    parser.add_argument("--png", action="store_true", help="render doc/core.png")
+    parser.add_argument("--cells", nargs="+", type=Path, default=CELLS, help="netlists in place of the project's")
+    parser.add_argument("--gds", type=Path, default=BUILD / "core.gds")
+    args = parser.parse_args()
+
+    gds = build(args.gds, args.cells)
+    if args.png:
         render(gds, ROOT / "doc" / "core.png")
     print(gds)
 
