@@ -2,8 +2,10 @@
 * =============================================================================
 * drive.sp    UP and DN current at 200 MHz
 * =============================================================================
-* 45 reference cycles of 5 ns (30 at zero phase for vcn and vcp to settle, then
-* 5 each at 0, +1 and -1 ns), stop at 230 ns. The post reads drive.dat.
+* 75 reference cycles of 5 ns (60 at zero phase for vcn and vcp to settle, then
+* 5 each at 0, +1 and -1 ns), stop at 380 ns. The lines settle under the
+* drivers' load with a time constant of about 120 ns. The post reads
+* drive.dat, and the shift of each line is taken from the operating point.
 
 .include cells/drumcp.spice
 .include benches/frame.spice
@@ -27,12 +29,12 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
 .control
 save v(ref) v(div) i(vhold) v(xdut.vcn) v(xdut.vcp)
-tran 50p 230n
+tran 50p 380n
 wrdata drive.dat v(ref) v(div) i(vhold)
-meas tran vcn_idle avg v(xdut.vcn) from=0 to=4n
-meas tran vcp_idle avg v(xdut.vcp) from=0 to=4n
-meas tran vcn_run avg v(xdut.vcn) from=155n to=230n
-meas tran vcp_run avg v(xdut.vcp) from=155n to=230n
+meas tran vcn_idle find v(xdut.vcn) at=1p
+meas tran vcp_idle find v(xdut.vcp) at=1p
+meas tran vcn_run avg v(xdut.vcn) from=305n to=380n
+meas tran vcp_run avg v(xdut.vcp) from=305n to=380n
 let vcn_shift = (vcn_run - vcn_idle) * 1000
 let vcp_shift = (vcp_run - vcp_idle) * 1000
 echo "vcn_shift_mv = $&vcn_shift"

@@ -111,3 +111,96 @@ fix and the run that covers it.
        to the step limits (rows drive_up and drive_dn), and the shift of vcn
        and vcp from the operating point to the running average (18.8 mV on
        vcn and 4.2 mV on vcp at tt, under 2.2 mV at slow and fast)
+
+2 Review of the first whole circuit
+===================================
+
+The first whole circuit was reviewed on its schematic runs, one run a case.
+The table below lists each finding with its failing case, its severity, the
+fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Blind zone at slow. The reset pairs stayed on until the delayed
+       copies fell, 1.34 ns after the reference edge at ss, 1.08 V, -40 C,
+       so the divided clock's edge 1 ns later was lost at -9 ns (wide_sign
+       1 point, wide_monotonic -451 fC). The overlap, timed by inverters,
+       grew 1.66 times from fast to slow.
+     - high
+     - V1_FIX
+     - wide bench at every corner and at the crossings
+   * - V2
+     - Switching charge balanced only at tt: +0.1 fC a cycle at zero phase
+       at tt and +4.8 fC at slow, so the loop settled 82 ps off at slow.
+       UP's turn-on kick lasted three inverter delays and DN's one.
+     - high
+     - V2_FIX
+     - row charge_zero (inl.charge_zero_fc within 1 fC) and lock at every
+       corner
+   * - V3
+     - Pump current moved with the corner: 48.9, 50.6 and 53.0 uA at slow,
+       tt and fast, steps up to 57.8 uA at fast. The trim mirror was not
+       cascoded and its input unit was 5 % wider to cancel that at tt only,
+       and the ibp sink's short cascode followed the pump's diode.
+     - high
+     - V3_FIX
+     - inl and drive at every corner, regulator bench (each sink against
+       the reference diode)
+   * - V4
+     - vcp swung by +-19 mV at ff, -40 C, 1.32 V, 3.6 V after a vddio ramp,
+       and no bench showed either line regulator's stability.
+     - high
+     - Each line has one output device driven by its amplifier and a fixed
+       current the other way. A loop-gain bench opens each loop at its sense
+       input with the pump in each steering state. Phase margin 70.7 to
+       73.2 degrees on vcn and 79.4 to 81.4 on vcp over the corners and
+       crossings.
+     - rows vcn_pm and vcp_pm at every corner, startup at the crossings
+   * - V5
+     - No operating point with tt transistors and wcs passives: the
+       reference diode's cascode took its gate from a level made from the
+       reference's own current.
+     - medium
+     - The reference is a plain diode and every level hangs from it.
+     - startup at the passives crossings (typical_wcs, fast_wcs)
+   * - V6
+     - The startup figure read 0 at every corner (10 us ramp, settling
+       counted from its end and clamped).
+     - medium
+     - Ramp in 1 us, settling from the end of the ramp without a clamp, and
+       a line that has not settled 5 us before the end of the run fails.
+       Figures from 0.4 to 1.54 us.
+     - startup at every corner and crossing
+   * - V7
+     - measure/startup.py kept its own record reader and netlist parser, six
+       clocked benches repeated one frame, and vcn moved by 18.8 mV with the
+       clocks running at tt.
+     - low
+     - The startup figures read their records through the one reader of
+       named columns in measure/record.py and take each transistor's
+       terminals from ngspice's own expanded listing. The clocked benches
+       share benches/frame.spice. The 18.8 mV was read against the average
+       of the first 4 ns, which holds the dip of vcn at the first steering
+       events after the start, not the operating point. On the present
+       circuit vcn ends 2.2 mV below its operating point after 455 ns at
+       tt, still settling with the loop's time constant of about 120 ns,
+       and the drive bench now reads the shift from the operating point
+       after 60 cycles.
+     - unit tests of the record reader and of the startup figures, drive
+       bench (vcn_shift_mv)
+   * - V8
+     - The tight inl run stopped at the coincident edges at zero phase.
+     - medium
+     - Both clocks are written as PWL from the same rounded times. The run
+       with reltol 1e-5 and a 1 ps largest step still stops at the same
+       instant, also with itl4=100 (design failures, section 4.7), and
+       stays on the pending list.
+     - ``make inl-tight``

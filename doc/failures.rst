@@ -90,6 +90,38 @@ The largest remaining steps sit next to zero phase on the UP side, where an
 UP pulse of 450 to 700 ps is still settling, and at the first point of the
 sweep, which followed too short a warm-up (now 15 cycles).
 
+2.4 Trim mirror gain moved with the corner
+------------------------------------------
+
+The pump current was 48.9, 50.6 and 53.0 uA at slow, tt and fast. The trim
+mirror's input units ran at a source-drain voltage equal to their gate
+voltage and the branch units at vdd less gate_n, a gain error of 2.4 % that
+moves with the corner, and an input unit 5 % wider cancelled it at tt only.
+Every trim unit now sits under its own cascode on vcp, and input and branch
+units are equal. Their drains agree within 5, 2 and 9.5 mV at tt, slow and
+fast.
+
+2.5 NMOS reference cascode near triode at fast
+----------------------------------------------
+
+At fast the DN source carried 3.1 % more than the reference (1.4 % at tt,
+0.6 % at slow). gate_n is 0.250 V there, only 4 mV above the DN source drain,
+so the reference cascode cannot saturate and the reference drain sits 45 mV
+below the source drain. A comment in the pump marks the hazard. A reference
+whose cascode drain is lifted to the output level is the fix that remains.
+
+2.6 UP window shorter than DN with mirror-image logic
+-----------------------------------------------------
+
+With the UP and DN steering logic made identical, the UP window still came
+out 19 to 53 ps shorter than DN in a pulse-only run, and the charge at zero
+phase was -2.0, -2.1 and -1.5 fC at tt, slow and fast. The 110 um UP cascode
+gate pulls the UP source drain by about 150 mV as it switches, and each UP
+turn-on pushes 6 to 25 mV into vcp, because the pass devices conduct gate
+charge into the line before the kick ends. With 1 nF on both lines the
+shortfall halved, so the line ripple is the cause. A longer or shorter kick
+and pass devices turned on only after the kick did not help.
+
 3 Bias
 ======
 
@@ -215,3 +247,58 @@ current of the reference diode's own supply. With itl4=100 added, it stopped
 in the same way. The step at the stop is below the resolution of a time near
 555 ns (about 1e-22 s), so ngspice cannot step past that edge once it cuts
 the step there. The run stays on the pending list.
+
+4.8 Shorter benches that read differently
+-----------------------------------------
+
+To bring CI under its time budget the clocked benches were shortened, and
+two shortenings changed the figures. The frequency bench measured over one
+beat after one warm-up cycle, with a 200 ps largest step, read 45.7 to
+-1.3 % at tt where 36 cycles had read 46.6 to 66.3 %, so it now measures
+two beats after two warm-up cycles with a 50 ps step (46.6 to 66.3 % at
+tt). The drive bench with 30 warm-up cycles read 0.23 uA more than with 60,
+because the lines settle with a time constant of about 120 ns under the
+drivers' load, so it keeps 60 warm-up cycles and measures 5 cycles a point
+instead of 10.
+
+5 Layout
+========
+
+5.1 Metal areas and poly enclosure under the minimum
+----------------------------------------------------
+
+The first source array failed M1.d, Cnt.d and LU.a in the kit's DRC. The
+Metal1 gate pad of a single-finger cascode spanned only the finger
+(0.07 um2), the poly around a gate contact on a 0.25 um finger was 0.045 um,
+and P+ active in the PMOS cascode row lay more than 20 um from the one ntap
+at the top of the well. The gate buses and poly bars now overhang the outer
+gates by 0.1 um, and the well has a second ntap strip along its bottom.
+Later the 0.29 um via pads on short Metal1 strips (M1.d), tracks that held a
+single stub (M3.d) and the kit's top plate of a 2 um MIM (TM1.a) were each
+widened or lengthened to the minimum.
+
+5.2 Source array placed twice
+-----------------------------
+
+The first whole-core drawing gave LVS widths of 34 um for the 17 um UP units.
+The list of devices still to place was made before the source rows were
+taken out of it, so the array was drawn twice. The source rows are now built
+first.
+
+5.3 Charge at zero phase from unequal wires
+-------------------------------------------
+
+The first whole-core drawing put the phase detector at one end of the logic
+rows, so up ran past the whole DN section (59 fF of wire against 27 fF on
+dn), and the extracted core gave -8.7 fC at zero phase at tt against
++0.08 fC on the schematic. The core is now drawn as two halves mirrored
+about one axis, with every PFD node pair equal to 0.01 fF and the cascode
+gate routes equal. The remaining offset (-1.9 fC at tt, +2.4 fC at fast,
+core bench) follows the pump's own UP and DN steering, whose netlists differ.
+
+5.4 Kit LVS refused the reference netlist
+-----------------------------------------
+
+The kit's LVS stopped with "Poly resistor should have 3 nodes", because the
+flat reference wrote each rppd without its bulk. The reference now carries
+it.

@@ -70,6 +70,6 @@ def _wide(name, period, warmup, points, slew):
 WIDE = _wide("wide", 10e-9, 15, [round((-9 + j) * 1e-9, 15) for j in range(19)], 2e-9)
 
 # drive: UP and DN charge at 200 MHz once vcn and vcp carry the driver load
-DRIVE = _build("drive", 5e-9, 30, [0.0, 1e-9, -1e-9], 5)
+DRIVE = _build("drive", 5e-9, 60, [0.0, 1e-9, -1e-9], 5)
 
 SEQUENCES = {sequence.name: sequence for sequence in (INL, WIDE, DRIVE)}
