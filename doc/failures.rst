@@ -252,11 +252,12 @@ the step there. The run stays on the pending list.
 -----------------------------------------
 
 To bring CI under its time budget the clocked benches were shortened, and
-two shortenings changed the figures. The frequency bench measured over one
-beat after one warm-up cycle, with a 200 ps largest step, read 45.7 to
--1.3 % at tt where 36 cycles had read 46.6 to 66.3 %, so it now measures
-two beats after two warm-up cycles with a 50 ps step (46.6 to 66.3 % at
-tt). The drive bench with 30 warm-up cycles read 0.23 uA more than with 60,
+two shortenings changed the figures. The frequency bench measured over
+two beats after two warm-up cycles read 46.6 to 66.3 % at tt on the
+schematic, close to the 47.1 to 67.1 % of 36 cycles. Over one beat after
+one warm-up cycle, with a 200 ps largest step, it read -1.3 to 47.4 % (the
+extracted core, so not a clean comparison), so it keeps two beats, two
+warm-up cycles and a 50 ps step. The drive bench with 30 warm-up cycles read 0.23 uA more than with 60,
 because the lines settle with a time constant of about 120 ns under the
 drivers' load, so it keeps 60 warm-up cycles and measures 5 cycles a point
 instead of 10.
