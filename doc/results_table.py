@@ -1,8 +1,9 @@
 # =============================================================================
 # results_table.py    README results table from a sign-off run
 # =============================================================================
-# Run from the project root after `signoff run signoff/drumcp.toml`. Prints
-# a Markdown table of every row's figure at each corner.
+# Run from the project root after `signoff run signoff/NAME.toml`, with NAME
+# drumcp (the default) or core. Prints a Markdown table of every row's figure
+# at each corner.
 
 import csv
 import sys
@@ -10,8 +11,10 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-VALUES = Path("build/signoff/drumcp/spec/values.csv")
-CONFIGS = (Path("signoff/drumcp.limits.toml"), Path("signoff/drumcp.toml"))
+CONFIGS = {
+    "drumcp": (Path("signoff/drumcp.limits.toml"), Path("signoff/drumcp.toml")),
+    "core":   (Path("signoff/core.toml"),),
+}
 CORNERS = ("tt", "slow", "fast")
 
 
@@ -25,11 +28,16 @@ def limit_text(row):
 
 
 def main():
+    name = sys.argv[1] if len(sys.argv) > 1 else "drumcp"
+    if name not in CONFIGS:
+        print(f"unknown configuration {name}", file=sys.stderr)
+        return 1
+    VALUES = Path(f"build/signoff/{name}/spec/values.csv")
     if not VALUES.is_file():
         print(f"{VALUES}: no such file", file=sys.stderr)
         return 1
     rows = []
-    for config in CONFIGS:
+    for config in CONFIGS[name]:
         rows += tomllib.loads(config.read_text()).get("spec", [])
     values = defaultdict(lambda: defaultdict(list))
     netlist = {}
