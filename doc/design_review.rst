@@ -135,7 +135,12 @@ fix and the run that covers it.
        1 point, wide_monotonic -451 fC). The overlap, timed by inverters,
        grew 1.66 times from fast to slow.
      - high
-     - V1_FIX
+     - The reset ends on the undelayed fall of the own output, and only
+       rising edges are delayed, by an rppd and cap_cmim ramp into a 12 um
+       NMOS that turns off against a weak PMOS. The trip follows the NMOS
+       threshold, so the overlap is 488, 516 and 596 ps at fast, tt and
+       slow, and the detector is ready 0.83 ns after the reference edge at
+       slow. wide_sign 0 at every corner and at the slow crossings.
      - wide bench at every corner and at the crossings
    * - V2
      - Switching charge balanced only at tt: +0.1 fC a cycle at zero phase

@@ -35,6 +35,38 @@ trailing one shrank by the phase error, and the steps next to zero rose to
 110 to 120 uA (tt, slow and fast). Both devices of each pair now take
 delayed copies, and both flip-flops are reset at the same instant.
 
+1.4 Blind zone at slow
+----------------------
+
+At ss, 1.08 V, -40 C the reset pairs stayed on until the delayed copies of
+both outputs fell, 1.34 ns after the reference edge, and the divided clock's
+edge 1 ns later was lost at -9 ns (design failures, section 4.6). The reset
+now ends on the undelayed fall of the own output, through a three-device
+stack, and only rising edges are delayed. The detector is ready again about
+0.83 ns after the reference edge at slow.
+
+1.5 Delay detectors that stretched at slow
+------------------------------------------
+
+The first rising-edge delay fed an rppd and cap_cmim ramp into an inverter.
+Its overlap was 411, 544 and 800 ps at fast, tt and slow, because the slow
+ramp into the inverter's midpoint stretched 2.9 times at slow, and the
+blind zone came back. A skewed inverter in its place gave 617 to 908 ps,
+because the weak PMOS's rise is itself a slow gate delay. A ratio detector
+with a 2 um PMOS against a 1 um NMOS tripped within one gate delay (173 to
+346 ps). The delay now ends when a 12 um NMOS, whose gate the ramp
+discharges, turns off against a 1 um PMOS that is fully on, so the trip
+follows the NMOS threshold. It comes earlier at slow, which offsets the
+slower gates of the reset path. The overlap is 488, 516 and 596 ps at fast,
+tt and slow, and 431 to 653 ps over the crossings.
+
+1.6 Finger count moved the delay
+--------------------------------
+
+Changing the detector NMOS from one finger to two moved the overlap by 9 %,
+because the model is binned by finger width and that gate is most of the
+delay capacitance. The rppd length was set after the finger count.
+
 2 Charge pump
 =============
 
