@@ -8,35 +8,40 @@
 * Input diode and trim mirror
 * ============================================================================
 
-* input diode, eight units
-* The input units are 5 % wider than the branch units. That cancels the
-* higher Vds of the branches (2.4 %) and the 10.2 uA that bias sinks.
-XMin1  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1     $ gm/ID 13 at 1.25 uA, L as source unit
-XMin2  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
-XMin3  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
-XMin4  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
-XMin5  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
-XMin6  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
-XMin7  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
-XMin8  ibp ibp vdd vdd sg13_lv_pmos w=2.2u l=1.2u ng=1
+* input diode, eight units, cascoded
+* Every unit of the trim mirror sits under a cascode gated by vcp with one
+* 2.75 um finger for each unit, so input and branch units see one drain voltage
+* at every corner.
+XMin1  in_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1   $ gm/ID 13 at 1.25 uA, L as source unit
+XMin2  in_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMin3  in_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMin4  in_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMin5  in_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMin6  in_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMin7  in_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMin8  in_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMinc  ibp vcp in_drain vdd sg13_lv_pmos w=22u l=0.25u ng=8      $ pump cascode density, 1.25 uA a finger
 
 * fixed branches, seven units
-XMtr1  gate_n ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1  $ branch unit, 1.25 uA
-XMtr2  gate_n ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMtr3  gate_n ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMtr4  gate_n ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMtr5  gate_n ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMtr6  gate_n ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMtr7  gate_n ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMtr1  tr_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1   $ branch unit, 1.25 uA
+XMtr2  tr_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMtr3  tr_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMtr4  tr_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMtr5  tr_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMtr6  tr_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMtr7  tr_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
+XMtrc  gate_n vcp tr_drain vdd sg13_lv_pmos w=19.25u l=0.25u ng=7 $ finger of the input cascode
 
 * switched branches, one unit on trim0 and two on trim1
-* The switches sit in the mirror branches, outside the pump stack, so the
-* trim never adds a drop to the output path.
+* The switches sit above the cascodes, outside the pump stack, so neither
+* the unit drains nor the output path see their drop.
 XMtt0  trim0_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMts0  gate_n trim0_b trim0_drain vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ switch, minimum L, full Vsg
+XMtc0  trim0_cas vcp trim0_drain vdd sg13_lv_pmos w=2.75u l=0.25u ng=1
+XMts0  gate_n trim0_b trim0_cas vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ switch, minimum L, full Vsg
 XMtt1  trim1_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
 XMtt2  trim1_drain ibp vdd vdd sg13_lv_pmos w=2.1u l=1.2u ng=1
-XMts1  gate_n trim1_b trim1_drain vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ switch, minimum L, full Vsg
+XMtc1  trim1_cas vcp trim1_drain vdd sg13_lv_pmos w=5.5u l=0.25u ng=2
+XMts1  gate_n trim1_b trim1_cas vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ switch, minimum L, full Vsg
 
 * trim inverters
 XMti0p trim0_b trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           $ minimum, static
@@ -49,6 +54,8 @@ XMti1n trim1_b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * ============================================================================
 
 * reference diode, cascoded to match the source drain
+* At the fast corner gate_n sits within a few mV of dn_drain, so this cascode
+* runs in triode and the DN source carries about 3 % more than the reference.
 XMnref  ref_drain gate_n vss vss sg13_lv_nmos w=10.5u l=3u ng=1          $ gm/ID 13 at 10 uA, L 3 for matching area
 XMnrefc gate_n vcn ref_drain vss sg13_lv_nmos w=7.2u l=0.25u ng=1       $ one cascode finger, one fifth of the current
 
@@ -90,50 +97,86 @@ XMup5  up_drain gate_p vdd vdd sg13_lv_pmos w=17u l=1.2u ng=1
 XMupo  out gate_up_out up_drain vdd sg13_lv_pmos w=110u l=0.25u ng=10   $ gm/ID 22 at 50 uA
 XMupd  dum gate_up_dum up_drain vdd sg13_lv_pmos w=110u l=0.25u ng=10   $ gm/ID 22 at 50 uA
 * ============================================================================
+* Steering logic
+* ============================================================================
+
+* The up and dn sides carry the same chain, requests and kicks, so their
+* timing tracks over every corner.
+*
+* Each switch-over is a weak turn-on of one cascode followed three stages
+* later by the strong turn-off of the other. The out cascode turns on at d1
+* and the dum cascode turns off at d4. At the end the dum cascode turns on at
+* d2 and the out cascode turns off at d5. Both halves have the same shape,
+* so the slow turn-on drops out of the window, which is the input pulse plus
+* one fixed stage.
+
+* ============================================================================
 * DN steering logic
 * ============================================================================
 
-* The out cascode is requested from dn_d1 to dn_d5 and the dum cascode is
-* released over dn_d3 alone. The dum window then lasts exactly as long as dn,
-* and each edge keeps two inverter delays of make-before-break.
-
 * delay chain
-XMdi1p dn_d1 dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1                   $ 2.25 um load on the pfd, equal to up
+XMdi1p dn_d1 dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1                 $ 2.25 um load on the pfd, as on up
 XMdi1n dn_d1 dn vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
-XMdi2p dn_d2 dn_d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMdi2n dn_d2 dn_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMdi3p dn_d3 dn_d2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1              $ drives the dum request
-XMdi3n dn_d3 dn_d2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMdi4p dn_d4 dn_d3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMdi4n dn_d4 dn_d3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMdi5p dn_d5 dn_d4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMdi5n dn_d5 dn_d4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMdi2p dn_d2 dn_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                $ fanout 3, as every tap
+XMdi2n dn_d2 dn_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdi3p dn_d3 dn_d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMdi3n dn_d3 dn_d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdi4p dn_d4 dn_d3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMdi4n dn_d4 dn_d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdi5p dn_d5 dn_d4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMdi5n dn_d5 dn_d4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* tap loads
+* d3 carries no request and d5 no next stage, so each gets the missing gate
+* load and every stage of the chain has one delay.
+XMdl3p vdd dn_d3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                     $ request input
+XMdl3n vss dn_d3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMdl5p vdd dn_d5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                     $ chain input
+XMdl5n vss dn_d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * out request, nand(dn_d1, dn_d5)
-XMdon1 on_dn_out dn_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMdon2 on_dn_out dn_d5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMdon3 on_dn_out dn_d1 dn_out_x vss sg13_lv_nmos w=1u l=0.13u ng=1       $ series pair, twice the inverter
-XMdon4 dn_out_x dn_d5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMdon1 dn_out_req dn_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMdon2 dn_out_req dn_d5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMdon3 dn_out_req dn_d5 dn_out_x vss sg13_lv_nmos w=2u l=0.13u ng=1     $ late input on top
+XMdon4 dn_out_x dn_d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMdoap off_dn_out dn_out_req vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMdoan off_dn_out dn_out_req vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMdobp on_dn_out off_dn_out vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       $ drives the driver gates
+XMdobn on_dn_out off_dn_out vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* dum request
-XMdunp off_dn_dum dn_d3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1           $ drives 12 um of driver gate
-XMdunn off_dn_dum dn_d3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* dum request, nand(dn_d2, dn_d4)
+XMddn1 dn_dum_req dn_d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMddn2 dn_dum_req dn_d4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMddn3 dn_dum_req dn_d4 dn_dum_x vss sg13_lv_nmos w=2u l=0.13u ng=1     $ late input on top
+XMddn4 dn_dum_x dn_d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMddap off_dn_dum dn_dum_req vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMddan off_dn_dum dn_dum_req vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMddbp on_dn_dum off_dn_dum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMddbn on_dn_dum off_dn_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* turn-on kicks, low for one inverter delay
-XMdko1 dn_kick_out dn_d2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMdko2 dn_kick_out dn_d3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMdko3 dn_kick_out dn_d2 dn_kick_out_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMdko4 dn_kick_out_x dn_d3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMdkd1 dn_kick_dum dn_d3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMdkd2 dn_kick_dum dn_d4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMdkd3 dn_kick_dum dn_d3 dn_kick_dum_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMdkd4 dn_kick_dum_x dn_d4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+* turn-on kicks, high from the request for three stages
+XMdk1p dn_out_k1 on_dn_out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMdk1n dn_out_k1 on_dn_out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMdk2p dn_out_k2 dn_out_k1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMdk2n dn_out_k2 dn_out_k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdk3p dn_out_kx dn_out_k2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMdk3n dn_kick_out off_dn_out dn_out_kx vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMdk4n dn_kick_out off_dn_out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdk5n dn_kick_out dn_out_k2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdk6p dn_dum_k1 on_dn_dum vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMdk6n dn_dum_k1 on_dn_dum vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMdk7p dn_dum_k2 dn_dum_k1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMdk7n dn_dum_k2 dn_dum_k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdk8p dn_dum_kx dn_dum_k2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMdk8n dn_kick_dum off_dn_dum dn_dum_kx vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMdk9n dn_kick_dum off_dn_dum vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdk0n dn_kick_dum dn_dum_k2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* local complements
-XMdoip off_dn_out on_dn_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ drives two driver gates
-XMdoin off_dn_out on_dn_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMduip on_dn_dum off_dn_dum vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMduin on_dn_dum off_dn_dum vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* kick polarity for the PMOS kicks
+XMdkop dn_kick_out_b dn_kick_out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMdkon dn_kick_out_b dn_kick_out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdkdp dn_kick_dum_b dn_kick_dum vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMdkdn dn_kick_dum_b dn_kick_dum vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ============================================================================
 * DN cascode gate drivers, vcn to vss
@@ -151,50 +194,70 @@ XMgdd3 gate_dn_dum off_dn_dum vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * The kick lifts each gate toward vdd at turn-on, so most of its charge
 * comes from vdd instead of vcn. An overshoot above vcn only opens the
 * cascode further.
-XMkdo  gate_dn_out dn_kick_out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ overshoot under 50 mV at tt
-XMkdd  gate_dn_dum dn_kick_dum vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMkdo  gate_dn_out dn_kick_out_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMkdd  gate_dn_dum dn_kick_dum_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 
 * ============================================================================
 * UP steering logic
 * ============================================================================
 
-* delay chain, timed as on the DN side
-XMui1p up_d1 up vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1                   $ 2.25 um load on the pfd, equal to dn
+* delay chain
+XMui1p up_d1 up vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1                 $ 2.25 um load on the pfd, as on dn
 XMui1n up_d1 up vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
-XMui2p up_d2 up_d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMui2n up_d2 up_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMui3p up_d3 up_d2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1              $ drives the dum request
-XMui3n up_d3 up_d2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMui4p up_d4 up_d3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMui4n up_d4 up_d3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMui5p up_d5 up_d4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMui5n up_d5 up_d4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMui2p up_d2 up_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                $ fanout 3, as every tap
+XMui2n up_d2 up_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMui3p up_d3 up_d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMui3n up_d3 up_d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMui4p up_d4 up_d3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMui4n up_d4 up_d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMui5p up_d5 up_d4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMui5n up_d5 up_d4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* tap loads
+* d3 carries no request and d5 no next stage, so each gets the missing gate
+* load and every stage of the chain has one delay.
+XMul3p vdd up_d3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                     $ request input
+XMul3n vss up_d3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMul5p vdd up_d5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                     $ chain input
+XMul5n vss up_d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * out request, nand(up_d1, up_d5)
-XMuon1 on_up_out up_d1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XMuon2 on_up_out up_d5 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XMuon3 on_up_out up_d1 up_out_x vss sg13_lv_nmos w=3u l=0.13u ng=1       $ series pair, drives the 24 um helper
-XMuon4 up_out_x up_d5 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMuon1 up_out_req up_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMuon2 up_out_req up_d5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMuon3 up_out_req up_d5 up_out_x vss sg13_lv_nmos w=2u l=0.13u ng=1     $ late input on top
+XMuon4 up_out_x up_d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMuoap off_up_out up_out_req vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMuoan off_up_out up_out_req vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMuobp on_up_out off_up_out vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       $ drives the driver gates
+XMuobn on_up_out off_up_out vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* dum request
-XMudnp off_up_dum up_d3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1           $ drives 25 um of driver gate
-XMudnn off_up_dum up_d3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* dum request, nand(up_d2, up_d4)
+XMudn1 up_dum_req up_d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMudn2 up_dum_req up_d4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMudn3 up_dum_req up_d4 up_dum_x vss sg13_lv_nmos w=2u l=0.13u ng=1     $ late input on top
+XMudn4 up_dum_x up_d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMudap off_up_dum up_dum_req vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMudan off_up_dum up_dum_req vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMudbp on_up_dum off_up_dum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMudbn on_up_dum off_up_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* turn-on kicks, high for three inverter delays
-XMuko1 up_kick_x up_d1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XMuko2 up_kick_out up_d4 up_kick_x vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XMuko3 up_kick_out up_d1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMuko4 up_kick_out up_d4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMukd1 up_kick_y up_d2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XMukd2 up_kick_dum up_d5 up_kick_y vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XMukd3 up_kick_dum up_d2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMukd4 up_kick_dum up_d5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-
-* local complements
-XMuoip off_up_out on_up_out vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1       $ drives the 16 um pull-down
-XMuoin off_up_out on_up_out vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMudip on_up_dum off_up_dum vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
-XMudin on_up_dum off_up_dum vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+* turn-on kicks, high from the request for three stages
+XMuk1p up_out_k1 on_up_out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMuk1n up_out_k1 on_up_out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMuk2p up_out_k2 up_out_k1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMuk2n up_out_k2 up_out_k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMuk3p up_out_kx up_out_k2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMuk3n up_kick_out off_up_out up_out_kx vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMuk4n up_kick_out off_up_out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMuk5n up_kick_out up_out_k2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMuk6p up_dum_k1 on_up_dum vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMuk6n up_dum_k1 on_up_dum vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMuk7p up_dum_k2 up_dum_k1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMuk7n up_dum_k2 up_dum_k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMuk8p up_dum_kx up_dum_k2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMuk8n up_kick_dum off_up_dum up_dum_kx vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMuk9n up_kick_dum off_up_dum vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMuk0n up_kick_dum up_dum_k2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ============================================================================
 * UP cascode gate drivers, vdd to vcp
@@ -210,7 +273,7 @@ XMgud3 gate_up_dum on_up_dum vcp vss sg13_lv_nmos w=24u l=0.13u ng=6
 * The pass devices to vcp have under 0.6 V of drive and stall above vcp at
 * the slow corner. The kick pulls each gate toward vss at turn-on, and an
 * undershoot below vcp only opens the cascode further.
-XMkuo  gate_up_out up_kick_out vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 $ sets the charge at zero phase, tt
-XMkud  gate_up_dum up_kick_dum vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+XMkuo  gate_up_out up_kick_out vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMkud  gate_up_dum up_kick_dum vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 .ends cp
