@@ -100,7 +100,7 @@ XMupd  dum gate_up_dum up_drain vdd sg13_lv_pmos w=110u l=0.25u ng=10   $ gm/ID 
 * Steering logic
 * ============================================================================
 
-* The up and dn sides carry the same chain, requests and kicks, so their
+* The up and dn sides carry the same chain and requests, so their
 * timing tracks over every corner.
 *
 * Each switch-over is a weak turn-on of one cascode followed three stages
@@ -154,48 +154,28 @@ XMddan off_dn_dum dn_dum_req vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMddbp on_dn_dum off_dn_dum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMddbn on_dn_dum off_dn_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* turn-on kicks, high from the request for three stages
-XMdk1p dn_out_k1 on_dn_out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMdk1n dn_out_k1 on_dn_out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMdk2p dn_out_k2 dn_out_k1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMdk2n dn_out_k2 dn_out_k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMdk3p dn_out_kx dn_out_k2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMdk3n dn_kick_out off_dn_out dn_out_kx vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMdk4n dn_kick_out off_dn_out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMdk5n dn_kick_out dn_out_k2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMdk6p dn_dum_k1 on_dn_dum vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMdk6n dn_dum_k1 on_dn_dum vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMdk7p dn_dum_k2 dn_dum_k1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMdk7n dn_dum_k2 dn_dum_k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMdk8p dn_dum_kx dn_dum_k2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMdk8n dn_kick_dum off_dn_dum dn_dum_kx vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMdk9n dn_kick_dum off_dn_dum vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMdk0n dn_kick_dum dn_dum_k2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* kick polarity for the PMOS kicks
-XMdkop dn_kick_out_b dn_kick_out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMdkon dn_kick_out_b dn_kick_out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMdkdp dn_kick_dum_b dn_kick_dum vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMdkdn dn_kick_dum_b dn_kick_dum vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ============================================================================
 * DN cascode gate drivers, vcn to vss
 * ============================================================================
 
-* The pull-up PMOS sits in its own well on vcn, because with the well on vdd
-* its threshold would exceed the 0.58 V it is given.
-XMgdo1 gate_dn_out off_dn_out vcn vcn sg13_lv_pmos w=8u l=0.13u ng=2     $ pull-up to vcn, Vsg only vcn
-XMgdo2 vcn on_dn_out gate_dn_out vss sg13_lv_nmos w=3u l=0.13u ng=1      $ helper, strong at the start of the rise
-XMgdo3 gate_dn_out off_dn_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ pull-down, full Vgs
+* At turn-on a follower from vdd lifts each gate and slows to a stop as its
+* source nears vcn, one replica Vgs below its gate. Most of the gate charge
+* comes from vdd, and the gate never overshoots vcn, which sinks only its
+* 5 uA standing current. The hold device settles the rest from vcn.
+XMgdo1 gate_dn_out off_dn_out vcn vcn sg13_lv_pmos w=8u l=0.13u ng=2        $ hold at vcn, own well, Vsg only vcn
+XMgdo3 gate_dn_out off_dn_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1        $ pull-down, full Vgs
+XMkdo  dn_lift_out off_dn_out vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2        $ follower switch
+XMfdo  dn_lift_out clamp_n gate_dn_out vss sg13_lv_nmos w=6u l=0.13u ng=2   $ follower, two replica fingers
 XMgdd1 gate_dn_dum off_dn_dum vcn vcn sg13_lv_pmos w=8u l=0.13u ng=2
-XMgdd2 vcn on_dn_dum gate_dn_dum vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMgdd3 gate_dn_dum off_dn_dum vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMkdd  dn_lift_dum off_dn_dum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMfdd  dn_lift_dum clamp_n gate_dn_dum vss sg13_lv_nmos w=6u l=0.13u ng=2
 
-* The kick lifts each gate toward vdd at turn-on, so most of its charge
-* comes from vdd instead of vcn. An overshoot above vcn only opens the
-* cascode further.
-XMkdo  gate_dn_out dn_kick_out_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMkdd  gate_dn_dum dn_kick_dum_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+* follower gate, one Vgs above vcn
+XMrdn  clamp_n clamp_n vcn vss sg13_lv_nmos w=3u l=0.13u ng=1           $ replica finger
+XMrdp  clamp_n gate_p vdd vdd sg13_lv_pmos w=1.7u l=2.4u ng=1           $ 0.5 uA into vcn
+XCrdn  clamp_n vss cap_cmim w=16u l=16u                                  $ 0.38 pF against the followers' Cgs
 
 * ============================================================================
 * UP steering logic
@@ -241,39 +221,27 @@ XMudan off_up_dum up_dum_req vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMudbp on_up_dum off_up_dum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMudbn on_up_dum off_up_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* turn-on kicks, high from the request for three stages
-XMuk1p up_out_k1 on_up_out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMuk1n up_out_k1 on_up_out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMuk2p up_out_k2 up_out_k1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMuk2n up_out_k2 up_out_k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMuk3p up_out_kx up_out_k2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMuk3n up_kick_out off_up_out up_out_kx vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMuk4n up_kick_out off_up_out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMuk5n up_kick_out up_out_k2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMuk6p up_dum_k1 on_up_dum vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMuk6n up_dum_k1 on_up_dum vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMuk7p up_dum_k2 up_dum_k1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMuk7n up_dum_k2 up_dum_k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMuk8p up_dum_kx up_dum_k2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMuk8n up_kick_dum off_up_dum up_dum_kx vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMuk9n up_kick_dum off_up_dum vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMuk0n up_kick_dum up_dum_k2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
 * ============================================================================
 * UP cascode gate drivers, vdd to vcp
 * ============================================================================
 
-XMgup1 gate_up_out on_up_out vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       $ pull-up to vdd, full Vsg
-XMgup2 gate_up_out off_up_out vcp vdd sg13_lv_pmos w=16u l=0.13u ng=4      $ pull-down to vcp, weak near vcp
-XMgup3 gate_up_out on_up_out vcp vss sg13_lv_nmos w=24u l=0.13u ng=6      $ helper near vcp
+* At turn-on a follower to vss drops each gate and slows to a stop as its
+* source nears vcp, one replica Vsg above its gate. Most of the gate charge
+* goes to vss, and the gate never undershoots vcp. A kick straight to vss
+* undershot, and the pass devices refilled the gate from vcp while it was
+* still on, a draw the 15 uA standing source of vcp cannot meet at 200 MHz.
+XMgup1 gate_up_out on_up_out vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2         $ pull-up to vdd, full Vsg
+XMgup3 gate_up_out on_up_out vcp vss sg13_lv_nmos w=8u l=0.13u ng=2         $ hold at vcp, Vgs only vdd - vcp
+XMkuo  up_drop_out on_up_out vss vss sg13_lv_nmos w=4u l=0.13u ng=1         $ follower switch
+XMfuo  up_drop_out clamp_p gate_up_out vdd sg13_lv_pmos w=12u l=0.13u ng=3  $ follower, three replica fingers
 XMgud1 gate_up_dum on_up_dum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMgud2 gate_up_dum off_up_dum vcp vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XMgud3 gate_up_dum on_up_dum vcp vss sg13_lv_nmos w=24u l=0.13u ng=6
+XMgud3 gate_up_dum on_up_dum vcp vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMkud  up_drop_dum on_up_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XMfud  up_drop_dum clamp_p gate_up_dum vdd sg13_lv_pmos w=12u l=0.13u ng=3
 
-* The pass devices to vcp have under 0.6 V of drive and stall above vcp at
-* the slow corner. The kick pulls each gate toward vss at turn-on, and an
-* undershoot below vcp only opens the cascode further.
-XMkuo  gate_up_out up_kick_out vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMkud  gate_up_dum up_kick_dum vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+* follower gate, one Vsg below vcp
+XMrup  clamp_p clamp_p vcp vdd sg13_lv_pmos w=4u l=0.13u ng=1           $ replica finger
+XMrun  clamp_p gate_n vss vss sg13_lv_nmos w=1.05u l=3u ng=1            $ 1 uA from vcp, a tenth of the reference
+XCrup  clamp_p vss cap_cmim w=16u l=16u                                  $ 0.38 pF against the followers' Cgs
 
 .ends cp
