@@ -154,6 +154,43 @@ charge into the line before the kick ends. With 1 nF on both lines the
 shortfall halved, so the line ripple is the cause. A longer or shorter kick
 and pass devices turned on only after the kick did not help.
 
+2.7 vcp collapsed on the drawn core
+-----------------------------------
+
+At 200 MHz on the extracted core vcp fell by 111, 92 and 211 mV at tt, slow
+and fast, and by 360 mV with the steering logic of section 2.6; on the
+schematic it moved by under 4 mV. The NMOS turn-on kick pulled each UP
+cascode gate below vcp while the pass devices to vcp were on, a path of
+600 to 780 uA from vcp to vss for about 0.2 ns at each turn-on, 66 fC a
+cycle against 75 fC of standing source. The longer pulses of the extracted
+core separated each turn-on from its turn-off, so the kick's charge no
+longer cancelled. Each cascode gate now turns on through a source follower
+whose gate comes from a replica device on the line, so the gate slows to a
+stop at vcp (vcn on the DN side) and most of the gate charge goes to vss
+(from vdd on the DN side). The strong pass devices are gone. vcp now moves
+by +0.3, +11.0 and +16.4 mV at tt, slow and fast (drive bench, extracted).
+A first version that turned the hold device on four stages later passed
+vcn and pushed it up by 44 mV at tt, so the followers stop short of the
+line and the hold is on from the start. The follower cannot reach vcp at
+slow, where vcp is 0.43 V and the replica has no headroom below it, so the
+UP turn-on is late there. That is still open.
+
+2.8 Steering chain slowed by its wiring
+---------------------------------------
+
+With the new phase detector the extracted core gave 79.4 uA of gain at slow
+in the core bench against 49.95 uA on the schematic. The pump turns the out
+cascode on with nand(d1, d5), so it needs the UP or DN pulse to outlast the
+four inverters from d1 to d5. Those inverters are near minimum size and each
+node picked up 11 to 20 fF of track and stub, so at slow the four stages
+took 1.28 ns extracted against 0.33 ns on the schematic. The old detector's
+longer reset happened to stretch the pulse past that, the new one does not,
+and the DN request split in two. Shorter tracks by device order and shared
+channel rows brought the detector's delay nets from 26 to 15 fF but left the
+chain delay at 1.28 ns. Steering that works for pulses shorter than its own
+chain, or chain nodes with under about 3 fF of wire, is the fix that
+remains.
+
 3 Bias
 ======
 
