@@ -147,7 +147,14 @@ fix and the run that covers it.
        at tt and +4.8 fC at slow, so the loop settled 82 ps off at slow.
        UP's turn-on kick lasted three inverter delays and DN's one.
      - high
-     - V2_FIX
+     - UP and DN steering logic made identical (a five-stage chain with
+       load-matched taps, out request nand(d1, d5), dum request
+       nand(d2, d4)), and each cascode gate turns on through a follower
+       that stops at its line, so no kick is timed by inverters. On the
+       schematic with the earlier kicks, the charge at zero phase was -2.0,
+       -2.1 and -1.5 fC at tt, slow and fast and the loop settled 40.8 ps
+       off at slow. On the drawn core it is still outside 1 fC (design
+       failures, sections 2.6 to 2.8, and the pending list).
      - row charge_zero (inl.charge_zero_fc within 1 fC) and lock at every
        corner
    * - V3
@@ -156,7 +163,11 @@ fix and the run that covers it.
        cascoded and its input unit was 5 % wider to cancel that at tt only,
        and the ibp sink's short cascode followed the pump's diode.
      - high
-     - V3_FIX
+     - Every trim unit sits under its own cascode on vcp, with input and
+       branch units equal. Every bias sink is a unit with a long cascode on
+       a replica level, within -0.4 to +0.7 % of the reference diode at
+       every corner and crossing. The NMOS reference cascode near triode at
+       fast (design failures, section 2.5) remains.
      - inl and drive at every corner, regulator bench (each sink against
        the reference diode)
    * - V4
