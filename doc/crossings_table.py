@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from results_table import limit_text
+
 FOLDER = Path("build/crossings")
 CONFIGS = (Path("signoff/drumcp.limits.toml"), Path("signoff/drumcp.toml"))
 CROSSINGS = Path("crossings/drumcp.toml")
@@ -20,15 +22,6 @@ def rows_by_figure():
         for row in tomllib.loads(path.read_text()).get("spec", []):
             rows[row["name"]] = row
     return rows
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f">= {row['min']:g}")
-    if "max" in row:
-        parts.append(f"<= {row['max']:g}")
-    return " and ".join(parts)
 
 
 def main():

@@ -13,6 +13,9 @@ from pathlib import Path
 
 import gdstk
 
+from layout.layers import (ACTIV, CONT, GATPOLY, M3_TEXT, METAL1, METAL2, METAL3, METAL4, MIM, NWELL, PSD,
+                           TOPMETAL1, VIA1, VIA2, VIA3, VIA4)
+
 ROOT  = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
 CELLS = [ROOT / "cells" / name for name in ("pfd.spice", "cp.spice", "core.spice")]
@@ -57,25 +60,8 @@ MIRRORED = [
 SWAP = {"up": "dn", "dn": "up", "ref": "div", "div": "ref"}
 
 # -----------------------------------------------------------------------------
-# Layers and rule values (um)
+# Rule values (um)
 # -----------------------------------------------------------------------------
-
-ACTIV     = (1, 0)
-GATPOLY   = (5, 0)
-CONT      = (6, 0)
-METAL1    = (8, 0)
-VIA1      = (19, 0)
-METAL2    = (10, 0)
-VIA2      = (29, 0)
-METAL3    = (30, 0)
-VIA3      = (49, 0)
-METAL4    = (50, 0)
-VIA4      = (66, 0)
-MIM       = (36, 0)
-TOPMETAL1 = (126, 0)
-PSD       = (14, 0)
-NWELL     = (31, 0)
-M3_TEXT   = (30, 25)
 
 CONT_SIZE     = 0.16
 VIA_SIZE      = 0.19

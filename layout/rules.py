@@ -9,20 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-# -----------------------------------------------------------------------------
-# Layers (GDS layer, datatype) of the SG13G2 layer table
-# -----------------------------------------------------------------------------
-
-ACTIV     = (1, 0)
-CONT      = (6, 0)
-PSD       = (14, 0)
-NWELL     = (31, 0)
-METAL1    = (8, 0)
-METAL2    = (10, 0)
-METAL3    = (30, 0)
-METAL4    = (50, 0)
-METAL5    = (67, 0)
-TOPMETAL2 = (134, 0)
+from layout.layers import ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL2
 
 # -----------------------------------------------------------------------------
 # Limits, SG13G2 Layout Rules sections 5.16, 5.17, 5.25 and 7.2

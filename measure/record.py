@@ -25,6 +25,27 @@ def run_folder():
     return Path(folder)
 
 
+def numbers(path, lines, width, min_points):
+    """Rows of width finite numbers from (line number, text) pairs."""
+    rows = []
+    for number, line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {width}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: not finite")
+        rows.append(values)
+    if len(rows) < min_points:
+        raise RecordError(f"{path}: {len(rows)} points, expected at least {min_points}")
+    return np.array(rows)
+
+
 def read_wrdata(path, names, stop_s, min_points=10):
     """Columns of an ngspice wrdata file (x y pairs) as named arrays.
 
@@ -35,25 +56,8 @@ def read_wrdata(path, names, stop_s, min_points=10):
     if not path.is_file():
         raise RecordError(f"{path}: no such record")
     width = 2 * len(names)
-    rows = []
-    with path.open() as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != width:
-                raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {width}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise RecordError(f"{path}:{number}: not a number") from None
-            if not all(math.isfinite(value) for value in values):
-                raise RecordError(f"{path}:{number}: not finite")
-            rows.append(values)
-    if len(rows) < min_points:
-        raise RecordError(f"{path}: {len(rows)} points, expected at least {min_points}")
-
-    data = np.array(rows)
+    lines = list(enumerate(path.read_text().splitlines(), 1))
+    data = numbers(path, lines, width, min_points)
     time = data[:, 0]
     for column in range(2, width, 2):
         if not np.array_equal(data[:, column], time):
@@ -82,22 +86,7 @@ def read_named(path, stop_s=None, min_points=1):
     if not lines:
         raise RecordError(f"{path}: empty record")
     names = [plain_name(name) for name in lines[0].split()]
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path}:{number}: not finite")
-        rows.append(values)
-    if len(rows) < min_points:
-        raise RecordError(f"{path}: {len(rows)} points, expected at least {min_points}")
-
-    data = np.array(rows)
+    data = numbers(path, list(enumerate(lines[1:], 2)), len(names), min_points)
     record = {}
     for index, name in enumerate(names):
         # wrdata all repeats the scale as a vector of its own

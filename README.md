@@ -79,10 +79,10 @@ The blocks are listed below with their files and ports, in order.
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| pfd | cells/pfd.spice | ref div up dn vdd vss | Two TSPC flip-flops with D tied high, each reset by a series NMOS pair inside its first stage |
+| pfd | cells/pfd.spice | ref div up dn vdd vss | Two TSPC flip-flops with D tied high, each reset inside its first stage by a three-device stack; only rising edges are delayed, by an rppd and cap_cmim ramp into an NMOS threshold trip |
 | cp | cells/cp.spice | up dn out dum ibp vcn vcp trim0 trim1 vdd vss | Trim mirror, matched NMOS and PMOS sources, switched cascodes to out and dum, make-before-break drivers |
-| core | cells/core.spice | ref div out dum ibp vcn vcp trim0 trim1 vdd vss | pfd and cp, the part to be drawn |
-| bias | cells/bias.spice | iref ibp vcn vcp ibuf iload vdd vddio vss | Cascoded mirror of iref, regulated cascode lines vcn and vcp, buffer currents |
+| core | cells/core.spice | ref div out dum ibp vcn vcp trim0 trim1 vdd vss | pfd and cp, the drawn part (layout/core.py) |
+| bias | cells/bias.spice | iref ibp vcn vcp ibuf iload vdd vddio vss | Reference diode and cascoded unit sinks, vcn and vcp lines each held by an hv error amplifier driving one output device, buffer currents |
 | buf | cells/buf.spice | inp inn out ibuf iload vdd vddio vss | Two-stage Miller buffer at unity gain, hv input stage on vddio, 120 uA output stage on vdd, 3 pF on out |
 | lf | cells/lf.spice | vctrl vss | 8 kohm rppd in series with 20 pF, 2 pF across |
 | drumcp | cells/drumcp.spice | ref div trim0 trim1 iref vctrl vdd vddio vss | The whole circuit |
@@ -92,6 +92,16 @@ The trim sets the pump current at the default trim 01 and in steps of 12.5 %.
 | trim1 trim0 | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
 | Icp (uA) | 43.75 | 50 | 56.25 | 62.5 |
+
+The core is drawn by `layout/core.py`, one gdstk script that reads the
+device lines of the pfd, cp and core netlists, takes each device from the
+kit's PCells through the klayout module, and places the pump's sources as a
+common-centroid array with dummies beside their cascodes. The rest of the
+core is drawn as two halves mirrored about one axis (UP and reference side,
+DN and divided-clock side), in rows with their own ties, and each net runs
+on one straight Metal3 track of its channel. Its picture is `doc/core.png`.
+
+![drawn core](doc/core.png)
 
 ## 3 Use
 
@@ -105,47 +115,65 @@ that failed is listed in `signoff/pending`.
 | Command | Does |
 |---|---|
 | `make sim` | runs the whole circuit's lock bench at typical and prints its figures |
-| `make test` | builds the sizing tables and the bench stimulus, runs the tests, and runs the whole of `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the core into build/layout/core.gds and doc/core.png, and measures its tie distance and wide-line spacing with `layout/rules.py` |
+| `make lvs-kit` | runs the kit's own KLayout LVS on the drawn core against a flat reference written from the netlists |
+| `make test` | builds the sizing tables and the bench stimulus, runs the tests and the kit's LVS, draws the core, and runs the whole of `signoff run` on each configuration in `signoff/` |
 | `make inl-tight` | reruns inl at typical with reltol 1e-5 and a 1 ps maximum step beside the CI settings, and writes both runs' steps and CPU time to build/tight/report.txt |
 | `make mismatch-300` | runs the mismatch bench with 300 samples at typical |
+| `make -j2 crossings` | runs each block's shortest bench at the crossings of the ranges (configuration `crossings/drumcp.toml`) and prints their table |
 
 CI runs `.ci/run`, which installs its packages, runs `make test` and prints
-`signoff/pending`. A whole run takes about 25 minutes on 8 cores, most of it
-in the three lock runs (about 15 minutes of CPU each).
-
-The inl figures were proven once against tight settings with
-`make inl-tight` (section 5).
+the analysis time of every bench (`python3 doc/cpu_table.py`) and
+`signoff/pending`. `signoff/drumcp.toml` holds every row of the
+specification, of kind models, and simulates the drawn core extracted
+wherever a bench holds it. `signoff/core.toml`, of kind analog, checks the
+drawn core alone: the kit's KLayout DRC, LVS, extraction, one gain row from
+a short bench, and two planted faults.
 
 ## 4 Repository
 
 | Folder | Holds |
 |---|---|
 | cells | one SPICE subcircuit a block, and the top |
+| layout | the core's drawing script, its flat LVS reference, and the tie-distance and spacing measurement |
 | sizing | sweeps of the kit's models into gm/ID and delay tables (written to build/sizing) |
 | benches | one ngspice deck a bench, and the generator of the clock stimulus |
 | measure | charge extraction, line fit, steps, detection, lock and start-up figures |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review table and design failures |
-| tests | pytest of the measurement code, with its own inputs in tests/cases |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| crossings | the configuration of the crossings of the ranges, run outside CI |
+| doc | design review, design failures, crossings, and the scripts that type out their tables |
+| tests | pytest of the measurement code and the rule measurement, with their own inputs in tests/cases and the planted faults in tests/faults |
 
 ## 5 Long runs
 
 `make inl-tight` reruns the inl bench at typical twice: once with the CI
 settings (reltol 1e-4, gear, 50 ps largest step) and once with reltol 1e-5
-and a 1 ps largest step. Both runs are on the schematic of the commit that
-holds this table. The results are below.
+and a 1 ps largest step. The table below holds its earlier runs, on the
+schematic of the earlier circuit (before the present phase detector, pump
+and bias).
 
 | Run | Time points | Analysis time (s) | inl_pct | step_min_ua | step_max_ua |
 |---|---|---|---|---|---|
 | CI settings | 86 423 | 485 (8 cores shared) | 0.354 | 48.93 | 54.77 |
-| reltol 1e-5, 1 ps, maxord 2 | stopped at 554.975 ns | 1508 to the stop | no value | no value | no value |
+| reltol 1e-5, 1 ps, maxord 2, reference as PULSE | stopped at 554.975 ns | 1508 to the stop | no value | no value | no value |
+| the same, both clocks as PWL from the same times | stopped at 554.975 ns | about 1400 to the stop | no value | no value | no value |
+| the same with itl4=100 | stopped at 554.975 ns | not recorded | no value | no value | no value |
 
-The tight run stops with "timestep too small" at 554.975 ns, the instant at
-which the reference PULSE and the divided clock's PWL start an edge together
-at zero phase, with and without maxord=2. The proof of the step figures against
-tight settings is therefore still open and is listed in `signoff/pending`.
+Every tight run stops with "timestep too small" at 554.975 ns, where both
+clocks start an edge together at zero phase, with a step below the
+resolution of a time near 555 ns (design failures, section 4.7). The proof
+of the step figures against tight settings is therefore still open and is
+listed in `signoff/pending`.
+
+`make mismatch-300` ran the mismatch bench with 300 samples at typical
+once, on the schematic of the pump before its present trim mirror and
+steering (commit 74ae171): mismatch_window 1.076 % (limit 2), and
+mismatch_random from -3.193 to +3.958 % as mean +- 3 sigma of the 300
+samples (limit +-5), with the up/down difference from 0.62 to 4.93 % over
+the window across samples. It has not been repeated on the present pump.
 
 ## 6 Documents
 
-The design review table is in `doc/design_review.rst`, and each design
-failure met on the way, with its cause and fix, is in `doc/failures.rst`.
+The design review table is in `doc/design_review.rst`, each design failure
+met on the way, with its cause and fix, is in `doc/failures.rst`, and the
+runs at the crossings of the ranges are in `doc/crossings.rst`.
