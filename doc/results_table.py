@@ -65,7 +65,7 @@ def main():
                 cells.append(f"{found[0]:.4g}")
             else:
                 cells.append(f"{min(found):.4g} to {max(found):.4g}")
-        source = netlist.get(name, "no value")
+        source = {"layout": "extracted"}.get(netlist.get(name), netlist.get(name, "no value"))
         note = " (stretch)" if row.get("stretch") else ""
         print(f"| {name}{note} | {row['figure']} | {limit_text(row)} | {row.get('unit', '')} | "
               + " | ".join(cells) + f" | {source} |")
