@@ -191,6 +191,15 @@ chain delay at 1.28 ns. Steering that works for pulses shorter than its own
 chain, or chain nodes with under about 3 fF of wire, is the fix that
 remains.
 
+2.9 No operating point at fast with the gate followers
+------------------------------------------------------
+
+With the line-stopping gate followers and their replicas, the startup bench
+finds no operating point at full supply at the fast corner: dynamic gmin,
+true gmin and source stepping fail in both ramp directions, and every node
+reads nan, so the row has no value there. tt and slow settle in 0.66 to
+1.42 us. The node left without a defined path has not been found yet.
+
 3 Bias
 ======
 

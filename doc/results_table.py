@@ -17,6 +17,10 @@ CONFIGS = {
 }
 CORNERS = ("tt", "slow", "fast")
 
+# benches of the models configuration that hold the drawn core, which it
+# simulates extracted while the other blocks stay schematic
+CORE_BENCHES = ("inl", "wide", "freq", "power", "lock", "drive")
+
 
 def limit_text(row):
     parts = []
@@ -65,7 +69,11 @@ def main():
                 cells.append(f"{found[0]:.4g}")
             else:
                 cells.append(f"{min(found):.4g} to {max(found):.4g}")
-        source = {"layout": "extracted"}.get(netlist.get(name), netlist.get(name, "no value"))
+        source = netlist.get(name, "no value")
+        if source == "layout":
+            source = "extracted"
+        elif source == "schematic" and row["figure"].split(".")[0] in CORE_BENCHES:
+            source = "extracted core, schematic rest"
         note = " (stretch)" if row.get("stretch") else ""
         print(f"| {name}{note} | {row['figure']} | {limit_text(row)} | {row.get('unit', '')} | "
               + " | ".join(cells) + f" | {source} |")
