@@ -25,7 +25,10 @@ def main():
         for log in logs:
             parts = log.relative_to(ROOT / config).parts
             bench = f"{config}/{parts[1] if parts[0] == 'spec' and len(parts) > 2 else parts[0]}"
-            seconds = [float(value) for value in TIME.findall(log.read_text(errors="replace"))]
+            text = log.read_text(errors="replace")
+            if text.startswith("signoff "):
+                continue  # a planted fault's own sign-off log, whose runs lie below it
+            seconds = [float(value) for value in TIME.findall(text)]
             if not seconds:
                 missing.append(f"{log}: no analysis time")
                 continue

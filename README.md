@@ -32,46 +32,76 @@ transistors and kit passives, sized from gm/ID and delay tables that
 ## 1 Results
 
 The table below gives every row of the limits with its figure at each
-corner, from `signoff run signoff/drumcp.toml` on the commit that holds this
-table (the run that CI makes). Every figure comes from the schematic with the
-kit's junction areas and estimated wire loads, none from an extracted layout,
-because the core is not drawn yet. The table was typed out by
+corner, from `signoff run signoff/drumcp.toml` in the CI run of commit
+9e0251d, whose circuits and benches this commit leaves unchanged. The
+benches that hold the core (inl, wide, freq, power, lock, drive) simulate
+the drawn core extracted (capacitance only) with the other blocks on their
+schematics; the static benches (mismatch, buffer, startup, regulator, noise)
+hold the pump's schematic. The table was typed out by
 `python3 doc/results_table.py` from that run's values. A range gives the
 least and the greatest figure over the row's conditions (fref and ratio,
 window, ramp_io) or its mismatch samples.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
-| inl | inl.inl_pct | <= 2 | %FS | 0.3535 | 0.2768 | 0.4166 | schematic |
-| step_min | inl.step_min_ua | >= 45 | uA | 48.93 | 45.93 | 51.73 | schematic |
-| step_max | inl.step_max_ua | <= 55 | uA | 54.77 | 52.66 | 57.77 | schematic |
-| mismatch_window | mismatch.window_pct | <= 2 | % | 1.03 | 0.4965 | 1.468 | schematic |
-| mismatch_random | mismatch.mid_pct | >= -5 and <= 5 | % | -2.014 to 3.252 (mean +- 3 sigma, 40 samples) |  |  | schematic |
-| wide_sign | wide.sign_errors | <= 0 | points | 0 | 1 | 0 | schematic |
-| wide_monotonic | wide.step_min_fc | >= 0 | fC | 50.02 | -451.3 | 51.99 | schematic |
-| frequency | freq.detect_pct | >= 25 | % | 47.06 to 67.11 | 29.23 to 65.09 | 49.33 to 70.26 | schematic |
-| buffer_pm | buffer.pm_deg | >= 55 | deg | 64.33 to 65.09 | 66.21 to 66.83 | 62.23 to 63.13 | schematic |
-| startup | startup.settle_us | <= 5 | us | 0 to 0 | 0 to 0 | 0 to 0 | schematic |
-| power | power.total_uw | <= 500 | uW | 460.9 |  |  | schematic |
-| function_typical | lock.phase_error_ps | <= 50 | ps | 4.104 |  |  | schematic |
-| function_corners | lock.phase_error_ps | <= 50 | ps | 4.104 | 82.55 | 1.851 | schematic |
+| inl | inl.inl_pct | <= 2 | %FS | 0.5759 | 0.4373 | 0.6273 | extracted core, schematic rest |
+| step_min | inl.step_min_ua | >= 45 | uA | 49.03 | 48.41 | 51.18 | extracted core, schematic rest |
+| step_max | inl.step_max_ua | <= 55 | uA | 58.26 | 55.51 | 60.34 | extracted core, schematic rest |
+| mismatch_window | mismatch.window_pct | <= 2 | % | 0.9802 | 0.6033 | 1.399 | schematic |
+| mismatch_random | mismatch.mid_pct | >= -5 and <= 5 | % | -3.166 to 4.3 (mean +- 3 sigma, 40 samples) |  |  | schematic |
+| wide_sign | wide.sign_errors | <= 0 | points | 0 | 1 | 0 | extracted core, schematic rest |
+| wide_monotonic | wide.step_min_fc | >= 0 | fC | 50.69 | -457.4 | 51.96 | extracted core, schematic rest |
+| frequency | freq.detect_pct | >= 25 | % | 46.82 to 67.57 | 37.8 to 66.17 | 47.88 to 69.41 | extracted core, schematic rest |
+| buffer_pm | buffer.pm_deg | >= 55 | deg | 64.93 to 65.73 | 64.99 to 65.73 | 64.32 to 65.11 | schematic |
+| startup | startup.settle_us | <= 5 | us | no value | no value | no value | no value |
+| power | power.total_uw | <= 500 | uW | 583.2 |  |  | extracted core, schematic rest |
+| function_typical | lock.phase_error_ps | <= 50 | ps | 68.56 |  |  | extracted core, schematic rest |
+| function_corners | lock.phase_error_ps | <= 50 | ps | 68.56 | 132.6 | 68.1 | extracted core, schematic rest |
 | model | model.error_pct | <= 3 | %FS | no value | no value |  | no value |
-| noise (stretch) | noise.out_pa | <= 5 | pA/rtHz | 22.95 | 21.67 | 24.1 | schematic |
-| drive_up | drive.up_ua | >= 45 and <= 55 | uA | 51.5 | 49.01 | 54.18 | schematic |
-| drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 50.22 | 49.46 | 52.63 | schematic |
+| noise (stretch) | noise.out_pa | <= 5 | pA/rtHz | 23.25 | 22.11 | 24.06 | schematic |
+| drive_up | drive.up_ua | >= 45 and <= 55 | uA | 53.94 | 53.44 | 55.75 | extracted core, schematic rest |
+| drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 51.67 | 50.06 | 53.64 | extracted core, schematic rest |
+| vcn_pm | regulator.vcn_pm_deg | >= 55 | deg | 55.83 | 74.12 | 57.64 | schematic |
+| vcp_pm | regulator.vcp_pm_deg | >= 55 | deg | 76.08 | 80.04 | 74.23 | schematic |
+| charge_zero | inl.charge_zero_fc | >= -1 and <= 1 | fC | -3.822 | -6.969 | -4.056 | extracted core, schematic rest |
 
-That run ends in SIGNOFF OPEN. The whole circuit locks at typical with a
-phase error of 4.1 ps (function_typical). The rows missed are step_max at
-fast, wide_sign and wide_monotonic at slow (one lost edge at -9 ns), and
-function_corners at slow (a static phase error of 82.5 ps from +4 fC of
-charge at zero phase). The rows drive_up and drive_dn are the project's own.
-They hold the UP and DN currents at 200 MHz, with the clocks running and the
-cascode lines loaded by the drivers, to the limits of the steps. The noise
-row is a stretch goal, estimated from .noise.
+That run ends in SIGNOFF OPEN. On the drawn core the pump's steering chain
+and the phase detector's pulses are slowed by the wiring, about 1.1 pF in
+all, of a core drawn with one track a net. The charge at zero phase is
+-3.8 to -7.0 fC, so the loop settles 68 to 133 ps off, the largest steps
+reach 60.3 uA at fast, the -9 ns edge is lost at slow, and the power is
+583 uW. The startup row has no value at fast, where the operating point
+fails. Every row missed is listed with its figures, the attempts made and
+their design failures in `signoff/pending`, which CI prints. The rows
+drive_up, drive_dn, vcn_pm, vcp_pm and charge_zero are the project's own.
+The noise row is a stretch goal, estimated from .noise.
 
-The model, the drawn and extracted core, the datasheet and the planted faults
-are not built yet. They and every row that is not met are listed, with their
-reasons, in `signoff/pending`, which CI prints.
+The drawn core alone is judged by `signoff run signoff/core.toml`, which
+passes the kit's KLayout DRC with no error, an LVS match, the extraction,
+its gain row below and both planted faults (a via left out of one stub,
+caught by LVS, and a trim switch gated from the wrong net, caught by the
+gain row) in the same CI run. The core's area is 20 996 um2. The project's
+`layout/rules.py`, run by `make layout`, measures its largest distance from
+N+ to a substrate tie as 18.4 um (LU.b, at most 20 um) and finds no
+wide-line spacing violation. The kit's own KLayout LVS (`make lvs-kit`)
+matches too.
+
+| Row | Figure | Limit | Unit | tt | slow | fast | From |
+|---|---|---|---|---|---|---|---|
+| gain | core.gain_ua | >= 45 and <= 55 | uA | 52.4 | 51.44 | 54.09 | extracted |
+
+The model, the datasheet and the model's planted fault are not built yet.
+
+CI's simulation took 236 CPU-minutes by ngspice's own analysis times in
+the CI run of commit 9e0251d (`python3 doc/cpu_table.py`, 8 workers on 8
+cores with one more simulation beside them), and 163 CPU-minutes in a
+sign-off run of the same circuit with fewer simulations beside it. Both are
+over the 100 CPU-minutes that a 2-core machine allows. In the CI run inl took
+60.8, wide 53.6, freq 43.1 (18 runs), mismatch 29.3 (43 runs), lock 29.2 and
+drive 13.7, and every other bench under 3. The lock bench now starts 1 %
+off and reads its last 10 of 80 cycles, freq measures two beats instead of
+six, and drive measures 5 cycles a point instead of 10 (design failures,
+section 4.8). The whole CI run took 41 minutes on 8 cores.
 
 ## 2 Blocks
 
@@ -106,7 +136,7 @@ on one straight Metal3 track of its channel. Its picture is `doc/core.png`.
 ## 3 Use
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with NumPy and pytest, and `signoff`, the sign-off tool installed on
+Python 3 with NumPy, pytest, klayout and gdstk, and `signoff`, the sign-off tool installed on
 every machine of the project. `signoff` runs every bench at the typical, slow
 and fast corners and holds each figure to the specification's limits. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item
@@ -165,12 +195,14 @@ resolution of a time near 555 ns (design failures, section 4.7). The proof
 of the step figures against tight settings is therefore still open and is
 listed in `signoff/pending`.
 
-`make mismatch-300` ran the mismatch bench with 300 samples at typical
-once, on the schematic of the pump before its present trim mirror and
-steering (commit 74ae171): mismatch_window 1.076 % (limit 2), and
-mismatch_random from -3.193 to +3.958 % as mean +- 3 sigma of the 300
-samples (limit +-5), with the up/down difference from 0.62 to 4.93 % over
-the window across samples. It has not been repeated on the present pump.
+`make mismatch-300` ran the mismatch bench with 300 samples at typical on
+the schematic of the present pump (commit 9e0251d): mismatch_window
+0.980 % (limit 2), and mismatch_random from -3.253 to +4.030 % as mean
++- 3 sigma of the 300 samples (limit +-5). Over the samples the window
+figure ran from 0.65 to 4.72 %, and the DN source's margin above Vdsat at
+the low end of the window from -2.7 to 42.6 mV. An earlier run on the pump
+before its present trim mirror and steering (commit 74ae171) gave 1.076 %
+and -3.193 to +3.958 %.
 
 ## 6 Documents
 
