@@ -71,7 +71,10 @@ all, of a core drawn with one track a net. The charge at zero phase is
 -3.8 to -7.0 fC, so the loop settles 68 to 133 ps off, the largest steps
 reach 60.3 uA at fast, the -9 ns edge is lost at slow, and the power is
 583 uW. The startup row has no value at fast, where the operating point
-fails. Every row missed is listed with its figures, the attempts made and
+fails, and the table shows none at any corner because two of its six runs
+gave none; its post printed 0.66 to 1.42 us at tt and slow. The vcn line's
+phase margin fell to 55.8 degrees at tt with the pump's gate followers, whose
+replicas load the line (70.7 to 73.2 degrees with the earlier pump). Every row missed is listed with its figures, the attempts made and
 their design failures in `signoff/pending`, which CI prints. The rows
 drive_up, drive_dn, vcn_pm, vcp_pm and charge_zero are the project's own.
 The noise row is a stretch goal, estimated from .noise.
