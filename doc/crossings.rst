@@ -83,9 +83,11 @@ writes each log and values to build/crossings, and prints the table with
 
 The table below was made by ``make crossings-buffer crossings-regulator
 crossings-startup`` and ``python3 doc/crossings_table.py buffer regulator
-startup`` on the schematic of the present bias, buffer and pump (these
-benches hold the pump's schematic, not the drawn core). Every row is met at
-every crossing.
+startup`` on the schematic of the present bias and buffer, with the pump
+before its present trim mirror, steering and gate followers (these benches
+hold the pump's schematic, not the drawn core). Every row is met at every
+crossing. They have not been repeated with the present pump, whose gate
+followers load the vcn line more (55.8 degrees at tt in the sign-off run).
 
 .. csv-table::
    :header: "Bench", "Crossing", "Row", "Figure", "Limit", "Status"
