@@ -158,8 +158,8 @@ and pass devices turned on only after the kick did not help.
 -----------------------------------
 
 At 200 MHz on the extracted core vcp fell by 111, 92 and 211 mV at tt, slow
-and fast, and by 360 mV with the steering logic of section 2.6; on the
-schematic it moved by under 4 mV. The NMOS turn-on kick pulled each UP
+and fast with the mirror-image steering of section 2.6, and by 360 mV at tt
+with the steering before it; on the schematic it moved by under 4 mV. The NMOS turn-on kick pulled each UP
 cascode gate below vcp while the pass devices to vcp were on, a path of
 600 to 780 uA from vcp to vss for about 0.2 ns at each turn-on, 66 fC a
 cycle against 75 fC of standing source. The longer pulses of the extracted
