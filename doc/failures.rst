@@ -381,3 +381,11 @@ core bench) follows the pump's own UP and DN steering, whose netlists differ.
 The kit's LVS stopped with "Poly resistor should have 3 nodes", because the
 flat reference wrote each rppd without its bulk. The reference now carries
 it.
+
+5.5 Two drawings at once broke each other
+-----------------------------------------
+
+A CI run failed when the two planted faults rebuilt the core at the same
+time: the kit's PCell library writes and deletes files of fixed names in
+the temp folder as it loads, and one build deleted the other's. Each build
+now runs the kit's PCells with a temp folder of its own.

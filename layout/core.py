@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -199,7 +200,13 @@ def device_cells(keys):
     jobs = [(cell_name(kind, params), kind, dict(params), str(folder / f"{cell_name(kind, params)}.gds"))
             for kind, params in keys]
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
-    subprocess.run([python, "-c", PCELL, json.dumps(jobs)], check=True)
+
+    # The kit's PCell library writes and deletes fixed file names in the temp
+    # folder as it loads, so two builds at once break each other without a
+    # temp folder of their own.
+    with tempfile.TemporaryDirectory() as private:
+        subprocess.run([python, "-c", PCELL, json.dumps(jobs)], check=True,
+                       env={**os.environ, "TMPDIR": private})
     cells = {}
     for key, (name, _, _, path) in zip(keys, jobs):
         cells[key] = next(cell for cell in gdstk.read_gds(path).cells if cell.name == name)
