@@ -33,7 +33,7 @@ transistors and kit passives, sized from gm/ID and delay tables that
 
 The table below gives every row of the limits with its figure at each
 corner, from `signoff run signoff/drumcp.toml` in the CI run of commit
-9e0251d, whose circuits and benches this commit leaves unchanged. The
+65fb557, whose circuits and benches this commit leaves unchanged. The
 benches that hold the core (inl, wide, freq, power, lock, drive) simulate
 the drawn core extracted (capacitance only) with the other blocks on their
 schematics; the static benches (mismatch, buffer, startup, regulator, noise)
@@ -95,16 +95,14 @@ matches too.
 
 The model, the datasheet and the model's planted fault are not built yet.
 
-CI's simulation took 236 CPU-minutes by ngspice's own analysis times in
-the CI run of commit 9e0251d (`python3 doc/cpu_table.py`, 8 workers on 8
-cores with one more simulation beside them), and 163 CPU-minutes in a
-sign-off run of the same circuit with fewer simulations beside it. Both are
-over the 100 CPU-minutes that a 2-core machine allows. In the CI run inl took
-60.8, wide 53.6, freq 43.1 (18 runs), mismatch 29.3 (43 runs), lock 29.2 and
-drive 13.7, and every other bench under 3. The lock bench now starts 1 %
+CI's simulation took 135.6 CPU-minutes by ngspice's own analysis times in
+the CI run of commit 65fb557 (`python3 doc/cpu_table.py`, 8 workers on 8
+cores), over the 100 CPU-minutes that a 2-core machine allows. lock took
+28.6, inl 25.9, wide 25.4, freq 22.5 (18 runs), mismatch 14.1 (43 runs) and
+drive 14.0, and every other bench under 2. The lock bench now starts 1 %
 off and reads its last 10 of 80 cycles, freq measures two beats instead of
 six, and drive measures 5 cycles a point instead of 10 (design failures,
-section 4.8). The whole CI run took 41 minutes on 8 cores.
+section 4.8). The whole CI run took about 30 minutes on 8 cores.
 
 ## 2 Blocks
 
