@@ -17,9 +17,6 @@ CONFIGS = {
 }
 CORNERS = ("tt", "slow", "fast")
 
-# benches of the models configuration that hold the drawn core, which it
-# simulates extracted while the other blocks stay schematic
-CORE_BENCHES = ("inl", "wide", "freq", "power", "lock", "drive")
 
 
 def limit_text(row):
@@ -41,8 +38,14 @@ def main():
         print(f"{VALUES}: no such file", file=sys.stderr)
         return 1
     rows = []
+    core_benches = set()
     for config in CONFIGS[name]:
-        rows += tomllib.loads(config.read_text()).get("spec", [])
+        text = tomllib.loads(config.read_text())
+        rows += text.get("spec", [])
+        # a deck of the whole circuit holds the drawn core, which the models
+        # configuration simulates extracted while the other blocks stay schematic
+        core_benches |= {bench["name"] for bench in text.get("bench", [])
+                         if "deck" in bench and "cells/drumcp.spice" in Path(bench["deck"]).read_text()}
     values = defaultdict(lambda: defaultdict(list))
     netlist = {}
     with VALUES.open() as handle:
@@ -72,7 +75,7 @@ def main():
         source = netlist.get(name, "no value")
         if source == "layout":
             source = "extracted"
-        elif source == "schematic" and row["figure"].split(".")[0] in CORE_BENCHES:
+        elif source == "schematic" and row["figure"].split(".")[0] in core_benches:
             source = "extracted core, schematic rest"
         note = " (stretch)" if row.get("stretch") else ""
         print(f"| {name}{note} | {row['figure']} | {limit_text(row)} | {row.get('unit', '')} | "

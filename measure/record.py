@@ -82,11 +82,11 @@ def read_named(path, stop_s=None, min_points=1):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such record")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
     if not lines:
         raise RecordError(f"{path}: empty record")
-    names = [plain_name(name) for name in lines[0].split()]
-    data = numbers(path, list(enumerate(lines[1:], 2)), len(names), min_points)
+    names = [plain_name(name) for name in lines[0][1].split()]
+    data = numbers(path, lines[1:], len(names), min_points)
     record = {}
     for index, name in enumerate(names):
         # wrdata all repeats the scale as a vector of its own
