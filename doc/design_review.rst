@@ -206,11 +206,13 @@ fix and the run that covers it.
        terminals from ngspice's own expanded listing. The clocked benches
        share benches/frame.spice. The 18.8 mV was read against the average
        of the first 4 ns, which holds the dip of vcn at the first steering
-       events after the start, not the operating point. On the present
-       circuit vcn ends 2.2 mV below its operating point after 455 ns at
-       tt, still settling with the loop's time constant of about 120 ns,
-       and the drive bench now reads the shift from the operating point
-       after 60 cycles.
+       events after the start, not the operating point. With the earlier
+       pump on the schematic, vcn ended 2.2 mV below its operating point
+       after 455 ns at tt, still settling with the loop's time constant of
+       about 120 ns. The drive bench now reads the shift from the operating
+       point after 60 cycles. In the sign-off run of commit 9e0251d
+       (extracted core, schematic bias) it reads -3.0, -2.4 and -21.4 mV on
+       vcn and +3.6, +4.8 and +5.2 mV on vcp at tt, slow and fast.
      - unit tests of the record reader and of the startup figures, drive
        bench (vcn_shift_mv)
    * - V8
