@@ -22,7 +22,8 @@ Xframe   ref_source div_source ref div iref trim0 trim1 vctrl vdd vddio  clocked
 
 Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
-.option chgtol=1e-16
+* The figures are signs and ratios, so the default charge tolerance serves.
+.option chgtol=1e-14
 
 * TSPC nodes have no DC path at the operating point
 .ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0

@@ -340,6 +340,19 @@ because the lines settle with a time constant of about 120 ns under the
 drivers' load, so it keeps 60 warm-up cycles and measures 5 cycles a point
 instead of 10.
 
+The clocked benches ran with a charge tolerance of 1e-16. With the
+simulator's default of 1e-14, on the extracted core at one corner each (``signoff sim``), lock read
+68.6 ps at tt as before in 237 s of analysis against about 500 s, wide at
+slow read the same sign error and -457.5 fC against -457.4 fC in 217 s
+against 455 s, and freq read 46.8 to 67.6 % at tt as before in half the
+time, so those three use it. inl read 0.654 % and steps of 47.5 to
+59.2 uA at tt against 0.576 % and 49.0 to 58.3 uA, and 1e-15 read 0.593 %
+and 49.3 to 57.6 uA, so inl keeps 1e-16. drive read 53.7 and 51.8 uA at
+tt against 53.9 and 51.7 uA and keeps 1e-16 as well, because its rows are
+held to a fraction of a microampere. The lock bench now starts 0.2 % slow,
+runs 60 cycles and reads the last 20, as the function rows ask: 70.0 ps at
+tt against 68.6 ps from the last 10 of 80 cycles, in 176 s.
+
 5 Layout
 ========
 

@@ -10,8 +10,8 @@ from measure.record import read_wrdata, require_edges, rising_edges, run_folder,
 
 PERIOD = 10e-9
 FIRST_EDGE = 5e-9
-CYCLES = 80
-LAST = 10
+CYCLES = 60
+LAST = 20
 
 
 def stop_time():
