@@ -163,14 +163,29 @@ XMddbn on_dn_dum off_dn_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * source nears vcn, one replica Vgs below its gate. Most of the gate charge
 * comes from vdd, and the gate never overshoots vcn, which sinks only its
 * 5 uA standing current. The hold device settles the rest from vcn.
+*
+* A follower left on at rest runs against its hold, so the line carries a
+* standing current that its own replica sets, 3 to 4 uA at fast. On vcp that
+* loop left the operating point without a solution at fast. Each follower
+* therefore conducts only while the other cascode of its side is on or has
+* been off for less than about 0.4 ns, a window that outlasts the
+* make-before-break overlap and closes at rest.
 XMgdo1 gate_dn_out off_dn_out vcn vcn sg13_lv_pmos w=8u l=0.13u ng=2        $ hold at vcn, own well, Vsg only vcn
 XMgdo3 gate_dn_out off_dn_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1        $ pull-down, full Vgs
-XMkdo  dn_lift_out off_dn_out vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2        $ follower switch
+XMvdo  dn_feed_out late_dn_dum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       $ window switch
+XMkdo  dn_lift_out off_dn_out dn_feed_out vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ follower switch
 XMfdo  dn_lift_out clamp_n gate_dn_out vss sg13_lv_nmos w=6u l=0.13u ng=2   $ follower, two replica fingers
 XMgdd1 gate_dn_dum off_dn_dum vcn vcn sg13_lv_pmos w=8u l=0.13u ng=2
 XMgdd3 gate_dn_dum off_dn_dum vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMkdd  dn_lift_dum off_dn_dum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMvdd  dn_feed_dum late_dn_out vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMkdd  dn_lift_dum off_dn_dum dn_feed_dum vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMfdd  dn_lift_dum clamp_n gate_dn_dum vss sg13_lv_nmos w=6u l=0.13u ng=2
+
+* follower windows, low at once with the cascode and high 0.4 ns after it
+XMldon late_dn_out on_dn_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1         $ fast fall
+XMldop late_dn_out on_dn_out vdd vdd sg13_lv_pmos w=0.3u l=0.4u ng=1        $ slow rise, 0.36 to 0.49 ns
+XMlddn late_dn_dum on_dn_dum vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMlddp late_dn_dum on_dn_dum vdd vdd sg13_lv_pmos w=0.3u l=0.4u ng=1
 
 * follower gate, one Vgs above vcn
 XMrdn  clamp_n clamp_n vcn vss sg13_lv_nmos w=3u l=0.13u ng=1           $ replica finger
@@ -230,14 +245,23 @@ XMudbn on_up_dum off_up_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * goes to vss, and the gate never undershoots vcp. A kick straight to vss
 * undershot, and the pass devices refilled the gate from vcp while it was
 * still on, a draw the 15 uA standing source of vcp cannot meet at 200 MHz.
+* Each follower conducts only within its window, as on the DN side.
 XMgup1 gate_up_out on_up_out vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2         $ pull-up to vdd, full Vsg
 XMgup3 gate_up_out on_up_out vcp vss sg13_lv_nmos w=8u l=0.13u ng=2         $ hold at vcp, Vgs only vdd - vcp
-XMkuo  up_drop_out on_up_out vss vss sg13_lv_nmos w=4u l=0.13u ng=1         $ follower switch
+XMkuo  up_drop_out on_up_out up_sink_out vss sg13_lv_nmos w=4u l=0.13u ng=1 $ follower switch
+XMvuo  up_sink_out late_up_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1       $ window switch
 XMfuo  up_drop_out clamp_p gate_up_out vdd sg13_lv_pmos w=12u l=0.13u ng=3  $ follower, three replica fingers
 XMgud1 gate_up_dum on_up_dum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMgud3 gate_up_dum on_up_dum vcp vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMkud  up_drop_dum on_up_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XMkud  up_drop_dum on_up_dum up_sink_dum vss sg13_lv_nmos w=4u l=0.13u ng=1
+XMvud  up_sink_dum late_up_out vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XMfud  up_drop_dum clamp_p gate_up_dum vdd sg13_lv_pmos w=12u l=0.13u ng=3
+
+* follower windows, high at once with the cascode and low 0.4 ns after it
+XMluop late_up_out off_up_out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        $ fast rise
+XMluon late_up_out off_up_out vss vss sg13_lv_nmos w=0.3u l=2u ng=1         $ slow fall, 0.37 to 0.40 ns
+XMludp late_up_dum off_up_dum vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMludn late_up_dum off_up_dum vss vss sg13_lv_nmos w=0.3u l=2u ng=1
 
 * follower gate, one Vsg below vcp
 XMrup  clamp_p clamp_p vcp vdd sg13_lv_pmos w=4u l=0.13u ng=1           $ replica finger

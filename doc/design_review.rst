@@ -178,8 +178,10 @@ fix and the run that covers it.
        current the other way. A loop-gain bench opens each loop at its sense
        input with the pump in each steering state. Phase margin 70.7 to
        73.2 degrees on vcn and 79.4 to 81.4 on vcp over the corners and
-       crossings with the earlier pump, and 55.8 to 74.1 on vcn and 74.2
-       to 80.0 on vcp at the corners with the present gate followers.
+       crossings with the earlier pump, and 67.5 to 73.4 on vcn and 79.6
+       to 80.0 on vcp at the corners with the present gate followers,
+       which conduct only around each switch-over (design failures,
+       section 2.9).
      - rows vcn_pm and vcp_pm at every corner, startup at the crossings
    * - V5
      - No operating point with tt transistors and wcs passives: the

@@ -198,7 +198,49 @@ With the line-stopping gate followers and their replicas, the startup bench
 finds no operating point at full supply at the fast corner: dynamic gmin,
 true gmin and source stepping fail in both ramp directions, and every node
 reads nan, so the row has no value there. tt and slow settle in 0.66 to
-1.42 us. The node left without a defined path has not been found yet.
+1.42 us.
+
+Each follower stayed on at rest. Its switch was closed and the hold device
+kept its source at the line, so it ran at the replica's Vgs and carried a
+standing current through the hold. The UP dum follower drew 2.2, 0.01 and
+3.8 uA from vcp at tt, slow and fast, and the DN one fed 1.9, 0.3 and
+3.0 uA into vcn. The balance of vcp therefore held a mirror of its own
+replica, whose current comes from gate_n and so from the trim mirror's
+cascodes on vcp. A transient from zero and a DC sweep of both supplies
+reach the solution, but the operating point does not. It converged at fast
+with that follower removed, with its gate or the replica's source on a fixed
+level, with vcp an ideal source, or with its switch open. The follower
+drains (dn_lift, up_drop) are not the cause, because the point still failed
+with the follower's drain tied to vss.
+
+Each follower switch now has a window switch in series, on while the other
+cascode of its side is on and for 0.36 to 0.49 ns after it turns off (a
+skewed inverter), so the followers conduct through the make-before-break
+overlap and are off at rest. A window of the overlap alone closed before the
+UP follower had brought its gate to vcp, and the hold device had to finish
+the swing. The operating point now converges at every corner. The startup
+bench settles in 0.70 to 1.10, 0.66 to 1.42 and 1.24 to 1.34 us at tt, slow
+and fast, and vcn sits at its reference at fast (0.490 V, against 0.504 V
+with the followers on). Without the standing current the vcn push source
+keeps its own current, and the regulator bench gives 68.5, 73.4 and 67.5
+degrees of phase margin on vcn at tt, slow and fast (55.8, 74.1 and 57.6
+before) and 79.6, 80.0 and 79.7 on vcp (76.1, 80.0 and 74.2 before).
+
+On the extracted core the drive bench gives 54.2, 53.9 and 55.9 uA UP and
+51.8, 51.1 and 53.8 uA DN at tt, slow and fast (53.9, 53.4, 55.7 and 51.7,
+50.1, 53.6 before), a charge at zero phase of -3.3, -7.9 and -3.4 fC (-3.8,
+-7.0 and -4.1 before), and a vcp shift of +3.1, +5.2 and +3.6 mV (+0.3,
++11.0 and +16.4 before).
+
+2.10 No operating point at ff, -40 C, 1.32 V
+--------------------------------------------
+
+At the crossing fast_cold_high the startup bench finds no operating point in
+either ramp direction. This is not the followers' loop of section 2.9. The
+point fails with the present pump before and after the windowed followers,
+and with every follower and replica removed, and it converges when the pump
+sees vcp or vcn from an ideal source. The startup row's other seven
+crossings settle in 0.44 to 1.70 us. The cause is still open.
 
 3 Bias
 ======
