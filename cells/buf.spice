@@ -25,14 +25,14 @@ XMload2   stage1   first    vss      vss      sg13_hv_nmos w=2.6u   l=1u     ng=
 * -----------------------------------------------------------------------------
 
 * common source
-XMdrive   out      stage1   vss      vss      sg13_hv_nmos w=124.8u l=1u     ng=12     $ load density x48 for zero systematic offset, 120 uA
+XMdrive   out      stage1   vss      vss      sg13_hv_nmos w=93.6u  l=1u     ng=9      $ load density x36 for zero systematic offset, 90 uA
 
 * load mirror
 XMldiode  iload    iload    vdd      vdd      sg13_lv_pmos w=3.84u  l=0.5u   ng=1      $ gm/ID 10 at 10 uA
-XMlsrc    out      iload    vdd      vdd      sg13_lv_pmos w=46.08u l=0.5u   ng=6      $ 1:12, 120 uA, 57 uA left with 62.5 uA sourced
+XMlsrc    out      iload    vdd      vdd      sg13_lv_pmos w=34.56u l=0.5u   ng=9      $ 1:9, 90 uA, 27.5 uA left with 62.5 uA sourced
 
 * Miller compensation
-XRzero    out      zero     vss      rppd         w=0.5u   l=3u     b=0                $ 1.6 kohm, above 1/gm of the drive at 57 uA
+XRzero    out      zero     vss      rppd         w=0.5u   l=12u    b=0                $ 6.4 kohm, above 1/gm of the drive at 27.5 uA
 XCmiller  zero     stage1   cap_cmim     w=20u    l=20u                                $ 0.6 pF, 10 MHz with the pair gm at tt
 
 * dum decoupling

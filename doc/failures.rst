@@ -325,6 +325,15 @@ currents of the line regulators. The regulators now idle at 4 to 5 uA with
 1 uA amplifier tails, and the buffer runs a 5 uA tail and a 120 uA second
 stage, which gave 460 uW at tt.
 
+On the drawn core the power rose to 583 uW, and to 619 uW once the gate
+followers got their windows (power bench, tt, extracted core). The
+buffer's second stage now runs 90 uA in place of 120 uA, which still
+leaves 27.5 uA in its drive device with the largest trim current sourced.
+Its Miller zero resistor went from 1.6 to 6.4 kohm, above 1/gm of the drive
+at that current, and the buffer's phase margin is 62.1, 63.8 and 60.0 deg
+at tt, slow and fast (64.3 to 65.7 deg before). Power fell by 32.5 uW to
+586 uW.
+
 4.5 The pump loads the cascode lines the other way
 --------------------------------------------------
 
