@@ -389,3 +389,34 @@ A CI run failed when the two planted faults rebuilt the core at the same
 time: the kit's PCell library writes and deletes files of fixed names in
 the temp folder as it loads, and one build deleted the other's. Each build
 now runs the kit's PCells with a temp folder of its own.
+
+5.6 Switching nets loaded by their channels
+-------------------------------------------
+
+The first mirrored drawing gave every net of a level a track of its own at
+0.6 um pitch, took every supply source up to a track, and ran the spines of
+all nets side by side in the order of their names. The channels of the
+logic were as tall as their levels had nets, and every stub crossed them.
+The extracted core carried 1124 fF of wire, 754 fF of it on the switching
+nets, with 11 to 13 fF on each steering chain node and 26 fF on each
+delayed reset net (extraction of ``signoff/core.toml``). The logic now
+stands in columns, each NMOS under the PMOS of its gate, ordered for the
+shortest nets. Supply sources drop to their tie in Metal1, nets that lie
+clear of each other share a track, tracks lie 0.9 um apart, and the spines
+of switching nets take the columns next to the rows. The same extraction
+gives 677 fF in all, 414 fF on the switching nets, 3.7 to 6.1 fF on the
+chain nodes and 9.0 fF on each delayed reset net, and the core area fell
+from 20 996 to 17 073 um2. Two first tries failed the kit's DRC: a PMOS
+gate stub 0.35 um from its track was under the Metal2 area (M2.d), and a
+0.2 um track with one stub was under the Metal3 area (M3.d). The top track
+now lies 0.9 um from the flipped row, and a track with one stub is drawn
+0.75 um long. The chain is a ring, because d1 and d5 meet at the out
+request, so in one row one of its nodes spans several columns. Nodes under
+4 fF each need connections between neighbours outside the channel.
+
+The shorter wiring did not bring the rows missed at tt within their limits.
+The inl bench at tt (``signoff sim signoff/drumcp.toml inl --corner tt``,
+extracted core, schematic rest) gives 0.669 % INL, steps of 48.0 to
+59.4 uA and -3.93 fC at zero phase, against 0.576 %, 49.0 to 58.3 uA and
+-3.8 fC with the first drawing. The power bench at tt gives 541 uW against
+583 uW.

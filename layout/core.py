@@ -6,6 +6,7 @@ import argparse
 import json
 import math
 import os
+import random
 import re
 import subprocess
 import sys
@@ -69,8 +70,18 @@ VIA_SIZE      = 0.19
 VIA_PAD       = 0.29
 PAD_HEIGHT    = 0.36
 STUB          = 0.20
+STUB_CLEAR    = 0.45
+STACK_CLEAR   = 0.65
 TRACK         = 0.30
-PITCH         = 0.60
+ROW_PITCH     = 0.60
+LANE          = 0.20
+LANE_LENGTH   = 0.45
+LANE_PITCH    = 0.90
+LANE_LOW      = 1.05
+LANE_HIGH     = 0.90
+LANE_GAP      = 0.60
+SPINE_PITCH   = 1.20
+SPINE_GAP     = 1.00
 BAR_OVERHANG  = 0.10
 GATE_BAR      = 0.20
 GATE_TOP      = 0.60
@@ -79,6 +90,7 @@ STACK_PAD     = (0.28, 0.52)
 TIE_HEIGHT    = 0.50
 TIE_GAP       = 1.20
 ROW_GAP       = 0.80
+PAIR_GAP      = 0.50
 ROW_WIDTH     = 60.0
 CHANNEL_MIN   = 2.40
 WELL_MARGIN   = 0.40
@@ -296,20 +308,22 @@ def tie(cell, kind, x1, x2, y):
 # Rows
 # -----------------------------------------------------------------------------
 
-def draw_row(cells, pins, row, name):
+def draw_row(cells, pins, row, name, supply=None, gap=ROW_GAP):
     """Place devices from the left with the tops of their active areas on y = 0.
 
     Returns the cell, its terminals, its right end and its depth below y = 0.
-    A terminal is (net, x, y), the foot of the stub that leaves the row for
-    the net's track. Since every terminal lies at the top, equal devices get
+    A terminal is (net, x, y, layer), the foot of the stub that leaves the
+    row for the net's track. Since every terminal lies at the top, equal devices get
     equal stubs in rows of any depth. Each gate gets a poly bar above its
     fingers up to GATE_TOP, and its bus leaves the device on the right so that
-    its stub clears the strips.
+    its stub clears the strips. Source strips on the supply get no terminal
+    and are returned as (x1, x2, bottom), to drop to the row's tie in Metal1.
     """
     cell_row = gdstk.Cell(name)
     x, depth = 0.0, 0.0
-    terminals = []
-    for _, key, nets in row:
+    terminals, drops = [], []
+    for _, key, nets, *start in row:
+        x = max([x, *start])
         cell = cells[key]
         if key in pins:
             (x1, y1), (x2, y2) = cell.bounding_box()
@@ -318,9 +332,9 @@ def draw_row(cells, pins, row, name):
             for terminal, px, py, layer in pins[key]:
                 if layer == METAL1:
                     via1(cell_row, shift + px, lift + py)
-                terminals.append((nets[terminal], shift + px, lift + py))
+                terminals.append((nets[terminal], shift + px, lift + py, layer))
             depth = max(depth, y2 - y1)
-            x += x2 - x1 + ROW_GAP
+            x += x2 - x1 + gap
             continue
         activ = max(layer_boxes(cell, ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
         shift, lift = x - activ[0], -activ[3]
@@ -331,10 +345,13 @@ def draw_row(cells, pins, row, name):
         # sources and drains alternate from the left
         for index, (sx1, sy1, sx2, sy2) in enumerate(strips):
             net = nets["s"] if index % 2 == 0 else nets["d"]
+            if net == supply:
+                drops.append((shift + sx1, shift + sx2, sy1 + lift))
+                continue
             xc = shift + (sx1 + sx2) / 2
             yc = max(sy1 + PAD_HEIGHT / 2, sy2 - 0.2) + lift
             via1(cell_row, xc, yc)
-            terminals.append((net, xc, yc))
+            terminals.append((net, xc, yc, METAL1))
 
         # poly bar and gate bus
         rect(cell_row, GATPOLY, shift + gates[0][0] - BAR_OVERHANG, gates[0][3] + lift,
@@ -345,11 +362,20 @@ def draw_row(cells, pins, row, name):
         xv = x + (activ[2] - activ[0]) + GATE_VIA
         rect(cell_row, METAL1, shift + gates[0][0] - BAR_OVERHANG, GATE_BAR + 0.06, xv + 0.15, GATE_BAR + 0.34)
         via1(cell_row, xv, GATE_BAR + 0.20)
-        terminals.append((nets["g"], xv, GATE_BAR + 0.20))
+        terminals.append((nets["g"], xv, GATE_BAR + 0.20, METAL1))
 
         depth = max(depth, activ[3] - activ[1])
-        x = xv + 0.15 + ROW_GAP
-    return cell_row, terminals, x - ROW_GAP, depth
+        x = xv + 0.15 + gap
+    return cell_row, terminals, x - gap, depth, drops
+
+
+def advance(cells, pins, key):
+    """Room a device takes in a pair row, as draw_row steps over it."""
+    if key in pins:
+        (x1, _), (x2, _) = cells[key].bounding_box()
+        return x2 - x1 + PAIR_GAP
+    activ = max(layer_boxes(cells[key], ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    return activ[2] - activ[0] + GATE_VIA + 0.15 + PAIR_GAP
 
 
 def key_of(params):
@@ -357,17 +383,143 @@ def key_of(params):
 
 
 # -----------------------------------------------------------------------------
+# Logic order: columns along the signal path
+# -----------------------------------------------------------------------------
+
+# nets whose wire length costs no speed
+QUIET = {"vdd", "vss", "vcn", "vcp", "ibp", "out", "dum", "gate_n", "gate_p"}
+
+RESTARTS   = 6
+SMALL_GATE = 1.0
+
+
+def quiet(net):
+    return net.split("/")[-1] in QUIET or net.endswith("_drain")
+
+
+def form_columns(devices):
+    """Columns of a logic section, each an NMOS list under a PMOS list.
+
+    An inverter shares one column, then an NMOS and a PMOS on one gate, then
+    on one drain. Passives lie in the NMOS row.
+    """
+    lower = [device for device in devices if device[1] != "pmos"]
+    upper = [device for device in devices if device[1] == "pmos"]
+    used, columns = set(), []
+    for shared in ("dg", "g", "d"):
+        for device in lower:
+            if device[0] in used or device[1] != "nmos":
+                continue
+            partner = next((other for other in upper if other[0] not in used
+                            and all(other[2][terminal] == device[2][terminal] for terminal in shared)), None)
+            if partner:
+                used.update((device[0], partner[0]))
+                columns.append(([device], [partner]))
+    columns += [([device], []) for device in lower if device[0] not in used]
+    columns += [([], [device]) for device in upper if device[0] not in used]
+    return columns
+
+
+def order_columns(columns, span, external):
+    """Column order with the least weighted net span, by swaps and moves of up to three.
+
+    Nets that leave the section are pulled to the left edge, where the spines
+    run.
+    """
+    widths = [span(column) for column in columns]
+    nets = [{net for device in column[0] + column[1] for terminal, net in device[2].items()
+             if terminal != "b" and not quiet(net)} for column in columns]
+
+    # Nets into minimum gates weigh double, since their few fF set the delay
+    # of the steering chain.
+    weight = {device[2]["g"]: 2.0 for column in columns for device in column[0] + column[1]
+              if device[1] in ("nmos", "pmos") and float(device[3]["w"].rstrip("u")) <= SMALL_GATE}
+
+    def wire(order):
+        low, high, x = {}, {}, 0.0
+        for index in order:
+            middle = x + widths[index] / 2
+            for net in nets[index]:
+                low[net] = min(low.get(net, middle), middle)
+                high[net] = max(high.get(net, middle), middle)
+            x += widths[index]
+        return sum((high[net] - (0.0 if net in external else low[net])) * weight.get(net, 1.0) for net in low)
+
+    def trials(order):
+        for index in range(len(order)):
+            for target in range(len(order)):
+                if target > index:
+                    swapped = list(order)
+                    swapped[index], swapped[target] = swapped[target], swapped[index]
+                    yield swapped
+                for length in (1, 2, 3):
+                    if target != index and index + length <= len(order):
+                        rest = order[:index] + order[index + length:]
+                        if target <= len(rest):
+                            yield rest[:target] + order[index:index + length] + rest[target:]
+
+    def descend(order):
+        best = wire(order)
+        improved = True
+        while improved:
+            improved = False
+            for trial in trials(order):
+                cost = wire(trial)
+                if cost < best - 1e-9:
+                    order, best, improved = trial, cost, True
+        return best, order
+
+    # file order, then a few seeded shuffles against local minima
+    shuffle = random.Random(1)
+    starts = [list(range(len(columns)))]
+    for _ in range(RESTARTS):
+        starts.append(shuffle.sample(starts[0], len(columns)))
+    best = min((descend(start) for start in starts), key=lambda result: result[0])[1]
+    return [columns[index] for index in best]
+
+
+def image_columns(columns, devices):
+    """The columns of the other side's devices that image the given ones.
+
+    None unless every device has exactly one image.
+    """
+    def signature(device, mirror):
+        nets = tuple(mirror_name(device[2][terminal]) if mirror else device[2][terminal]
+                     for terminal in sorted(device[2]))
+        return device[1], key_of(device[3]), nets
+
+    images = {}
+    for device in devices:
+        images.setdefault(signature(device, False), []).append(device)
+    if sum(len(column[0] + column[1]) for column in columns) != len(devices):
+        return None
+    result = []
+    for lower, upper in columns:
+        mapped = ([], [])
+        for row, group in enumerate((lower, upper)):
+            for device in group:
+                found = images.get(signature(device, True))
+                if not found:
+                    return None
+                mapped[row].append(found.pop(0))
+        result.append(mapped)
+    return result
+
+
+# -----------------------------------------------------------------------------
 # Levels: slots of the two halves, from the axis outward
 # -----------------------------------------------------------------------------
 
-def build_levels(devices, cells):
+def build_levels(devices, cells, pins):
     """Pairs of slots (UP, DN) at equal distance from the axis.
 
     A slot is (kind, rows, bulk): kind "pair" holds an NMOS row under its
     channel and a flipped PMOS row over it, so that most of its nets need one
     track; kind "row" holds one row on its bulk. A row is a list of (name,
-    cell key, nets). A slot missing on one side is None. PMOS on a bulk other
-    than vdd gets a row and a well of its own.
+    cell key, nets), with the device's x where it is set. A slot missing on
+    one side is None. PMOS on a bulk other than vdd gets a row and a well of
+    its own. Logic devices stand in columns, NMOS under PMOS, ordered for
+    short nets; the DN side takes the image of the UP order.
     """
     by_name = {path.split("/")[-1]: (path, kind, nets, params) for path, kind, nets, params in devices
                if path.startswith("Xcp/")}
@@ -412,6 +564,69 @@ def build_levels(devices, cells):
             result.append(("row", [[entry(device) for device in wells if device[2]["b"] == bulk]], bulk))
         return result
 
+    def column_width(column):
+        return max(sum(advance(cells, pins, entry(device)[1]) for device in group) for group in column)
+
+    def logic_slots(columns, wells):
+        """Pairs of aligned columns cut where a row is full, then well rows.
+
+        An NMOS-only column and a PMOS-only column next to it share one place.
+        """
+        merged = []
+        for column in columns:
+            if merged and not (merged[-1][0] and column[0]) and not (merged[-1][1] and column[1]):
+                merged[-1] = (merged[-1][0] + column[0], merged[-1][1] + column[1])
+            else:
+                merged.append(column)
+        result, pair, start = [], ([], []), 0.0
+        for column in merged:
+            width = column_width(column)
+            if any(pair) and start + width > ROW_WIDTH:
+                result.append(("pair", list(pair), None))
+                pair, start = ([], []), 0.0
+            for row, group in enumerate(column):
+                x = start
+                for device in group:
+                    pair[row].append(entry(device) + (x,))
+                    x += advance(cells, pins, entry(device)[1])
+            start += width
+        if any(pair):
+            result.append(("pair", list(pair), None))
+        for bulk in sorted({device[2]["b"] for device in wells}):
+            result.append(("row", [[entry(device) for device in wells if device[2]["b"] == bulk]], bulk))
+        return result
+
+    def nets_of(chosen):
+        return {net for device in chosen for terminal, net in device[2].items() if terminal != "b"}
+
+    def gather(titles):
+        sides = {"up": [], "dn": []}
+        for device in devices:
+            section = device[3]["section"].lower()
+            if device[0] in placed or not section.startswith(tuple(title.lower() for title in titles)):
+                continue
+            default = "up" if section.startswith(titles[0].lower()) else "dn"
+            sides[side_of(device[2].values(), default)].append(device)
+            placed.add(device[0])
+        if not sides["up"] or not sides["dn"]:
+            raise SystemExit(f"no devices on one side of sections {titles}")
+        return sides
+
+    def arrange(sides):
+        """Slots of both sides, the DN columns imaging the UP ones where they can."""
+        slots, image = {}, None
+        for side, chosen in sides.items():
+            names = {device[0] for device in chosen}
+            external = set(PORTS) | nets_of([device for device in devices if device[0] not in names])
+            wells = [device for device in chosen if device[1] == "pmos" and device[2]["b"] != "vdd"]
+            paired = [device for device in chosen if device not in wells]
+            order = image_columns(image, paired) if image else None
+            if order is None:
+                order = order_columns(form_columns(paired), column_width, external)
+            image = order
+            slots[side] = logic_slots(order, wells)
+        return match(slots["up"], slots["dn"])
+
     def match(up, dn):
         levels = []
         for kind in ("pair", "row"):
@@ -429,17 +644,7 @@ def build_levels(devices, cells):
 
     levels = []
     for titles in MIRRORED:
-        sides = {"up": [], "dn": []}
-        for device in devices:
-            section = device[3]["section"].lower()
-            if device[0] in placed or not section.startswith(tuple(title.lower() for title in titles)):
-                continue
-            default = "up" if section.startswith(titles[0].lower()) else "dn"
-            sides[side_of(device[2].values(), default)].append(device)
-            placed.add(device[0])
-        if not sides["up"] or not sides["dn"]:
-            raise SystemExit(f"no devices on one side of sections {titles}")
-        levels += match(slots(sides["up"], False), slots(sides["dn"], False))
+        levels += arrange(gather(titles))
     levels += source
 
     rest = [device for device in devices if device[0] not in placed]
@@ -471,19 +676,53 @@ def stub(cell, layer, via, x, y, track_y):
 # Halves
 # -----------------------------------------------------------------------------
 
-def place_level(library, halves, cells, pins, index, level, y, tracks, ties):
-    """Draw one level into both halves from y; return where the next starts.
+def pack_tracks(drawn, keys, spined):
+    """Track of every net key in a channel, counted from its bottom.
+
+    Nets share a track where their extents lie apart on each half; a spined
+    net reaches the left edge. Tracks of nets with feet mostly in the flipped
+    row lie on top, so that stubs stay short.
+    """
+    extent, sides, upper = {}, {}, {}
+    for side, rows in zip(("up", "dn"), drawn):
+        for number, row in enumerate(rows):
+            for net, x, *_ in row[1] if row else []:
+                key = keys[side][net]
+                low, high = extent.get(key, (x, x))
+                extent[key] = (-math.inf if net in spined else min(low, x), max(high, x))
+                sides.setdefault(key, set()).add(side)
+                upper.setdefault(key, []).append(float(number == 1))
+    extent = {key: (low, max(high, low + LANE_LENGTH)) for key, (low, high) in extent.items()}
+
+    groups = []
+    for key in sorted(extent, key=lambda key: (extent[key], key)):
+        low, high = extent[key]
+        for group in groups:
+            if all(not sides[key] & sides[other] or low > extent[other][1] + LANE_GAP
+                   or extent[other][0] > high + LANE_GAP for other in group):
+                group.append(key)
+                break
+        else:
+            groups.append([key])
+    groups.sort(key=lambda group: sum(sum(upper[key]) for key in group) / sum(len(upper[key]) for key in group))
+    return {key: number for number, group in enumerate(groups) for key in group}
+
+
+def place_level(library, halves, cells, pins, index, level, start, tracks, ties, spined):
+    """Draw one level into both halves from their starts; return the next starts.
 
     Both slots get the depths and track order of the larger, so that the
     channels, stubs and tracks of mirrored nets lie at the same distance from
     the axis. A DN net takes the track of its UP image where the UP slot has
-    that net.
+    that net. A half missing its slot keeps its start.
     """
     kind = next(slot[0] for slot in level if slot is not None)
     drawn = []
     for side, slot in zip(("up", "dn"), level):
         rows = slot[1] if slot else ([], []) if kind == "pair" else [[]]
-        drawn.append([draw_row(cells, pins, row, f"{side}{index}_{number}") if row else None
+        supplies = ("vss", "vdd") if kind == "pair" else (None,)
+        gap = PAIR_GAP if kind == "pair" else ROW_GAP
+        drawn.append([draw_row(cells, pins, row, f"{side}{index}_{number}", supplies[number], gap) if row else None
                       for number, row in enumerate(rows)])
         for row in drawn[-1]:
             if row:
@@ -491,46 +730,58 @@ def place_level(library, halves, cells, pins, index, level, y, tracks, ties):
     depths = [max((side[number][3] for side in drawn if side[number]), default=0.0)
               for number in range(len(drawn[0]))]
 
-    up_nets = [net for row in drawn[0] if row for net, _, _ in row[1]]
+    up_nets = [net for row in drawn[0] if row for net, *_ in row[1]]
     keys = {side: {} for side in ("up", "dn")}
     for net in up_nets:
         keys["up"][net] = net
     for row in drawn[1]:
-        for net, _, _ in row[1] if row else []:
+        for net, *_ in row[1] if row else []:
             keys["dn"][net] = mirror_name(net) if mirror_name(net) in keys["up"] else net
-    order = list(dict.fromkeys(list(keys["up"].values()) + list(keys["dn"].values())))
 
+    # source rows keep one track a net, in the order of their terminals
     if kind == "pair":
-        origin = y + TIE_HEIGHT + TIE_GAP + depths[0]
-        channel = origin + GATE_TOP + 0.6
-        channel_top = channel + max(len(order) * PITCH, CHANNEL_MIN)
-        flipped = channel_top + 0.6 + GATE_TOP
-        tie_top = flipped + depths[1] + TIE_GAP
-        frames = [(origin, False, METAL4, VIA3), (flipped, True, METAL2, VIA2)]
-        following = tie_top + TIE_HEIGHT + 1.0 + 0.6
+        lane, pitch, width = pack_tracks(drawn, keys, spined), LANE_PITCH, LANE
     else:
-        lone = any(slot and slot[2] != "vss" for slot in level)
-        tie_y = y + (1.0 if lone else 0.0)
-        origin = tie_y + TIE_HEIGHT + TIE_GAP + depths[0]
-        channel = origin + GATE_TOP + 0.6
-        following = channel + max(len(order) * PITCH, CHANNEL_MIN) + 0.6
-        frames = [(origin, False, METAL2, VIA2)]
+        order = dict.fromkeys(list(keys["up"].values()) + list(keys["dn"].values()))
+        lane, pitch, width = {key: number for number, key in enumerate(order)}, ROW_PITCH, TRACK
+    lanes = max(lane.values(), default=-1) + 1
 
+    following = dict(start)
     for side, slot, rows in zip(("up", "dn"), level, drawn):
         if slot is None:
             continue
+        y = start[side]
+        if kind == "pair":
+            origin = y + TIE_HEIGHT + TIE_GAP + depths[0]
+            channel = origin + LANE_LOW
+            channel_top = channel + (lanes - 1) * LANE_PITCH
+            flipped = channel_top + LANE_HIGH
+            tie_top = flipped + depths[1] + TIE_GAP
+            frames = [(origin, False, METAL4, VIA3), (flipped, True, METAL2, VIA2)]
+            end = tie_top + TIE_HEIGHT + 1.0 + 0.6
+        else:
+            lone = any(slot and slot[2] != "vss" for slot in level)
+            tie_y = y + (1.0 if lone else 0.0)
+            origin = tie_y + TIE_HEIGHT + TIE_GAP + depths[0]
+            channel = origin + GATE_TOP + 0.6
+            end = channel + max(lanes * pitch, CHANNEL_MIN) + 0.6
+            frames = [(origin, False, METAL2, VIA2)]
+        following[side] = end
         cell = halves[side]
         feet = []
         for (row_y, flip, layer, via), row in zip(frames, rows):
             if row is None:
                 continue
-            cell_row, terminals, right, _ = row
+            cell_row, terminals, right, _, drops = row
             cell.add(gdstk.Reference(cell_row, (0, row_y), x_reflection=flip))
-            for net, tx, ty in terminals:
+            for x1, x2, bottom in drops:
+                if flip:
+                    rect(cell, METAL1, x1, row_y - bottom - 0.1, x2, tie_top + TIE_HEIGHT / 2)
+                else:
+                    rect(cell, METAL1, x1, y + TIE_HEIGHT / 2, x2, row_y + bottom + 0.1)
+            for net, tx, ty, metal in terminals:
                 foot_y = row_y - ty if flip else row_y + ty
-                feet.append((net, tx, foot_y, layer, via))
-                if layer == METAL4:
-                    stack_up(cell, tx, foot_y)
+                feet.append((net, tx, foot_y, layer, via, metal))
 
             # ties and wells
             if kind == "pair" and not flip:
@@ -546,41 +797,120 @@ def place_level(library, halves, cells, pins, index, level, y, tracks, ties):
                 rect(cell, NWELL, -0.5 - WELL_MARGIN, tie_y - WELL_MARGIN, right + 0.5 + WELL_MARGIN,
                      row_y + GATE_TOP)
 
+        # An NMOS stub stays on Metal2 unless it leaves a Metal4 pin, or a
+        # flipped-row stub of another net or a via stack lies beside it.
+        def track_of(net):
+            return channel + lane[keys[side][net]] * pitch
+
+        lifted = {number for number, foot in enumerate(feet) if foot[3] == METAL4 and (foot[5] == METAL4
+                  or any(other[3] == METAL2 and other[0] != foot[0] and abs(other[1] - foot[1]) < STUB_CLEAR
+                         and track_of(foot[0]) >= track_of(other[0]) for other in feet))}
+        while True:
+            more = {number for number, foot in enumerate(feet) if foot[3] == METAL4 and number not in lifted
+                    and any(feet[other][0] != foot[0] and abs(feet[other][1] - foot[1]) < STACK_CLEAR
+                            for other in lifted)}
+            if not more:
+                break
+            lifted |= more
+        for number, (net, tx, ty, layer, via, metal) in enumerate(feet):
+            if number in lifted:
+                stack_up(cell, tx, ty)
+            elif layer == METAL4:
+                feet[number] = (net, tx, ty, METAL2, VIA2, metal)
+
         for net in dict.fromkeys(foot[0] for foot in feet):
-            track_y = channel + order.index(keys[side][net]) * PITCH
+            track_y = track_of(net)
             xs = [foot[1] for foot in feet if foot[0] == net]
             tracks.append({"side": side, "net": net, "x1": min(xs), "x2": max(xs), "y": track_y,
-                           "group": (index, keys[side][net])})
-            for name, tx, ty, layer, via in feet:
+                           "width": width, "group": (index, keys[side][net])})
+            for name, tx, ty, layer, via, _ in feet:
                 if name == net:
                     stub(cell, layer, via, tx, ty, track_y)
     return following
+
+
+def spined_nets(levels, pins):
+    """Nets with terminals in more than one slot, or on a tie."""
+    points = {}
+    for level in levels:
+        kind = next(slot[0] for slot in level if slot is not None)
+        for side, slot in zip(("up", "dn"), level):
+            if slot is None:
+                continue
+            nets = set()
+            for row in slot[1]:
+                for _, key, terminals, *_ in row:
+                    names = [pin[0] for pin in pins[key]] if key in pins else "dgs"
+                    nets.update(terminals[name] for name in names)
+            bulks = [bulk for bulk, row in zip(("vss", "vdd"), slot[1]) if row] if kind == "pair" else [slot[2]]
+            for net in list(nets) + bulks * 2:
+                points.setdefault(net, []).append(side)
+    return {net for net, sides in points.items() if len(sides) > 1}
 
 
 def spine_columns(tracks, ties):
     """Spine x of every net with more than one track or a tie.
 
     A net whose tracks lie in one half shares its column with its image in
-    the other half, so both see the same neighbours. These columns lie next
-    to the rows, the nets that cross the axis further out.
+    the other half, so both see the same neighbours. Nets share a column
+    where their spans lie apart. Switching nets take the columns next to the
+    rows first, so that their tracks stay short.
     """
-    points = {}
+    points, spans = {}, {}
     for track in tracks:
         points.setdefault(track["net"], []).append(track["side"])
-    for side, _, bulk, _, _ in ties:
+        spans.setdefault(track["net"], []).append((1.0 if track["side"] == "up" else -1.0) * track["y"])
+    for side, _, bulk, tie_y, _ in ties:
         points.setdefault(bulk, []).extend([side, side])
+        spans.setdefault(bulk, []).append((1.0 if side == "up" else -1.0) * (tie_y + TIE_HEIGHT / 2))
     spined = {net for net, sides in points.items() if len(sides) > 1}
     local = {net: sides[0] for net, sides in points.items() if net in spined and len(set(sides)) == 1}
 
-    columns = []
+    units = []
     for net in sorted(local, key=lambda net: (local[net] != "up", net)):
         image = mirror_name(net)
         if local[net] == "up" and local.get(image) == "dn":
-            columns.append([net, image])
+            units.append([net, image])
         elif not (local[net] == "dn" and local.get(image) == "up"):
-            columns.append([net])
-    columns += [[net] for net in sorted(spined - set(local))]
-    return {net: -2.0 - index * PITCH for index, column in enumerate(columns) for net in column}
+            units.append([net])
+    units += [[net] for net in sorted(spined - set(local))]
+
+    def free(column, extents):
+        return all(low > other[1] + SPINE_GAP or other[0] > high + SPINE_GAP
+                   for low, high in extents for other in column[1])
+
+    # Image nets that both cross the axis take two columns with nothing
+    # beside them over their span, so both see one neighbour.
+    columns = []
+    crossing = [unit[0] for unit in units if len(unit) == 1 and mirror_name(unit[0]) != unit[0]
+                and [mirror_name(unit[0])] in units and not quiet(unit[0])]
+    for net in sorted(crossing):
+        image = mirror_name(net)
+        if not net < image:
+            continue
+        extents = [(min(min(spans[name]) for name in (net, image)), max(max(spans[name]) for name in (net, image)))]
+        index = 1
+        while True:
+            while len(columns) < index + 3:
+                columns.append(([], []))
+            if all(free(columns[index + offset], extents) for offset in (-1, 0, 1, 2)):
+                break
+            index += 1
+        for offset, names in ((-1, []), (0, [net]), (1, [image]), (2, [])):
+            columns[index + offset][0].extend(names)
+            columns[index + offset][1].extend(extents)
+        units = [unit for unit in units if unit not in ([net], [image])]
+
+    for unit in sorted(units, key=lambda unit: (any(quiet(net) for net in unit), min(min(spans[net]) for net in unit))):
+        extents = [(min(spans[net]), max(spans[net])) for net in unit]
+        for column in columns:
+            if free(column, extents):
+                column[0].extend(unit)
+                column[1].extend(extents)
+                break
+        else:
+            columns.append((list(unit), extents))
+    return {net: -2.0 - index * SPINE_PITCH for index, column in enumerate(columns) for net in column[0]}
 
 
 # -----------------------------------------------------------------------------
@@ -601,23 +931,27 @@ def build(path, sources=CELLS):
     halves = {side: library.new_cell(f"core_{side}") for side in ("up", "dn")}
 
     # levels outward from the axis; the DN half is drawn upward and reflected
+    levels = build_levels(devices, cells, pins)
+    spined = spined_nets(levels, pins)
     tracks, ties = [], []
-    y = HALF_GAP
-    for index, level in enumerate(build_levels(devices, cells)):
-        y = place_level(library, halves, cells, pins, index, level, y, tracks, ties)
+    start = {"up": HALF_GAP, "dn": HALF_GAP}
+    for index, level in enumerate(levels):
+        start = place_level(library, halves, cells, pins, index, level, start, tracks, ties, spined)
     top.add(gdstk.Reference(halves["up"]))
     top.add(gdstk.Reference(halves["dn"], x_reflection=True))
 
-    # mirrored tracks take the extent of the longer
-    extent = {}
-    for track in tracks:
-        low, high = extent.get(track["group"], (track["x1"], track["x2"]))
-        extent[track["group"]] = (min(low, track["x1"]), max(high, track["x2"]))
-    for track in tracks:
-        track["x1"], track["x2"] = extent[track["group"]]
-
     # spines on the left join a net's tracks and ties
     spine_x = spine_columns(tracks, ties)
+
+    # Mirrored tracks take the extent of the longer, out to a spine on either
+    # side, so that an image net without a spine still sees the same wire.
+    extent = {}
+    for track in tracks:
+        start = spine_x.get(track["net"], track["x1"])
+        low, high = extent.get(track["group"], (start, track["x2"]))
+        extent[track["group"]] = (min(low, start), max(high, track["x2"]))
+    for track in tracks:
+        track["x1"], track["x2"] = extent[track["group"]]
     sign = {"up": 1.0, "dn": -1.0}
     spans = {}
     for side, kind, bulk, tie_y, right in ties:
@@ -631,14 +965,16 @@ def build(path, sources=CELLS):
         net, cell = track["net"], halves[track["side"]]
         x1, x2 = track["x1"], track["x2"]
         if net in spine_x:
-            x1 = spine_x[net]
-            via2(cell, x1, track["y"])
+            via2(cell, spine_x[net], track["y"])
             spans.setdefault(net, []).append(sign[track["side"]] * track["y"])
+        if track["width"] < TRACK:
+            x2 = max(x2, x1 + LANE_LENGTH)
         x2 = max(x2, x1 + 0.35)
-        rect(cell, METAL3, x1 - 0.15, track["y"] - TRACK / 2, x2 + 0.15, track["y"] + TRACK / 2)
+        rect(cell, METAL3, x1 - 0.15, track["y"] - track["width"] / 2, x2 + 0.15, track["y"] + track["width"] / 2)
 
     for net, ys in spans.items():
-        rect(top, METAL2, spine_x[net] - TRACK / 2, min(ys) - 0.2, spine_x[net] + TRACK / 2, max(ys) + 0.2)
+        half = (TRACK if quiet(net) else LANE) / 2
+        rect(top, METAL2, spine_x[net] - half, min(ys) - 0.2, spine_x[net] + half, max(ys) + 0.2)
 
     # port labels on each port's first track
     for net in PORTS:

@@ -129,8 +129,13 @@ device lines of the pfd, cp and core netlists, takes each device from the
 kit's PCells through the klayout module, and places the pump's sources as a
 common-centroid array with dummies beside their cascodes. The rest of the
 core is drawn as two halves mirrored about one axis (UP and reference side,
-DN and divided-clock side), in rows with their own ties, and each net runs
-on one straight Metal3 track of its channel. Its picture is `doc/core.png`.
+DN and divided-clock side), in rows with their own ties. In the logic each
+NMOS stands under the PMOS of its gate, the columns are ordered for the
+shortest nets, and the DN side takes the image of the UP order. Sources on
+a supply drop to the row's tie in Metal1, and every other net runs on one
+straight Metal3 track of its channel, which it shares with nets that lie
+clear of it. Nets that leave their level are joined by Metal2 spines on the
+left, the switching nets nearest the rows. Its picture is `doc/core.png`.
 
 ![drawn core](doc/core.png)
 
