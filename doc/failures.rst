@@ -419,4 +419,8 @@ The inl bench at tt (``signoff sim signoff/drumcp.toml inl --corner tt``,
 extracted core, schematic rest) gives 0.669 % INL, steps of 48.0 to
 59.4 uA and -3.93 fC at zero phase, against 0.576 %, 49.0 to 58.3 uA and
 -3.8 fC with the first drawing. The power bench at tt gives 541 uW against
-583 uW.
+583 uW. At slow the same inl bench got worse, with 1.065 % INL, steps of
+46.2 to 65.7 uA and -10.19 fC at zero phase, against 0.437 %, 48.4 to
+55.5 uA and -6.97 fC. The lighter delayed reset nets shorten the detector's
+pulses as well as the chain, so at zero phase both out cascodes now switch
+for a short time, and the UP turn-on at slow is late (2.7).
