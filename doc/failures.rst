@@ -488,3 +488,13 @@ extracted core, schematic rest) gives 0.669 % INL, steps of 48.0 to
 55.5 uA and -6.97 fC. The lighter delayed reset nets shorten the detector's
 pulses as well as the chain, so at zero phase both out cascodes now switch
 for a short time, and the UP turn-on at slow is late (2.7).
+
+5.7 Stubs of one net side by side
+---------------------------------
+
+With the windowed gate followers of section 2.9 in the redrawn core, the
+kit's DRC found four Metal2 notches of 0.07 um (M2.b) and four Via2 pairs
+0.08 um apart (V2.b). In a column whose NMOS and PMOS differ in length,
+their gate stubs of one net came down 0.27 um apart to the same track,
+each with its own via. Stubs of one net on one layer closer than 0.45 um
+are now joined along the track and share one via.

@@ -70,6 +70,7 @@ VIA_SIZE      = 0.19
 VIA_PAD       = 0.29
 PAD_HEIGHT    = 0.36
 STUB          = 0.20
+STUB_JOIN     = 0.25
 STUB_CLEAR    = 0.45
 STACK_CLEAR   = 0.65
 TRACK         = 0.30
@@ -665,11 +666,34 @@ def stack_up(cell, x, y):
         rect(cell, layer, x - half, y - half, x + half, y + half)
 
 
-def stub(cell, layer, via, x, y, track_y):
+def stub(cell, layer, via, x, y, track_y, with_via=True):
     low, high = min(y, track_y), max(y, track_y)
     rect(cell, layer, x - STUB / 2, low - 0.145, x + STUB / 2, high + 0.145)
-    half = VIA_SIZE / 2
-    rect(cell, via, x - half, track_y - half, x + half, track_y + half)
+    if with_via:
+        half = VIA_SIZE / 2
+        rect(cell, via, x - half, track_y - half, x + half, track_y + half)
+
+
+def stubs(cell, feet, track_y):
+    """Stubs of one net to its track.
+
+    Stubs on one layer closer than a stub's width plus the metal space are
+    joined along the track with one via, so no notch or via pair is left
+    between them.
+    """
+    groups = []
+    for foot in sorted(feet, key=lambda foot: (foot[3][0], foot[1])):
+        group = groups[-1] if groups else None
+        if group and group[-1][3] == foot[3] and foot[1] - group[-1][1] < STUB + STUB_JOIN:
+            group.append(foot)
+        else:
+            groups.append([foot])
+    for group in groups:
+        for number, (_, tx, ty, layer, via) in enumerate(group):
+            stub(cell, layer, via, tx, ty, track_y, with_via=number == 0)
+        if len(group) > 1:
+            layer = group[0][3]
+            rect(cell, layer, group[0][1] - STUB / 2, track_y - 0.145, group[-1][1] + STUB / 2, track_y + 0.145)
 
 
 # -----------------------------------------------------------------------------
@@ -823,9 +847,8 @@ def place_level(library, halves, cells, pins, index, level, start, tracks, ties,
             xs = [foot[1] for foot in feet if foot[0] == net]
             tracks.append({"side": side, "net": net, "x1": min(xs), "x2": max(xs), "y": track_y,
                            "width": width, "group": (index, keys[side][net])})
-            for name, tx, ty, layer, via, _ in feet:
-                if name == net:
-                    stub(cell, layer, via, tx, ty, track_y)
+            stubs(cell, [(name, tx, ty, layer, via) for name, tx, ty, layer, via, _ in feet if name == net],
+                  track_y)
     return following
 
 
