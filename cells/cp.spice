@@ -264,8 +264,14 @@ XMludp late_up_dum off_up_dum vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMludn late_up_dum off_up_dum vss vss sg13_lv_nmos w=0.3u l=2u ng=1
 
 * follower gate, one Vsg below vcp
+* The sink takes its bias from ibp, not from gate_n. On gate_n it closed a
+* loop through both lines and both replicas, since gate_n follows vcn while
+* the nmos reference cascode runs in triode, and that loop left the operating
+* point without a solution at ff and -40 C.
 XMrup  clamp_p clamp_p vcp vdd sg13_lv_pmos w=4u l=0.13u ng=1           $ replica finger
-XMrun  clamp_p gate_n vss vss sg13_lv_nmos w=1.05u l=3u ng=1            $ 1 uA from vcp, a tenth of the reference
+XMrsrc clamp_bias ibp vdd vdd sg13_lv_pmos w=1.05u l=1.2u ng=1          $ half an input unit, 0.6 uA
+XMrdio clamp_bias clamp_bias vss vss sg13_lv_nmos w=1.05u l=3u ng=1     $ sink density as before
+XMrun  clamp_p clamp_bias vss vss sg13_lv_nmos w=1.05u l=3u ng=1        $ 1:1, 0.6 uA from vcp
 XCrup  clamp_p vss cap_cmim w=16u l=16u                                  $ 0.38 pF against the followers' Cgs
 
 .ends cp

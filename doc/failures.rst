@@ -235,12 +235,74 @@ On the extracted core the drive bench gives 54.2, 53.9 and 55.9 uA UP and
 2.10 No operating point at ff, -40 C, 1.32 V
 --------------------------------------------
 
-At the crossing fast_cold_high the startup bench finds no operating point in
-either ramp direction. This is not the followers' loop of section 2.9. The
-point fails with the present pump before and after the windowed followers,
-and with every follower and replica removed, and it converges when the pump
-sees vcp or vcn from an ideal source. The startup row's other seven
-crossings settle in 0.44 to 1.70 us. The cause is still open.
+At the crossing fast_cold_high the buffer and regulator benches found no
+operating point, and the startup bench failed the same way with an earlier
+pump. Gmin stepping, source stepping and the transient fallback all failed.
+With an older pump it had failed with every follower and replica removed.
+It converged when the pump saw vcp or vcn from an ideal source.
+
+The circuit did have a solution there. A DC sweep of the temperature from
+-20 C to -40 C reached it with no jump, and so did a sweep that scaled every
+supply and the reference from zero. The point also failed at -45 C, -50 C
+and 1.34 V, and it converged at -30 C to -42 C other than -40 C, so the
+failure was scattered over the cold fast corner. These sweeps and the
+points below were run on the regulator bench's circuit with an operating
+point alone, on the schematic.
+
+The cause was a loop through both lines and both follower replicas. The vcn
+replica feed is biased from gate_p, which follows vcp through the PMOS diode
+cascode, and the vcp replica sink was biased from gate_n, which follows vcn
+while the NMOS reference cascode runs in triode, as it does at fast. With a
+pump gate at its rail a replica overrides its line: at this crossing the
+feed gives 25 uA into vcn against the line's 5 uA sink, and the sink draws
+54 uA from vcp against its 15 uA source. The loop from vcp through gate_p,
+vcn and gate_n back to vcp then has positive gain. Either replica current
+from an ideal source made the point converge at -40 C and -50 C.
+
+The vcp replica sink now mirrors a diode fed from ibp, the pump's input
+gate, which does not depend on vcn, so the loop is open. It carries 0.66 uA
+at tt against 0.61 uA before. Cascoding both replicas on the lines instead
+converged with trim 01 but not with trim 11. With the change the operating
+point converges with trim 11 at every point tried on ff from -30 C to
+-60 C, 1.28 V to 1.40 V and vddio 3.3 V to 3.8 V, and with trim 01 at
+-30 C, -40 C and -50 C. A supply sweep from zero still needs the transient
+fallback between 0.185 and 0.25 of full supply, where the vcp amplifier's
+output jumps from 2 mV to 0.21 V and later from 0.32 V to 0.57 V, so that
+low-supply range is not yet free of unsettled states.
+
+The figures after the change are listed below. vcn_pm and vcp_pm come from
+the regulator bench on the schematic, buffer_pm and the startup settling
+time (both ramp directions) from the buffer and startup benches with the
+extracted core, each run as ``signoff sim CONFIG BENCH --corner NAME``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcn_pm (deg)
+     - vcp_pm (deg)
+     - buffer_pm (deg)
+     - Settling (us)
+   * - fast_cold_high
+     - 66.9
+     - 78.4
+     - 59.4 to 62.5
+     - 0.36, 1.16
+   * - tt
+     - 68.5
+     - 79.6
+     - 62.1 to 64.3
+     - 0.30, 1.08
+   * - slow
+     - 73.4
+     - 80.0
+     - 63.8 to 65.8
+     - 0.66, 1.06
+   * - fast
+     - 67.5
+     - 79.7
+     - 60.0 to 62.2
+     - 1.20, 1.34
 
 3 Bias
 ======
