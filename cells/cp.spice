@@ -246,16 +246,23 @@ XMudbn on_up_dum off_up_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * undershot, and the pass devices refilled the gate from vcp while it was
 * still on, a draw the 15 uA standing source of vcp cannot meet at 200 MHz.
 * Each follower conducts only within its window, as on the DN side.
+*
+* The UP gate carries three times the DN gate's capacitance, and a PMOS
+* follower gives about half the current of an NMOS one, so the UP follower
+* is six times as wide as the DN follower, and its switches are widened with
+* it. The followers and their replica sit in wells on their sources. With the
+* bulk on vdd the replica had no headroom below vcp at slow, and the gate was
+* still 110 mV above vcp 1.1 ns after the UP edge.
 XMgup1 gate_up_out on_up_out vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2         $ pull-up to vdd, full Vsg
 XMgup3 gate_up_out on_up_out vcp vss sg13_lv_nmos w=8u l=0.13u ng=2         $ hold at vcp, Vgs only vdd - vcp
-XMkuo  up_drop_out on_up_out up_sink_out vss sg13_lv_nmos w=4u l=0.13u ng=1 $ follower switch
-XMvuo  up_sink_out late_up_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1       $ window switch
-XMfuo  up_drop_out clamp_p gate_up_out vdd sg13_lv_pmos w=12u l=0.13u ng=3  $ follower, three replica fingers
+XMkuo  up_drop_out on_up_out up_sink_out vss sg13_lv_nmos w=12u l=0.13u ng=3 $ follower switch, a third of the follower
+XMvuo  up_sink_out late_up_dum vss vss sg13_lv_nmos w=12u l=0.13u ng=3       $ window switch
+XMfuo  up_drop_out clamp_p gate_up_out gate_up_out sg13_lv_pmos w=36u l=0.13u ng=9 $ follower, nine replica fingers, own well
 XMgud1 gate_up_dum on_up_dum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMgud3 gate_up_dum on_up_dum vcp vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMkud  up_drop_dum on_up_dum up_sink_dum vss sg13_lv_nmos w=4u l=0.13u ng=1
-XMvud  up_sink_dum late_up_out vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-XMfud  up_drop_dum clamp_p gate_up_dum vdd sg13_lv_pmos w=12u l=0.13u ng=3
+XMkud  up_drop_dum on_up_dum up_sink_dum vss sg13_lv_nmos w=12u l=0.13u ng=3
+XMvud  up_sink_dum late_up_out vss vss sg13_lv_nmos w=12u l=0.13u ng=3
+XMfud  up_drop_dum clamp_p gate_up_dum gate_up_dum sg13_lv_pmos w=36u l=0.13u ng=9
 
 * follower windows, high at once with the cascode and low 0.4 ns after it
 XMluop late_up_out off_up_out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        $ fast rise
@@ -264,7 +271,7 @@ XMludp late_up_dum off_up_dum vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMludn late_up_dum off_up_dum vss vss sg13_lv_nmos w=0.3u l=2u ng=1
 
 * follower gate, one Vsg below vcp
-XMrup  clamp_p clamp_p vcp vdd sg13_lv_pmos w=4u l=0.13u ng=1           $ replica finger
+XMrup  clamp_p clamp_p vcp vcp sg13_lv_pmos w=4u l=0.13u ng=1           $ replica finger, own well
 XMrun  clamp_p gate_n vss vss sg13_lv_nmos w=1.05u l=3u ng=1            $ 1 uA from vcp, a tenth of the reference
 XCrup  clamp_p vss cap_cmim w=16u l=16u                                  $ 0.38 pF against the followers' Cgs
 

@@ -153,8 +153,11 @@ fix and the run that covers it.
        that stops at its line, so no kick is timed by inverters. On the
        schematic with the earlier kicks, the charge at zero phase was -2.0,
        -2.1 and -1.5 fC at tt, slow and fast and the loop settled 40.8 ps
-       off at slow. On the drawn core it is still outside 1 fC (design
-       failures, sections 2.6 to 2.8, and the pending list).
+       off at slow. On the drawn core the UP gates turned on late, and
+       UP followers six times the DN followers' width, in wells on their
+       sources, bring the charge to -0.23 and +0.19 fC at tt and slow in
+       the inl bench and -0.47 fC at fast in the core bench (design
+       failures, sections 2.6 to 2.11).
      - row charge_zero (inl.charge_zero_fc within 1 fC) and lock at every
        corner
    * - V3

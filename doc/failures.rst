@@ -173,7 +173,7 @@ A first version that turned the hold device on four stages later passed
 vcn and pushed it up by 44 mV at tt, so the followers stop short of the
 line and the hold is on from the start. The follower cannot reach vcp at
 slow, where vcp is 0.43 V and the replica has no headroom below it, so the
-UP turn-on is late there. That is still open.
+UP turn-on is late there (fixed in 2.11).
 
 2.8 Steering chain slowed by its wiring
 ---------------------------------------
@@ -241,6 +241,67 @@ point fails with the present pump before and after the windowed followers,
 and with every follower and replica removed, and it converges when the pump
 sees vcp or vcn from an ideal source. The startup row's other seven
 crossings settle in 0.44 to 1.70 us. The cause is still open.
+
+2.11 UP cascode gates turned on later than DN
+---------------------------------------------
+
+On the redrawn core the charge at zero phase was -4.5, -15.5 and -4.7 fC at
+tt, slow and fast (``signoff sim signoff/core.toml core --corner X``,
+extracted core). At slow the UP out gate came within 50 mV of vcp 1.38 ns
+after the UP edge and the DN out gate within 50 mV of vcn after 1.21 ns. The
+UP dum cascode was off by then, so the UP source drain rose by 80 mV into
+triode and the UP pulse lost charge. The UP gate carries three times the DN
+gate's capacitance, but its PMOS follower was only twice as wide as the DN
+one and gives about half the current for its width. At slow the replica had
+no headroom below vcp (clamp_p at 0 V), and the UP gate was still 110 mV
+above vcp 1.1 ns after the edge. Three changes were tried in turn, each
+measured by the core bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt (fC)
+     - slow (fC)
+     - fast (fC)
+   * - None, present pump
+     - -4.54
+     - -15.50
+     - -4.71
+   * - UP followers and their replica in wells on their sources
+     - -6.02
+     - -8.54
+     - -6.31
+   * - As above, with the UP followers and their switches twice as wide
+     - -2.01
+     - -2.23
+     - -2.41
+   * - As above, with the UP followers six times as wide as the DN followers
+       (36 um against 6 um) and their switches three times as wide (12 um)
+     - +0.00
+     - +0.79
+     - -0.47
+
+The wells alone gave the replica headroom at slow but added their
+capacitance to the UP gates, so tt and fast got worse. The last change
+matches the UP follower's current per unit of gate capacitance to the DN
+one's, and it is the present pump. The inl bench then gives -0.23 and
++0.19 fC at zero phase at tt and slow
+(``signoff sim signoff/drumcp.toml inl --corner tt`` and ``--corner slow``,
+extracted core, schematic rest), with 0.673 and 0.758 % INL and steps of
+48.2 to 60.3 and 46.4 to 58.8 uA. The largest steps sit at zero phase and
+the point above it, where both pulses are short, so step_max is still
+missed. The wide bench at slow gives no sign error (the -9 ns edge is kept)
+and the drive bench at fast 55.3 uA UP and 52.8 uA DN.
+
+The drawn core of every one of the three changes fails the kit's DRC
+(``signoff run signoff/core.toml``), with four M2.b and four V2.b errors in
+the DN half's follower window inverters. The stubs of on_dn_dum and
+on_dn_out come from the NMOS row and the flipped PMOS row in neighbouring
+columns, 0.27 um apart, to one track, so their Metal2 lies 0.07 um apart
+where both reach it. A stub is lifted only beside a stub of another net.
+The core grew from 17 757 to 21 230 um2 with the three new well rows. Both
+are still open.
 
 3 Bias
 ======
