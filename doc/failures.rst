@@ -292,7 +292,9 @@ extracted core, schematic rest), with 0.673 and 0.758 % INL and steps of
 48.2 to 60.3 and 46.4 to 58.8 uA. The largest steps sit at zero phase and
 the point above it, where both pulses are short, so step_max is still
 missed. The wide bench at slow gives no sign error (the -9 ns edge is kept)
-and the drive bench at fast 55.3 uA UP and 52.8 uA DN.
+and the drive bench at fast 55.3 uA UP and 52.8 uA DN. The lock bench
+settles 6.1, 1.2 and 11.0 ps off at tt, slow and fast (68.6, 132.6 and
+68.1 ps before), and the inl bench at fast gives -0.58 fC at zero phase.
 
 The drawn core of every one of the three changes fails the kit's DRC
 (``signoff run signoff/core.toml``), with four M2.b and four V2.b errors in
