@@ -140,7 +140,10 @@ fix and the run that covers it.
        NMOS that turns off against a weak PMOS. The trip follows the NMOS
        threshold, so the overlap is 488, 516 and 596 ps at fast, tt and
        slow, and the detector is ready 0.83 ns after the reference edge at
-       slow. wide_sign 0 at every corner and at the slow crossings.
+       slow. wide_sign 0 at every corner in the CI run of commit 29d25a2
+       (extracted core). At the crossing slow_hot_low the -9 ns edge was
+       still lost on the pump before its UP followers were resized
+       (crossings document, section 2).
      - wide bench at every corner and at the crossings
    * - V2
      - Switching charge balanced only at tt: +0.1 fC a cycle at zero phase
@@ -155,9 +158,10 @@ fix and the run that covers it.
        -2.1 and -1.5 fC at tt, slow and fast and the loop settled 40.8 ps
        off at slow. On the drawn core the UP gates turned on late, and
        UP followers six times the DN followers' width, in wells on their
-       sources, bring the charge to -0.23 and +0.19 fC at tt and slow in
-       the inl bench and -0.47 fC at fast in the core bench (design
-       failures, sections 2.6 to 2.11).
+       sources, bring the charge to -1.25, -0.85 and -1.68 fC at tt, slow
+       and fast in the CI run of commit 29d25a2, and the loop settles 25,
+       21 and 31 ps off (design failures, sections 2.6 to 2.11). The row
+       charge_zero stays on the pending list.
      - row charge_zero (inl.charge_zero_fc within 1 fC) and lock at every
        corner
    * - V3

@@ -33,7 +33,7 @@ transistors and kit passives, sized from gm/ID and delay tables that
 
 The table below gives every row of the limits with its figure at each
 corner, from `signoff run signoff/drumcp.toml` in the CI run of commit
-65fb557, whose circuits and benches this commit leaves unchanged. The
+29d25a2, whose circuits and benches this commit leaves unchanged. The
 benches that hold the core (inl, wide, freq, power, lock, drive) simulate
 the drawn core extracted (capacitance only) with the other blocks on their
 schematics; the static benches (mismatch, buffer, startup, regulator, noise)
@@ -44,65 +44,67 @@ window, ramp_io) or its mismatch samples.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
-| inl | inl.inl_pct | <= 2 | %FS | 0.5759 | 0.4373 | 0.6273 | extracted core, schematic rest |
-| step_min | inl.step_min_ua | >= 45 | uA | 49.03 | 48.41 | 51.18 | extracted core, schematic rest |
-| step_max | inl.step_max_ua | <= 55 | uA | 58.26 | 55.51 | 60.34 | extracted core, schematic rest |
-| mismatch_window | mismatch.window_pct | <= 2 | % | 0.9802 | 0.6033 | 1.399 | schematic |
-| mismatch_random | mismatch.mid_pct | >= -5 and <= 5 | % | -3.166 to 4.3 (mean +- 3 sigma, 40 samples) |  |  | schematic |
-| wide_sign | wide.sign_errors | <= 0 | points | 0 | 1 | 0 | extracted core, schematic rest |
-| wide_monotonic | wide.step_min_fc | >= 0 | fC | 50.69 | -457.4 | 51.96 | extracted core, schematic rest |
-| frequency | freq.detect_pct | >= 25 | % | 46.82 to 67.57 | 37.8 to 66.17 | 47.88 to 69.41 | extracted core, schematic rest |
-| buffer_pm | buffer.pm_deg | >= 55 | deg | 64.93 to 65.73 | 64.99 to 65.73 | 64.32 to 65.11 | schematic |
-| startup | startup.settle_us | <= 5 | us | no value | no value | no value | no value |
-| power | power.total_uw | <= 500 | uW | 583.2 |  |  | extracted core, schematic rest |
-| function_typical | lock.phase_error_ps | <= 50 | ps | 68.56 |  |  | extracted core, schematic rest |
-| function_corners | lock.phase_error_ps | <= 50 | ps | 68.56 | 132.6 | 68.1 | extracted core, schematic rest |
+| inl | inl.inl_pct | <= 2 | %FS | 0.6217 | 0.662 | 0.6401 | extracted core, schematic rest |
+| step_min | inl.step_min_ua | >= 45 | uA | 47.79 | 46.14 | 49.73 | extracted core, schematic rest |
+| step_max | inl.step_max_ua | <= 55 | uA | 57.74 | 58.33 | 58.97 | extracted core, schematic rest |
+| mismatch_window | mismatch.window_pct | <= 2 | % | 1.083 | 0.563 | 1.46 | schematic |
+| mismatch_random | mismatch.mid_pct | >= -5 and <= 5 | % | -3.064 to 4.403 (mean +- 3 sigma, 40 samples) |  |  | schematic |
+| wide_sign | wide.sign_errors | <= 0 | points | 0 | 0 | 0 | extracted core, schematic rest |
+| wide_monotonic | wide.step_min_fc | >= 0 | fC | 50.36 | 50.19 | 51.62 | extracted core, schematic rest |
+| frequency | freq.detect_pct | >= 25 | % | 47.28 to 67.45 | 46.59 to 66.31 | 48.5 to 69.22 | extracted core, schematic rest |
+| buffer_pm | buffer.pm_deg | >= 55 | deg | 62.1 to 64.29 | 63.76 to 65.8 | 60.03 to 62.18 | schematic |
+| startup | startup.settle_us | <= 5 | us | 0.3 to 1.08 | 0.66 to 1.02 | 1.2 to 1.34 | schematic |
+| power | power.total_uw | <= 500 | uW | 544.4 |  |  | extracted core, schematic rest |
+| function_typical | lock.phase_error_ps | <= 50 | ps | 25.31 |  |  | extracted core, schematic rest |
+| function_corners | lock.phase_error_ps | <= 50 | ps | 25.31 | 20.99 | 31.1 | extracted core, schematic rest |
 | model | model.error_pct | <= 3 | %FS | no value | no value |  | no value |
-| noise (stretch) | noise.out_pa | <= 5 | pA/rtHz | 23.25 | 22.11 | 24.06 | schematic |
-| drive_up | drive.up_ua | >= 45 and <= 55 | uA | 53.94 | 53.44 | 55.75 | extracted core, schematic rest |
-| drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 51.67 | 50.06 | 53.64 | extracted core, schematic rest |
-| vcn_pm | regulator.vcn_pm_deg | >= 55 | deg | 55.83 | 74.12 | 57.64 | schematic |
-| vcp_pm | regulator.vcp_pm_deg | >= 55 | deg | 76.08 | 80.04 | 74.23 | schematic |
-| charge_zero | inl.charge_zero_fc | >= -1 and <= 1 | fC | -3.822 | -6.969 | -4.056 | extracted core, schematic rest |
+| noise (stretch) | noise.out_pa | <= 5 | pA/rtHz | 23.26 | 22.11 | 24.03 | schematic |
+| drive_up | drive.up_ua | >= 45 and <= 55 | uA | 53.37 | 53.23 | 55.05 | extracted core, schematic rest |
+| drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 50.77 | 50.85 | 51.99 | extracted core, schematic rest |
+| vcn_pm | regulator.vcn_pm_deg | >= 55 | deg | 68.46 | 73.44 | 67.48 | schematic |
+| vcp_pm | regulator.vcp_pm_deg | >= 55 | deg | 79.52 | 80 | 79.71 | schematic |
+| charge_zero | inl.charge_zero_fc | >= -1 and <= 1 | fC | -1.245 | -0.853 | -1.677 | extracted core, schematic rest |
 
-That run ends in SIGNOFF OPEN. On the drawn core the pump's steering chain
-and the phase detector's pulses are slowed by the wiring, about 1.1 pF in
-all, of a core drawn with one track a net. The charge at zero phase is
--3.8 to -7.0 fC, so the loop settles 68 to 133 ps off, the largest steps
-reach 60.3 uA at fast, the -9 ns edge is lost at slow, and the power is
-583 uW. The startup row has no value at fast, where the operating point
-fails, and the table shows none at any corner because two of its six runs
-gave none; its post printed 0.66 to 1.42 us at tt and slow. The vcn line's
-phase margin fell to 55.8 degrees at tt with the pump's gate followers, whose
-replicas load the line (70.7 to 73.2 degrees with the earlier pump). Every row missed is listed with its figures, the attempts made and
-their design failures in `signoff/pending`, which CI prints. The rows
-drive_up, drive_dn, vcn_pm, vcp_pm and charge_zero are the project's own.
-The noise row is a stretch goal, estimated from .noise.
+That run ends in SIGNOFF OPEN. The whole circuit locks within 21 to 31 ps
+at every corner, the wide sweep keeps its sign and order from -9 to +9 ns,
+and startup settles within 1.34 us after either supply ramps. Four rows
+miss: the largest step (57.7 to 59.0 uA, at the point just above zero
+phase, where the UP pulse still settles), the UP current at 200 MHz at fast
+(55.05 uA against 55), the charge at zero phase at tt and fast (-1.25 and
+-1.68 fC against 1 fC) and the power (544 uW against 500). Each is listed
+with its figures, its attempts and their design failures in
+`signoff/pending`, which CI prints. The rows drive_up, drive_dn, vcn_pm,
+vcp_pm and charge_zero are the project's own. The noise row is a stretch
+goal, estimated from .noise. The model row waits for the model.
 
 The drawn core alone is judged by `signoff run signoff/core.toml`, which
 passes the kit's KLayout DRC with no error, an LVS match, the extraction,
-its gain row below and both planted faults (a via left out of one stub,
-caught by LVS, and a trim switch gated from the wrong net, caught by the
-gain row) in the same CI run. The core's area is 20 996 um2. The project's
-`layout/rules.py`, run by `make layout`, measures its largest distance from
-N+ to a substrate tie as 18.4 um (LU.b, at most 20 um) and finds no
-wide-line spacing violation. The kit's own KLayout LVS (`make lvs-kit`)
-matches too.
+its gain row below and both planted faults (a via left out of stubs whose
+track lies below them, caught by LVS, and a trim switch gated from the
+wrong net, caught by the gain row) in the same CI run. The core's area is
+23 183 um2. The project's `layout/rules.py`, run by `make layout`, measures
+its largest distance from N+ to a substrate tie as 18.4 um (LU.b, at most
+20 um) and finds no wide-line spacing violation. The kit's own KLayout LVS
+(`make lvs-kit`) matches too.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
-| gain | core.gain_ua | >= 45 and <= 55 | uA | 52.4 | 51.44 | 54.09 | extracted |
+| gain | core.gain_ua | >= 45 and <= 55 | uA | 51.65 | 51.47 | 53.07 | extracted |
 
-The model, the datasheet and the model's planted fault are not built yet.
+Each block's shortest bench was also run at the eight crossings of the
+supply, temperature and passive ranges outside CI (`make -j2 crossings`,
+configuration `crossings/drumcp.toml`). Their figures are in the crossings
+document, section 2; drive_up and one wide crossing miss there and are on
+the pending list.
 
-CI's simulation took 135.6 CPU-minutes by ngspice's own analysis times in
-the CI run of commit 65fb557 (`python3 doc/cpu_table.py`, 8 workers on 8
-cores), over the 100 CPU-minutes that a 2-core machine allows. lock took
-28.6, inl 25.9, wide 25.4, freq 22.5 (18 runs), mismatch 14.1 (43 runs) and
-drive 14.0, and every other bench under 2. The lock bench now starts 1 %
-off and reads its last 10 of 80 cycles, freq measures two beats instead of
-six, and drive measures 5 cycles a point instead of 10 (design failures,
-section 4.8). The whole CI run took about 30 minutes on 8 cores.
+CI's simulation took 84.1 CPU-minutes by ngspice's own analysis times in
+the CI run of commit 29d25a2 (`python3 doc/cpu_table.py`, 8 workers on 8
+cores), within the 100 CPU-minutes that a 2-core machine allows. inl took
+27.1, drive 14.0, freq 11.7 (18 runs), wide 11.3, lock 8.8 and mismatch 6.2
+(43 runs), and every other bench under 2. The lock, wide and freq benches
+run with the simulator's default charge tolerance, and the lock bench
+starts 0.2 % off and reads the last 20 of 60 cycles (design failures,
+section 4.8). The whole CI run took about 22 minutes on 8 cores.
 
 ## 2 Blocks
 
@@ -202,7 +204,8 @@ of the step figures against tight settings is therefore still open and is
 listed in `signoff/pending`.
 
 `make mismatch-300` ran the mismatch bench with 300 samples at typical on
-the schematic of the present pump (commit 9e0251d): mismatch_window
+the schematic of the pump of commit 9e0251d, before its gate followers got
+their windows and their sizes (design failures, sections 2.9 to 2.11): mismatch_window
 0.980 % (limit 2), and mismatch_random from -3.253 to +4.030 % as mean
 +- 3 sigma of the 300 samples (limit +-5). Over the samples the window
 figure ran from 0.65 to 4.72 %, and the DN source's margin above Vdsat at
