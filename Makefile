@@ -5,7 +5,8 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing stimulus sim layout lvs-kit test unit signoff inl-tight mismatch-300 crossings clean
+.PHONY: all sizing stimulus sim layout lvs-kit test unit signoff inl-tight mismatch-300 crossings \
+        model-wide trim datasheet datasheet-build clean
 
 CROSSING_CORNERS := slow_cold_high slow_hot_low fast_hot_low fast_cold_high \
                     typical_wcs typical_bcs slow_bcs fast_wcs
@@ -51,6 +52,36 @@ crossings-%: stimulus
 		cp build/signoff/crossings.sim.$*/spec/values.csv build/crossings/$*.$$corner.csv || echo "no values at $$corner"; \
 	done
 
+# Long sweeps of the model and the transistors, outside CI
+SWEEP_CORNERS := tt slow fast
+
+model-wide: stimulus
+	@mkdir -p build/sweeps
+	@for corner in $(SWEEP_CORNERS); do \
+		echo "signoff sim signoff/drumcp.toml model --corner $$corner"; \
+		signoff sim signoff/drumcp.toml model --corner $$corner > build/sweeps/model.$$corner.log 2>&1; \
+		cp build/signoff/drumcp.sim.model/spec/model/$$corner/model.json build/sweeps/model.$$corner.json || exit 1; \
+		echo "signoff sim signoff/drumcp.toml wide --corner $$corner"; \
+		signoff sim signoff/drumcp.toml wide --corner $$corner > build/sweeps/wide.$$corner.log 2>&1; \
+		cp build/signoff/drumcp.sim.wide/spec/wide/$$corner/wide.dat build/sweeps/wide.$$corner.dat || exit 1; \
+	done
+	$(PYTHON) -m model.wide build/sweeps | tee build/sweeps/model-wide.md
+
+trim: stimulus
+	@mkdir -p build/sweeps
+	@for corner in $(SWEEP_CORNERS); do \
+		echo "signoff sim sweeps/drumcp.toml trim --corner $$corner"; \
+		signoff sim sweeps/drumcp.toml trim --corner $$corner | tee build/sweeps/trim.$$corner.log; \
+	done
+
+# The datasheet comes from the last `signoff run signoff/drumcp.toml`; CI
+# writes it under build/, and `make datasheet` writes the committed one.
+datasheet:
+	$(PYTHON) -m model.datasheet --out doc --commit $$(git rev-parse --short HEAD)
+
+datasheet-build:
+	$(PYTHON) -m model.datasheet --out build/datasheet --commit $$(git rev-parse --short HEAD)
+
 # -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
@@ -73,7 +104,7 @@ lvs-kit: layout
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: sizing unit lvs-kit signoff
+test: sizing unit lvs-kit signoff datasheet-build
 
 unit: stimulus
 	$(PYTHON) -m pytest -q tests

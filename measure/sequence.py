@@ -72,4 +72,8 @@ WIDE = _wide("wide", 10e-9, 15, [round((-9 + j) * 1e-9, 15) for j in range(19)],
 # drive: UP and DN charge at 200 MHz once vcn and vcp carry the driver load
 DRIVE = _build("drive", 5e-9, 60, [0.0, 1e-9, -1e-9], 5)
 
-SEQUENCES = {sequence.name: sequence for sequence in (INL, WIDE, DRIVE)}
+# model: the transistors at the model's 11 points over +-2 ns, 400 ps apart
+MODEL_POINTS = [round((-5 + j) * 400e-12, 15) for j in range(11)]
+MODEL = _build("model", 10e-9, 10, MODEL_POINTS, 2, warmup_phase=MODEL_POINTS[0])
+
+SEQUENCES = {sequence.name: sequence for sequence in (INL, WIDE, DRIVE, MODEL)}

@@ -1,0 +1,301 @@
+# =============================================================================
+# blocks.py    block runs that give the model its parameters
+# =============================================================================
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from measure.charge import cycle_charge
+from measure.record import RecordError, read_wrdata, rising_edges
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = 5
+PULSE_CYCLES = 24
+PERIOD = 10e-9
+FIRST_EDGE = 5e-9
+DROOP_HZ = 250e6
+NOISE_HZ = 1e6
+
+
+# -----------------------------------------------------------------------------
+# Running a deck
+# -----------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RecordError(f"{', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def preamble(title, env, extra=()):
+    lines = [f"* {title}",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'benches' / 'frame.spice'}"]
+    # The pump's schematic comes in only where the netlist lacks it.
+    defined = Path(env["SIGNOFF_NETLIST"]).read_text().lower()
+    lines += [f".include {ROOT / path}" for path in extra
+              if not (path == "cells/cp.spice" and ".subckt cp " in defined)]
+    return lines
+
+
+def run_deck(name, text, folder):
+    """Run one deck in its own folder; any ngspice error fails the block."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", log, re.M):
+        raise RecordError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return folder
+
+
+# -----------------------------------------------------------------------------
+# Sources: UP and DN current over the output window
+# -----------------------------------------------------------------------------
+
+def window_levels(vdd):
+    return list(np.linspace(0.4, vdd - 0.4, LEVELS))
+
+
+def sources_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    levels = window_levels(vdd)
+    step = levels[1] - levels[0]
+    lines = preamble("model block: UP and DN current over the output window", env, ["cells/cp.spice"])
+    lines += [
+        "Vvdd     vdd    0  {vdd}",
+        "Vvddio   vddio  0  {vddio}",
+        "Xiref    iref   vdd  reference",
+        "Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0  bias",
+        "Xbuf     out dum dum ibuf iload vdd vddio 0         buf",
+        "Xpump    up dn out dum ibp vcn vcp trim0 trim1 vdd 0  cp",
+        "Vup      up_level  0  {vdd}",
+        "Vdn      dn_level  0  0",
+        "Rup      up_level  up  1k",
+        "Rdn      dn_level  dn  1k",
+        "Vtrim0   trim0  0  {vdd}",
+        "Vtrim1   trim1  0  0",
+        "Vout     out    0  {vdd/2}",
+        ".control",
+        "set wr_singlescale",
+        f"dc vout {levels[0]:.6g} {levels[-1] + step / 10:.6g} {step:.6g}",
+        "wrdata up.txt i(vout)",
+        "alter vup dc = 0",
+        f"alter vdn dc = {vdd}",
+        f"dc vout {levels[0]:.6g} {levels[-1] + step / 10:.6g} {step:.6g}",
+        "wrdata dn.txt i(vout)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def read_table(path, columns=2):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: not finite")
+        rows.append(values)
+    if not rows:
+        raise RecordError(f"{path}: empty")
+    return np.array(rows)
+
+
+def sources(folder, vdd):
+    """Output levels and the UP and DN currents there (positive)."""
+    up = read_table(Path(folder) / "up.txt")
+    dn = read_table(Path(folder) / "dn.txt")
+    if len(up) != LEVELS or len(dn) != LEVELS:
+        raise RecordError(f"{folder}: {len(up)} and {len(dn)} levels, expected {LEVELS}")
+    if not np.allclose(up[:, 0], window_levels(vdd), atol=1e-6):
+        raise RecordError(f"{folder}: levels {up[:, 0]} are not the window's")
+    # UP drives current into the held output, so it leaves vout's positive terminal
+    iup = up[:, 1]
+    idn = -dn[:, 1]
+    if np.any(iup <= 0) or np.any(idn <= 0):
+        raise RecordError(f"{folder}: a source current is not positive")
+    return tuple(up[:, 0]), tuple(iup), tuple(idn)
+
+
+# -----------------------------------------------------------------------------
+# Pulse: reset width and the charge at zero phase
+# -----------------------------------------------------------------------------
+
+def pulse_stop():
+    return FIRST_EDGE + PULSE_CYCLES * PERIOD
+
+
+def pulse_deck(env):
+    lines = preamble("model block: reset width and charge at zero phase", env, ["cells/drumcp.spice"])
+    lines += [
+        f"Vref_source  ref_source 0  PULSE(0 {{vdd}} {FIRST_EDGE - 25e-12:.6g} 50p 50p 4.95n {PERIOD:.6g})",
+        f"Vdiv_source  div_source 0  PULSE(0 {{vdd}} {FIRST_EDGE - 25e-12:.6g} 50p 50p 4.95n {PERIOD:.6g})",
+        "Vhold    vctrl  0  {vdd/2}",
+        "Xframe   ref_source div_source ref div iref trim0 trim1 vctrl vdd vddio  clocked",
+        "Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp",
+        ".option chgtol=1e-14",
+        ".ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0",
+        ".control",
+        "save v(ref) v(xdut.xcore.up) v(xdut.xcore.dn) i(vhold)",
+        f"tran 20p {pulse_stop():.6g}",
+        "wrdata pulse.dat v(ref) v(xdut.xcore.up) v(xdut.xcore.dn) i(vhold)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def widths(time, signal, threshold):
+    """Widths of the high pulses that start and end inside the record."""
+    high = signal > threshold
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    result = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            result.append(time[later[0]] - time[rise])
+    return np.array(result)
+
+
+def pulse(folder, vdd):
+    """Reset width (mean of the last UP and DN pulses) and charge of the last cycle."""
+    record = read_wrdata(Path(folder) / "pulse.dat", ("ref", "up", "dn", "iout"), pulse_stop(), min_points=100)
+    time = record["time"]
+    ref_edges = rising_edges(time, record["ref"])
+    if len(ref_edges) != PULSE_CYCLES:
+        raise RecordError(f"{folder}: {len(ref_edges)} reference edges, expected {PULSE_CYCLES}")
+    up = widths(time, record["up"], vdd / 2)
+    dn = widths(time, record["dn"], vdd / 2)
+    if len(up) < 3 or len(dn) < 3:
+        raise RecordError(f"{folder}: {len(up)} UP and {len(dn)} DN pulses, expected a pulse each cycle")
+    t_rst = float(np.mean(np.concatenate((up[-2:], dn[-2:]))))
+    edge = ref_edges[-2]
+    q_zero = cycle_charge(record, "iout", edge, edge, PERIOD, t_rst)
+    return t_rst, q_zero
+
+
+# -----------------------------------------------------------------------------
+# Droop: capacitance that holds dum, and the core's dum-to-out coupling
+# -----------------------------------------------------------------------------
+
+def droop_deck(env):
+    lines = preamble("model block: capacitance of dum within a pulse", env, ["cells/cp.spice"])
+    lines += [
+        "Vvdd     vdd    0  {vdd}",
+        "Vvddio   vddio  0  {vddio}",
+        "Xiref    iref   vdd  reference",
+        "Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0  bias",
+        "Xbuf     out dum dum ibuf iload vdd vddio 0         buf",
+        "Xpump    up dn out dum ibp vcn vcp trim0 trim1 vdd 0  cp",
+        "Rup      up  0  1k",
+        "Rdn      dn  0  1k",
+        "Vtrim0   trim0  0  {vdd}",
+        "Vtrim1   trim1  0  0",
+        "Vout     out    0  {vdd/2}",
+        "Iprobe   0      dum  dc 0 ac 1",
+        ".control",
+        f"ac lin 1 {DROOP_HZ:.6g} {DROOP_HZ:.6g}",
+        "let magnitude = abs(v(dum))",
+        "echo \"impedance = $&magnitude\"",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def droop(folder):
+    log = (Path(folder) / "droop.log").read_text()
+    found = re.findall(r"^impedance = (\S+)", log, re.M)
+    if len(found) != 1:
+        raise RecordError(f"{folder}: no impedance of dum in the log")
+    impedance = float(found[0])
+    if not math.isfinite(impedance) or impedance <= 0:
+        raise RecordError(f"{folder}: impedance {impedance}")
+    return 1 / (2 * math.pi * DROOP_HZ * impedance)
+
+
+def coupling(netlist):
+    """Capacitance from dum to out inside core, from the netlist's capacitors.
+
+    A schematic core holds no capacitors, so this is zero there.
+    """
+    total, inside = 0.0, False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Cc" and {words[1], words[2]} == {"dum", "out"}:
+            total += spice_number(words[3])
+    return total
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise RecordError(f"capacitance {text!r} is not a number")
+    suffix = match.group(2).lower()
+    return float(match.group(1)) * scale.get(suffix[:1], 1.0)
+
+
+# -----------------------------------------------------------------------------
+# Noise: output current noise with UP on
+# -----------------------------------------------------------------------------
+
+def noise_deck(env):
+    lines = preamble("model block: output current noise with UP on", env, ["cells/cp.spice"])
+    lines += [
+        "Vvdd     vdd    0  {vdd}",
+        "Vvddio   vddio  0  {vddio}",
+        "Xiref    iref   vdd  reference",
+        "Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0  bias",
+        "Xbuf     out dum dum ibuf iload vdd vddio 0         buf",
+        "Xpump    up dn out dum ibp vcn vcp trim0 trim1 vdd 0  cp",
+        "Vup      up_level  0  dc {vdd} ac 1",
+        "Rup      up_level  up  1k",
+        "Rdn      dn  0  1k",
+        "Vtrim0   trim0  0  {vdd}",
+        "Vtrim1   trim1  0  0",
+        "Vmid     middle 0  {vdd/2}",
+        "Rsense   out middle 1 noisy=0",
+        ".control",
+        "set wr_singlescale",
+        "noise v(out, middle) vup dec 5 1e4 1e8",
+        "setplot noise1",
+        "wrdata noise.txt onoise_spectrum",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def noise(folder):
+    """Output noise spectrum (Hz, A/rtHz); 1 ohm sense, so V reads as A."""
+    table = read_table(Path(folder) / "noise.txt")
+    if table[0, 0] > NOISE_HZ or table[-1, 0] < NOISE_HZ:
+        raise RecordError(f"{folder}: the spectrum does not hold {NOISE_HZ:g} Hz")
+    return table[:, 0], table[:, 1]
