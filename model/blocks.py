@@ -155,6 +155,7 @@ def pulse_deck(env):
         "Vhold    vctrl  0  {vdd/2}",
         "Xframe   ref_source div_source ref div iref trim0 trim1 vctrl vdd vddio  clocked",
         "Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp",
+        "* the model is held to 3 % of full scale, so the default charge tolerance serves",
         ".option chgtol=1e-14",
         ".ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0",
         ".control",
