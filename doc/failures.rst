@@ -367,6 +367,25 @@ where both reach it. A stub is lifted only beside a stub of another net.
 The core grew from 17 757 to 21 230 um2 with the three new well rows. Both
 are still open.
 
+2.12 Output noise from the mirror chain
+---------------------------------------
+
+The stretch row asks for 5 pA/rtHz at 1 MHz with one source on, and the
+noise bench reads 22.1 to 24.1 pA/rtHz (estimate from .noise, pump on its
+schematic, UP on). Three runs of ``signoff sim signoff/drumcp.toml noise
+--corner tt`` on the pump of commit 88d6cff, each with the UP
+source gates moved to a node filtered from the PMOS diode, show where it
+comes from. With an ideal noiseless 1 Gohm and 1 nF, a bench-only check
+and not kit devices, the noise fell to 3.00 pA/rtHz, so nearly all of it
+is the mirror chain ahead of the sources, amplified five times by the
+source mirror. With an rppd of about 200 kohm (four segments of
+0.5 x 95 um) and one cap_cmim of 58 x 58 um (about 5 pF) it read
+7.22 pA/rtHz, the rppd's own noise being most of what is left. With two
+such capacitors (about 10 pF) it read 5.42 pA/rtHz. That filter takes about
+7000 um2 of MIM for the UP side alone, and the DN side needs the same,
+against a core of about 23 000 um2, so it is not in the design and the
+row stays a stretch row.
+
 3 Bias
 ======
 

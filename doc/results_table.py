@@ -39,6 +39,7 @@ def main():
         return 1
     rows = []
     core_benches = set()
+    model_benches = set()
     for config in CONFIGS[name]:
         text = tomllib.loads(config.read_text())
         rows += text.get("spec", [])
@@ -46,6 +47,8 @@ def main():
         # configuration simulates extracted while the other blocks stay schematic
         core_benches |= {bench["name"] for bench in text.get("bench", [])
                          if "deck" in bench and "cells/drumcp.spice" in Path(bench["deck"]).read_text()}
+        model_benches |= {bench["name"] for bench in text.get("bench", [])
+                          if "command" in bench and "core" in bench.get("cell", [])}
     values = defaultdict(lambda: defaultdict(list))
     netlist = {}
     with VALUES.open() as handle:
@@ -77,6 +80,8 @@ def main():
             source = "extracted"
         elif source == "schematic" and row["figure"].split(".")[0] in core_benches:
             source = "extracted core, schematic rest"
+        elif source == "schematic" and row["figure"].split(".")[0] in model_benches:
+            source = "model against extracted core"
         note = " (stretch)" if row.get("stretch") else ""
         print(f"| {name}{note} | {row['figure']} | {limit_text(row)} | {row.get('unit', '')} | "
               + " | ".join(cells) + f" | {source} |")
