@@ -77,7 +77,7 @@ trim: stimulus
 # The datasheet comes from the last `signoff run signoff/drumcp.toml`; CI
 # writes it under build/, and `make datasheet` writes the committed one.
 datasheet:
-	$(PYTHON) -m model.datasheet --out doc --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) -m model.datasheet --out doc --commit $$(git rev-parse --short HEAD) --sweeps build/sweeps
 
 datasheet-build:
 	$(PYTHON) -m model.datasheet --out build/datasheet --commit $$(git rev-parse --short HEAD)

@@ -5,6 +5,7 @@
 import argparse
 import csv
 import json
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -67,6 +68,20 @@ def read_values(run):
             values[entry["row"]][corner].append(float(entry["value"]))
             netlist[entry["row"]] = entry["netlist"]
     return values, netlist
+
+
+def read_trim(sweeps):
+    """Gain at each corner and code from the logs of `make trim`, if present."""
+    measured = {}
+    for corner in CORNERS:
+        path = sweeps / f"trim.{corner}.log" if sweeps else None
+        if not path or not path.is_file():
+            continue
+        for line in path.read_text().splitlines():
+            match = re.match(rf"trim {corner} code=(\d+(?:\.\d+)?): .*gain_ua=(\S+)", line)
+            if match:
+                measured.setdefault(corner, {})[int(float(match.group(1)))] = float(match.group(2))
+    return measured
 
 
 def read_model(run):
@@ -184,7 +199,7 @@ def heading(text, mark):
     return [text, mark * len(text), ""]
 
 
-def write(run, out, commit):
+def write(run, out, commit, sweeps=None):
     rows = read_rows()
     values, netlist = read_values(run)
     records = read_model(run)
@@ -246,9 +261,24 @@ def write(run, out, commit):
     text += heading("5 Trim", "=")
     text += ["The two trim pins switch branch units of the pump's bias mirror, whose input",
              "holds eight units. The nominal current of each code follows from the units."]
-    trim_rows = [(f"{bit1}{bit0}", units, f"{50 * units / 8:.2f}") for (bit1, bit0), units in TRIM_UNITS.items()]
-    text += [""] + table(["trim1 trim0", "Branch units", "Nominal current (uA)"], trim_rows) + [""]
-    text += ["The default code is 01. The benches of section 4 run at the default code.", ""]
+    measured = read_trim(sweeps)
+    header = ["trim1 trim0", "Branch units", "Nominal current (uA)"]
+    if measured:
+        header += [f"Gain at {corner} (uA)" for corner in CORNERS]
+    trim_rows = []
+    for (bit1, bit0), units in TRIM_UNITS.items():
+        row = [f"{bit1}{bit0}", units, f"{50 * units / 8:.2f}"]
+        if measured:
+            code = 2 * bit1 + bit0
+            row += [f"{measured[corner][code]:.2f}" if code in measured.get(corner, {}) else "-"
+                    for corner in CORNERS]
+        trim_rows.append(row)
+    text += [""] + table(header, trim_rows) + [""]
+    text += ["The default code is 01. The benches of section 4 run at the default code."]
+    if measured:
+        text += ["The gains come from the charge at -1 and +1 ns of the whole circuit with the",
+                 "drawn core extracted, at each code, from ``make trim``, which runs outside CI."]
+    text.append("")
 
     text += heading("6 Model of the transfer", "=")
     text += ["The net charge a cycle at phase phi is modelled as",
@@ -308,8 +338,9 @@ def main():
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "drumcp")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "datasheet")
     parser.add_argument("--commit", default="unknown")
+    parser.add_argument("--sweeps", type=Path, default=None, help="folder of the `make trim` logs")
     args = parser.parse_args()
-    print(write(args.run, args.out, args.commit))
+    print(write(args.run, args.out, args.commit, args.sweeps))
     return 0
 
 

@@ -144,7 +144,7 @@ left, the switching nets nearest the rows. Its picture is `doc/core.png`.
 ## 3 Use
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with NumPy, pytest, klayout and gdstk, and `signoff`, the sign-off tool installed on
+Python 3 with NumPy, pytest, klayout, gdstk and matplotlib, and `signoff`, the sign-off tool installed on
 every machine of the project. `signoff` runs every bench at the typical, slow
 and fast corners and holds each figure to the specification's limits. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item
@@ -159,6 +159,9 @@ that failed is listed in `signoff/pending`.
 | `make inl-tight` | reruns inl at typical with reltol 1e-5 and a 1 ps maximum step beside the CI settings, and writes both runs' steps and CPU time to build/tight/report.txt |
 | `make mismatch-300` | runs the mismatch bench with 300 samples at typical |
 | `make -j2 crossings` | runs each block's shortest bench at the crossings of the ranges (configuration `crossings/drumcp.toml`) and prints their table |
+| `make model-wide` | runs the model bench and the wide bench at every corner and compares the model's transfer over +-9 ns with the transistors (build/sweeps/model-wide.md) |
+| `make trim` | runs the gain of the whole circuit at all four trim codes at every corner (configuration `sweeps/drumcp.toml`) |
+| `make datasheet` | writes doc/datasheet.rst and its plots from the last `signoff run signoff/drumcp.toml` and the `make trim` logs |
 
 CI runs `.ci/run`, which installs its packages, runs `make test` and prints
 the analysis time of every bench (`python3 doc/cpu_table.py`) and
@@ -166,7 +169,8 @@ the analysis time of every bench (`python3 doc/cpu_table.py`) and
 specification, of kind models, and simulates the drawn core extracted
 wherever a bench holds it. `signoff/core.toml`, of kind analog, checks the
 drawn core alone: the kit's KLayout DRC, LVS, extraction, one gain row from
-a short bench, and two planted faults.
+a short bench, and two planted faults. `make test` ends by writing the
+datasheet from that run into build/datasheet.
 
 ## 4 Repository
 
@@ -177,9 +181,11 @@ a short bench, and two planted faults.
 | sizing | sweeps of the kit's models into gm/ID and delay tables (written to build/sizing) |
 | benches | one ngspice deck a bench, and the generator of the clock stimulus |
 | measure | charge extraction, line fit, steps, detection, lock and start-up figures |
+| model | the model of the transfer and noise, its command bench, the wide comparison and the datasheet generator |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | crossings | the configuration of the crossings of the ranges, run outside CI |
-| doc | design review, design failures, crossings, and the scripts that type out their tables |
+| sweeps | the configuration of the trim sweep, run outside CI |
+| doc | datasheet (generated) and its plots, design review, design failures, crossings, and the scripts that type out their tables |
 | tests | pytest of the measurement code and the rule measurement, with their own inputs in tests/cases and the planted faults in tests/faults |
 
 ## 5 Long runs
