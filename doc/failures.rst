@@ -642,3 +642,30 @@ kit's DRC found four Metal2 notches of 0.07 um (M2.b) and four Via2 pairs
 their gate stubs of one net came down 0.27 um apart to the same track,
 each with its own via. Stubs of one net on one layer closer than 0.45 um
 are now joined along the track and share one via.
+
+6 Model
+=======
+
+6.1 Charge at zero phase from an unsettled run
+----------------------------------------------
+
+The first model bench took the charge at zero phase from eight cycles of
+the whole circuit after its operating point, and missed the model row at
+slow with 3.62 %FS (``signoff sim`` of the model bench, extracted core,
+before the present pump). That run gave -11.0 fC at zero phase, where the
+transistors' sequence, entered from -2 ns after ten warm-up cycles, gave
+-7.9 fC, because the cascode lines settle under the pump's load with a
+time constant of about 120 ns. With 24 cycles the run gave -7.93 fC and the
+error fell to 2.12 %FS. The model now reads the last whole cycle of 24.
+
+6.2 Droop term larger than the transistors show
+-----------------------------------------------
+
+The term Cp dVdum takes the droop of dum at the end of a pulse, the
+longer pulse's current over the capacitance that holds dum, and Cp as the
+extracted coupling from dum to the output inside the core. With the
+first drawn core (37 fF of coupling) the model's error at tt was 1.94 %FS
+with the term and 1.38 %FS without it, because the buffer restores dum
+within the cycle and the measured charge is taken over the whole cycle.
+The redrawn core has 12.6 fF of coupling, and the term moves the charge by
+at most 0.4 fC at +-2 ns, so it stays as an upper bound.

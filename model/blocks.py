@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.charge import cycle_charge
-from measure.record import RecordError, read_wrdata, rising_edges
+from measure.record import RecordError, numbers, read_wrdata, rising_edges
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = 5
@@ -60,6 +60,33 @@ def run_deck(name, text, folder):
     return folder
 
 
+def static_pump(steering):
+    """Pump with its bias and buffer, held steering and default trim."""
+    return [
+        "Vvdd     vdd    0  {vdd}",
+        "Vvddio   vddio  0  {vddio}",
+        "Xiref    iref   vdd  reference",
+        "Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0  bias",
+        "Xbuf     out dum dum ibuf iload vdd vddio 0         buf",
+        "Xpump    up dn out dum ibp vcn vcp trim0 trim1 vdd 0  cp",
+        *steering,
+        "Vtrim0   trim0  0  {vdd}",
+        "Vtrim1   trim1  0  0",
+    ]
+
+
+def clocked_circuit(stimulus, chgtol):
+    """Whole circuit with its output held at vdd/2, clocked by the given sources."""
+    return stimulus + [
+        "Vhold    vctrl  0  {vdd/2}",
+        "Xframe   ref_source div_source ref div iref trim0 trim1 vctrl vdd vddio  clocked",
+        "Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp",
+        "* the model is held to 3 % of full scale, so the default charge tolerance serves",
+        f".option chgtol={chgtol}",
+        ".ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0",
+    ]
+
+
 # -----------------------------------------------------------------------------
 # Sources: UP and DN current over the output window
 # -----------------------------------------------------------------------------
@@ -73,19 +100,9 @@ def sources_deck(env):
     levels = window_levels(vdd)
     step = levels[1] - levels[0]
     lines = preamble("model block: UP and DN current over the output window", env, ["cells/cp.spice"])
+    lines += static_pump(["Vup      up_level  0  {vdd}", "Vdn      dn_level  0  0",
+                          "Rup      up_level  up  1k", "Rdn      dn_level  dn  1k"])
     lines += [
-        "Vvdd     vdd    0  {vdd}",
-        "Vvddio   vddio  0  {vddio}",
-        "Xiref    iref   vdd  reference",
-        "Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0  bias",
-        "Xbuf     out dum dum ibuf iload vdd vddio 0         buf",
-        "Xpump    up dn out dum ibp vcn vcp trim0 trim1 vdd 0  cp",
-        "Vup      up_level  0  {vdd}",
-        "Vdn      dn_level  0  0",
-        "Rup      up_level  up  1k",
-        "Rdn      dn_level  dn  1k",
-        "Vtrim0   trim0  0  {vdd}",
-        "Vtrim1   trim1  0  0",
         "Vout     out    0  {vdd/2}",
         ".control",
         "set wr_singlescale",
@@ -104,23 +121,7 @@ def read_table(path, columns=2):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such record")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path}:{number}: not finite")
-        rows.append(values)
-    if not rows:
-        raise RecordError(f"{path}: empty")
-    return np.array(rows)
+    return numbers(path, enumerate(path.read_text().splitlines(), 1), columns, 1)
 
 
 def sources(folder, vdd):
@@ -149,15 +150,11 @@ def pulse_stop():
 
 def pulse_deck(env):
     lines = preamble("model block: reset width and charge at zero phase", env, ["cells/drumcp.spice"])
-    lines += [
+    lines += clocked_circuit([
         f"Vref_source  ref_source 0  PULSE(0 {{vdd}} {FIRST_EDGE - 25e-12:.6g} 50p 50p 4.95n {PERIOD:.6g})",
         f"Vdiv_source  div_source 0  PULSE(0 {{vdd}} {FIRST_EDGE - 25e-12:.6g} 50p 50p 4.95n {PERIOD:.6g})",
-        "Vhold    vctrl  0  {vdd/2}",
-        "Xframe   ref_source div_source ref div iref trim0 trim1 vctrl vdd vddio  clocked",
-        "Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp",
-        "* the model is held to 3 % of full scale, so the default charge tolerance serves",
-        ".option chgtol=1e-14",
-        ".ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0",
+    ], "1e-14")
+    lines += [
         ".control",
         "save v(ref) v(xdut.xcore.up) v(xdut.xcore.dn) i(vhold)",
         f"tran 20p {pulse_stop():.6g}",
@@ -203,17 +200,8 @@ def pulse(folder, vdd):
 
 def droop_deck(env):
     lines = preamble("model block: capacitance of dum within a pulse", env, ["cells/cp.spice"])
+    lines += static_pump(["Rup      up  0  1k", "Rdn      dn  0  1k"])
     lines += [
-        "Vvdd     vdd    0  {vdd}",
-        "Vvddio   vddio  0  {vddio}",
-        "Xiref    iref   vdd  reference",
-        "Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0  bias",
-        "Xbuf     out dum dum ibuf iload vdd vddio 0         buf",
-        "Xpump    up dn out dum ibp vcn vcp trim0 trim1 vdd 0  cp",
-        "Rup      up  0  1k",
-        "Rdn      dn  0  1k",
-        "Vtrim0   trim0  0  {vdd}",
-        "Vtrim1   trim1  0  0",
         "Vout     out    0  {vdd/2}",
         "Iprobe   0      dum  dc 0 ac 1",
         ".control",
@@ -270,18 +258,9 @@ def spice_number(text):
 
 def noise_deck(env):
     lines = preamble("model block: output current noise with UP on", env, ["cells/cp.spice"])
+    lines += static_pump(["Vup      up_level  0  dc {vdd} ac 1", "Rup      up_level  up  1k",
+                          "Rdn      dn  0  1k"])
     lines += [
-        "Vvdd     vdd    0  {vdd}",
-        "Vvddio   vddio  0  {vddio}",
-        "Xiref    iref   vdd  reference",
-        "Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0  bias",
-        "Xbuf     out dum dum ibuf iload vdd vddio 0         buf",
-        "Xpump    up dn out dum ibp vcn vcp trim0 trim1 vdd 0  cp",
-        "Vup      up_level  0  dc {vdd} ac 1",
-        "Rup      up_level  up  1k",
-        "Rdn      dn  0  1k",
-        "Vtrim0   trim0  0  {vdd}",
-        "Vtrim1   trim1  0  0",
         "Vmid     middle 0  {vdd/2}",
         "Rsense   out middle 1 noisy=0",
         ".control",

@@ -51,14 +51,8 @@ def parameters(env):
 def transistor_deck(env):
     lines = blocks.preamble("model reference: the transistors at 11 points over +-2 ns", env,
                             ["cells/drumcp.spice", "benches/stimulus.spice"])
+    lines += blocks.clocked_circuit(["Xclocks  ref_source div_source 0  model_clocks"], "1e-14")
     lines += [
-        "Xclocks  ref_source div_source 0  model_clocks",
-        "Vhold    vctrl  0  {vdd/2}",
-        "Xframe   ref_source div_source ref div iref trim0 trim1 vctrl vdd vddio  clocked",
-        "Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp",
-        "* the model is held to 3 % of full scale, so the default charge tolerance serves",
-        ".option chgtol=1e-14",
-        ".ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0",
         ".control",
         "save v(ref) v(div) i(vhold)",
         f"tran 50p {MODEL.stop:.6g}",

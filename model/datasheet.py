@@ -129,32 +129,36 @@ def plot_transfer(records, path):
     plt.close(figure)
 
 
-def plot_currents(records, path):
+def single_plot(path, xlabel, ylabel, draw, log=False):
     figure, axis = plt.subplots(figsize=(5.6, 3.4))
-    for corner, record in records.items():
-        model = record["model"]
-        line = axis.plot(model.window_v, np.array(model.iup_a) * 1e6, "o-", label=f"UP, {corner}")
-        axis.plot(model.window_v, np.array(model.idn_a) * 1e6, "s--", color=line[0].get_color(), label=f"DN, {corner}")
-    axis.set_xlabel("output voltage (V)")
-    axis.set_ylabel("source current (uA)")
-    axis.grid(True)
+    draw(axis)
+    if log:
+        axis.set_xscale("log")
+        axis.set_yscale("log")
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, which="both" if log else "major")
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
+
+
+def plot_currents(records, path):
+    def draw(axis):
+        for corner, record in records.items():
+            model = record["model"]
+            line = axis.plot(model.window_v, np.array(model.iup_a) * 1e6, "o-", label=f"UP, {corner}")
+            axis.plot(model.window_v, np.array(model.idn_a) * 1e6, "s--", color=line[0].get_color(),
+                      label=f"DN, {corner}")
+    single_plot(path, "output voltage (V)", "source current (uA)", draw)
 
 
 def plot_noise(records, path):
-    figure, axis = plt.subplots(figsize=(5.6, 3.4))
-    for corner, record in records.items():
-        axis.loglog(record["noise_hz"], np.array(record["noise_a"]) * 1e12, label=corner)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output current noise (pA/rtHz)")
-    axis.grid(True, which="both")
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    def draw(axis):
+        for corner, record in records.items():
+            axis.plot(record["noise_hz"], np.array(record["noise_a"]) * 1e12, label=corner)
+    single_plot(path, "frequency (Hz)", "output current noise (pA/rtHz)", draw, log=True)
 
 
 # -----------------------------------------------------------------------------

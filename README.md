@@ -219,6 +219,28 @@ the low end of the window from -2.7 to 42.6 mV. An earlier run on the pump
 before its present trim mirror and steering (commit 74ae171) gave 1.076 %
 and -3.193 to +3.958 %.
 
+`make model-wide` ran the model bench and the wide bench at tt, slow and
+fast on commit 315f40e's circuits (drawn core extracted, the other blocks on
+their schematics) and compared the model's transfer with the transistors
+at the 19 points of the wide sweep, from -9 to +9 ns. Within +-8 ns the
+model stays within 0.58, 0.69 and 0.56 % of its line's span over 18 ns at
+tt, slow and fast. At +-9 ns, where a pulse ends 1 ns before the next
+reference edge, the transistors give up to 2.01 % more charge than the
+model (slow, -9 ns), and the model has no term for that. The full table is
+written to build/sweeps/model-wide.md.
+
+`make trim` ran the gain of the whole circuit from -1 to +1 ns at every
+trim code on the same circuits. The gain follows the codes' units at every
+corner, 1.1 to 3.2 uA above each nominal current, as the default code's gain
+is in the core's gain row.
+
+| trim1 trim0 | Nominal (uA) | tt (uA) | slow (uA) | fast (uA) |
+|---|---|---|---|---|
+| 00 | 43.75 | 45.42 | 45.33 | 46.78 |
+| 01 | 50.00 | 51.63 | 51.38 | 53.03 |
+| 10 | 56.25 | 57.91 | 57.47 | 59.37 |
+| 11 | 62.50 | 64.26 | 63.61 | 65.74 |
+
 ## 6 Documents
 
 The design review table is in `doc/design_review.rst`, each design failure
