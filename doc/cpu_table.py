@@ -2,7 +2,8 @@
 # cpu_table.py    analysis time of every bench of a sign-off run
 # =============================================================================
 # Run from the project root after `signoff run`. Sums ngspice's own "Total
-# analysis time" (CPU seconds of the analyses) over each bench's run logs.
+# analysis time" (CPU seconds of the analyses) over each bench's run logs,
+# and over the logs of a command bench's decks, one folder below its run.
 
 import re
 import sys
@@ -20,6 +21,8 @@ def main():
     missing = []
     for config in configs:
         logs = sorted((ROOT / config).glob("**/run.log"))
+        logs += sorted(log for log in (ROOT / config).glob("**/spec/*/*/*/*.log")
+                       if (log.parent.parent / "command.log").is_file())
         if not logs:
             missing.append(f"{config}: no run logs")
         for log in logs:

@@ -643,6 +643,20 @@ their gate stubs of one net came down 0.27 um apart to the same track,
 each with its own via. Stubs of one net on one layer closer than 0.45 um
 are now joined along the track and share one via.
 
+5.8 Drawing that followed the hash seed
+---------------------------------------
+
+Two CI runs of the same commit drew two different cores: the column order
+of the logic came out of a search whose cost summed over sets, so Python's
+string hash seed changed the float sum, and between orders of equal cost
+the restart with the smaller rounding won. The extracted wire differed by
+5 fF in all, and the charge at zero phase by about 1 fC at every corner
+(-1.25, -0.85 and -1.68 fC against -0.23, -0.21 and -0.70 fC at tt, slow
+and fast, CI runs of commits 29d25a2 and 315f40e). The cost now sums over
+sorted nets and compares rounded costs, and drawings with four hash seeds
+are identical. The drawing kept is the one most seeds gave before, the
+first of the two above.
+
 6 Model
 =======
 

@@ -428,8 +428,8 @@ def order_columns(columns, span, external):
     run.
     """
     widths = [span(column) for column in columns]
-    nets = [{net for device in column[0] + column[1] for terminal, net in device[2].items()
-             if terminal != "b" and not quiet(net)} for column in columns]
+    nets = [sorted({net for device in column[0] + column[1] for terminal, net in device[2].items()
+                    if terminal != "b" and not quiet(net)}) for column in columns]
 
     # Nets into minimum gates weigh double, since their few fF set the delay
     # of the steering chain.
@@ -475,7 +475,8 @@ def order_columns(columns, span, external):
     starts = [list(range(len(columns)))]
     for _ in range(RESTARTS):
         starts.append(shuffle.sample(starts[0], len(columns)))
-    best = min((descend(start) for start in starts), key=lambda result: result[0])[1]
+    # Costs are rounded so that float noise never picks between equal orders.
+    best = min((descend(start) for start in starts), key=lambda result: round(result[0], 6))[1]
     return [columns[index] for index in best]
 
 

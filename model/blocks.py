@@ -112,6 +112,7 @@ def sources_deck(env):
         f"alter vdn dc = {vdd}",
         f"dc vout {levels[0]:.6g} {levels[-1] + step / 10:.6g} {step:.6g}",
         "wrdata dn.txt i(vout)",
+        "rusage time",
         ".endc",
     ]
     return "\n".join(lines)
@@ -159,6 +160,7 @@ def pulse_deck(env):
         "save v(ref) v(xdut.xcore.up) v(xdut.xcore.dn) i(vhold)",
         f"tran 20p {pulse_stop():.6g}",
         "wrdata pulse.dat v(ref) v(xdut.xcore.up) v(xdut.xcore.dn) i(vhold)",
+        "rusage time",
         ".endc",
     ]
     return "\n".join(lines)
@@ -208,6 +210,7 @@ def droop_deck(env):
         f"ac lin 1 {DROOP_HZ:.6g} {DROOP_HZ:.6g}",
         "let magnitude = abs(v(dum))",
         "echo \"impedance = $&magnitude\"",
+        "rusage time",
         ".endc",
     ]
     return "\n".join(lines)
@@ -268,6 +271,7 @@ def noise_deck(env):
         "noise v(out, middle) vup dec 5 1e4 1e8",
         "setplot noise1",
         "wrdata noise.txt onoise_spectrum",
+        "rusage time",
         ".endc",
     ]
     return "\n".join(lines)
