@@ -232,3 +232,46 @@ fix and the run that covers it.
        instant, also with itl4=100 (design failures, section 4.7), and
        stays on the pending list.
      - ``make inl-tight``
+
+3 Findings on the drawn core and the model
+==========================================
+
+The findings below came from comparing runs of the drawn core and of the
+model with the transistors. The table lists each with its failing case, its
+severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Two CI runs of one commit (29d25a2 and 315f40e's circuits) drew two
+       cores, and the charge at zero phase moved by about 1 fC at every
+       corner, so the rows charge_zero and drive_up passed in one run and
+       failed in the other.
+     - high
+     - The drawing's column search sums over sorted nets and compares
+       rounded costs, so the core no longer follows Python's hash seed
+       (design failures, section 5.8).
+     - four drawings with different hash seeds compared polygon by polygon
+   * - W2
+     - No operating point at ff, -40 C, 1.32 V: the vcp replica's sink took
+       its bias from gate_n, which follows vcn while the NMOS reference
+       cascode runs in triode, so the lines and replicas formed a positive
+       loop.
+     - medium
+     - The sink takes its bias from ibp (design failures, section 2.10).
+     - buffer, regulator and startup at the crossing fast_cold_high
+   * - W3
+     - The model's zero-phase charge came from eight cycles after the
+       operating point, before the lines settled, and the model missed its
+       row at slow (3.62 %FS).
+     - medium
+     - The pulse run holds 24 cycles and reads the last whole one (design
+       failures, section 6.1).
+     - row model at tt and slow

@@ -33,14 +33,15 @@ transistors and kit passives, sized from gm/ID and delay tables that
 
 The table below gives every row of the limits with its figure at each
 corner, from `signoff run signoff/drumcp.toml` in the CI run of commit
-29d25a2, whose circuits and benches this commit leaves unchanged. The
-benches that hold the core (inl, wide, freq, power, lock, drive) simulate
-the drawn core extracted (capacitance only) with the other blocks on their
-schematics; the static benches (mismatch, buffer, startup, regulator, noise)
-hold the pump's schematic. The table was typed out by
-`python3 doc/results_table.py` from that run's values. A range gives the
-least and the greatest figure over the row's conditions (fref and ratio,
-window, ramp_io) or its mismatch samples.
+1d6f006, whose circuits, benches and model this commit leaves unchanged.
+The benches that hold the core (inl, wide, freq, power, lock, drive)
+simulate the drawn core extracted (capacitance only) with the other blocks
+on their schematics; the static benches (mismatch, buffer, startup,
+regulator, noise) hold the pump's schematic. The model row compares the
+model with the transistors, the drawn core extracted. The table was typed
+out by `python3 doc/results_table.py` from that run's values. A range gives
+the least and the greatest figure over the row's conditions (fref and
+ratio, window, ramp_io) or its mismatch samples.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +58,7 @@ window, ramp_io) or its mismatch samples.
 | power | power.total_uw | <= 500 | uW | 544.4 |  |  | extracted core, schematic rest |
 | function_typical | lock.phase_error_ps | <= 50 | ps | 25.31 |  |  | extracted core, schematic rest |
 | function_corners | lock.phase_error_ps | <= 50 | ps | 25.31 | 20.99 | 31.1 | extracted core, schematic rest |
-| model | model.error_pct | <= 3 | %FS | no value | no value |  | no value |
+| model | model.error_pct | <= 3 | %FS | 1.394 | 1.667 |  | model against extracted core |
 | noise (stretch) | noise.out_pa | <= 5 | pA/rtHz | 23.26 | 22.11 | 24.03 | schematic |
 | drive_up | drive.up_ua | >= 45 and <= 55 | uA | 53.37 | 53.23 | 55.05 | extracted core, schematic rest |
 | drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 50.77 | 50.85 | 51.99 | extracted core, schematic rest |
@@ -67,15 +68,27 @@ window, ramp_io) or its mismatch samples.
 
 That run ends in SIGNOFF OPEN. The whole circuit locks within 21 to 31 ps
 at every corner, the wide sweep keeps its sign and order from -9 to +9 ns,
-and startup settles within 1.34 us after either supply ramps. Four rows
-miss: the largest step (57.7 to 59.0 uA, at the point just above zero
-phase, where the UP pulse still settles), the UP current at 200 MHz at fast
-(55.05 uA against 55), the charge at zero phase at tt and fast (-1.25 and
--1.68 fC against 1 fC) and the power (544 uW against 500). Each is listed
-with its figures, its attempts and their design failures in
+startup settles within 1.34 us after either supply ramps, and the model
+follows the transistors within 1.39 and 1.67 % of full scale at tt and
+slow. Four rows miss: the largest step (57.7 to 59.0 uA, at the point just
+above zero phase, where the UP pulse still settles), the UP current at
+200 MHz at fast (55.05 uA against 55), the charge at zero phase at tt and
+fast (-1.25 and -1.68 fC against 1 fC) and the power (544 uW against 500).
+Each is listed with its figures, its attempts and their design failures in
 `signoff/pending`, which CI prints. The rows drive_up, drive_dn, vcn_pm,
 vcp_pm and charge_zero are the project's own. The noise row is a stretch
-goal, estimated from .noise. The model row waits for the model.
+goal, estimated from .noise.
+
+The same run passes the planted fault of `signoff/drumcp.toml`: the DN out
+cascode drawn at 0.13 um in place of 0.25 um (a patch in tests/faults),
+which the mismatch_window row catches. The fault moves the model's DN
+current at tt from 50.91 to 47.55 uA and its mismatch over the window from
+1.08 to 10.38 % (`signoff sim signoff/drumcp.toml model --corner tt` with
+the patch applied, on commit 9346c89).
+
+The datasheet, `doc/datasheet.rst` with its plots, is written by the model
+(`make datasheet`, which runs `python3 -m model.datasheet`) from that run,
+with the trim gains of `make trim` (section 5).
 
 The drawn core alone is judged by `signoff run signoff/core.toml`, which
 passes the kit's KLayout DRC with no error, an LVS match, the extraction,
@@ -97,14 +110,15 @@ configuration `crossings/drumcp.toml`). Their figures are in the crossings
 document, section 2; drive_up and one wide crossing miss there and are on
 the pending list.
 
-CI's simulation took 84.1 CPU-minutes by ngspice's own analysis times in
-the CI run of commit 29d25a2 (`python3 doc/cpu_table.py`, 8 workers on 8
+CI's simulation took 89.1 CPU-minutes by ngspice's own analysis times in
+the CI run of commit 1d6f006 (`python3 doc/cpu_table.py`, 8 workers on 8
 cores), within the 100 CPU-minutes that a 2-core machine allows. inl took
-27.1, drive 14.0, freq 11.7 (18 runs), wide 11.3, lock 8.8 and mismatch 6.2
-(43 runs), and every other bench under 2. The lock, wide and freq benches
-run with the simulator's default charge tolerance, and the lock bench
-starts 0.2 % off and reads the last 20 of 60 cycles (design failures,
-section 4.8). The whole CI run took about 22 minutes on 8 cores.
+26.8, drive 14.0, wide 12.0, freq 11.7 (18 runs), lock 8.7, mismatch 5.7
+(43 runs) and the model 4.8 (its ten decks at tt and slow), and every other
+bench under 2. The lock, wide, freq and model decks run with the
+simulator's default charge tolerance, and the lock bench starts 0.2 % off
+and reads the last 20 of 60 cycles (design failures, section 4.8). The
+whole CI run took about 21 minutes on 8 cores.
 
 ## 2 Blocks
 
@@ -220,8 +234,9 @@ before its present trim mirror and steering (commit 74ae171) gave 1.076 %
 and -3.193 to +3.958 %.
 
 `make model-wide` ran the model bench and the wide bench at tt, slow and
-fast on commit 315f40e's circuits (drawn core extracted, the other blocks on
-their schematics) and compared the model's transfer with the transistors
+fast on commit 9346c89 (drawn core extracted, the other blocks on their
+schematics; that commit's drawing still followed the hash seed, design
+failures section 5.8) and compared the model's transfer with the transistors
 at the 19 points of the wide sweep, from -9 to +9 ns. Within +-8 ns the
 model stays within 0.58, 0.69 and 0.56 % of its line's span over 18 ns at
 tt, slow and fast. At +-9 ns, where a pulse ends 1 ns before the next
@@ -230,7 +245,7 @@ model (slow, -9 ns), and the model has no term for that. The full table is
 written to build/sweeps/model-wide.md.
 
 `make trim` ran the gain of the whole circuit from -1 to +1 ns at every
-trim code on the same circuits. The gain follows the codes' units at every
+trim code on the same commit. The gain follows the codes' units at every
 corner, 1.1 to 3.2 uA above each nominal current, as the default code's gain
 is in the core's gain row.
 
@@ -243,6 +258,7 @@ is in the core's gain row.
 
 ## 6 Documents
 
-The design review table is in `doc/design_review.rst`, each design failure
+The datasheet is `doc/datasheet.rst`, generated by the model. The design
+review table is in `doc/design_review.rst`, each design failure
 met on the way, with its cause and fix, is in `doc/failures.rst`, and the
 runs at the crossings of the ranges are in `doc/crossings.rst`.
