@@ -5,27 +5,18 @@
 # drumcp (the default) or core. Prints a Markdown table of every row's figure
 # at each corner.
 
-import csv
 import sys
 import tomllib
-from collections import defaultdict
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.datasheet import limit_text, read_values  # noqa: E402
 
 CONFIGS = {
     "drumcp": (Path("signoff/drumcp.limits.toml"), Path("signoff/drumcp.toml")),
     "core":   (Path("signoff/core.toml"),),
 }
 CORNERS = ("tt", "slow", "fast")
-
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f">= {row['min']:g}")
-    if "max" in row:
-        parts.append(f"<= {row['max']:g}")
-    return " and ".join(parts)
 
 
 def main():
@@ -49,13 +40,7 @@ def main():
                          if "deck" in bench and "cells/drumcp.spice" in Path(bench["deck"]).read_text()}
         model_benches |= {bench["name"] for bench in text.get("bench", [])
                           if "command" in bench and "core" in bench.get("cell", [])}
-    values = defaultdict(lambda: defaultdict(list))
-    netlist = {}
-    with VALUES.open() as handle:
-        for entry in csv.DictReader(handle):
-            corner = entry["where"].replace(",", " ").split()[0]
-            values[entry["row"]][corner].append(float(entry["value"]))
-            netlist[entry["row"]] = entry["netlist"]
+    values, netlist = read_values(Path(f"build/signoff/{name}"))
 
     print("| Row | Figure | Limit | Unit | tt | slow | fast | From |")
     print("|---|---|---|---|---|---|---|---|")
