@@ -75,14 +75,14 @@ def static_pump(steering):
     ]
 
 
-def clocked_circuit(stimulus, chgtol):
+def clocked_circuit(stimulus):
     """Whole circuit with its output held at vdd/2, clocked by the given sources."""
     return stimulus + [
         "Vhold    vctrl  0  {vdd/2}",
         "Xframe   ref_source div_source ref div iref trim0 trim1 vctrl vdd vddio  clocked",
         "Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp",
         "* the model is held to 3 % of full scale, so the default charge tolerance serves",
-        f".option chgtol={chgtol}",
+        ".option chgtol=1e-14",
         ".ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0",
     ]
 
@@ -154,7 +154,7 @@ def pulse_deck(env):
     lines += clocked_circuit([
         f"Vref_source  ref_source 0  PULSE(0 {{vdd}} {FIRST_EDGE - 25e-12:.6g} 50p 50p 4.95n {PERIOD:.6g})",
         f"Vdiv_source  div_source 0  PULSE(0 {{vdd}} {FIRST_EDGE - 25e-12:.6g} 50p 50p 4.95n {PERIOD:.6g})",
-    ], "1e-14")
+    ])
     lines += [
         ".control",
         "save v(ref) v(xdut.xcore.up) v(xdut.xcore.dn) i(vhold)",

@@ -51,7 +51,7 @@ def parameters(env):
 def transistor_deck(env):
     lines = blocks.preamble("model reference: the transistors at 11 points over +-2 ns", env,
                             ["cells/drumcp.spice", "benches/stimulus.spice"])
-    lines += blocks.clocked_circuit(["Xclocks  ref_source div_source 0  model_clocks"], "1e-14")
+    lines += blocks.clocked_circuit(["Xclocks  ref_source div_source 0  model_clocks"])
     lines += [
         ".control",
         "save v(ref) v(div) i(vhold)",
