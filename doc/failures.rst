@@ -641,7 +641,9 @@ kit's DRC found four Metal2 notches of 0.07 um (M2.b) and four Via2 pairs
 0.08 um apart (V2.b). In a column whose NMOS and PMOS differ in length,
 their gate stubs of one net came down 0.27 um apart to the same track,
 each with its own via. Stubs of one net on one layer closer than 0.45 um
-are now joined along the track and share one via.
+are now joined along the track and share one via. The planted LVS fault,
+a patch of the stub drawing, no longer applied to the redrawn script and
+failed the core's fault check, so the patch was written again against it.
 
 5.8 Drawing that followed the hash seed
 ---------------------------------------
@@ -679,7 +681,8 @@ The term Cp dVdum takes the droop of dum at the end of a pulse, the
 longer pulse's current over the capacitance that holds dum, and Cp as the
 extracted coupling from dum to the output inside the core. With the
 first drawn core (37 fF of coupling) the model's error at tt was 1.94 %FS
-with the term and 1.38 %FS without it, because the buffer restores dum
+with the term and 1.38 %FS without it (``signoff sim`` of the model bench
+at tt, extracted core, the second figure recomputed from its record), because the buffer restores dum
 within the cycle and the measured charge is taken over the whole cycle.
 The redrawn core has 12.6 fF of coupling, and the term moves the charge by
 at most 0.4 fC at +-2 ns, so it stays as an upper bound.
