@@ -36,8 +36,8 @@ Vdrive   drive  0  dc 0 ac 1
 .include cells/cp.spice
 .include benches/frame.spice
 Xpump    up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0  cp
-Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0        bias
-Xbuf     vctrl inn dum ibuf iload vdd vddio 0           buf
+Xbias    iref ibp vcn vcp iogate iload vdd vddio 0        bias
+Xbuf     vctrl inn dum iogate iload vdd vddio 0           buf
 
 .control
 save v(dum) v(inn) v(trim1) v(vdd) v(xpump.gate_up_out) v(xpump.gate_up_dum) v(xpump.gate_dn_out) v(xpump.gate_dn_dum)

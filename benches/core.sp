@@ -24,8 +24,8 @@ Vhold    vctrl  0  {vdd/2}
 Xframe   ref_source div_source ref div iref trim0 trim1 vctrl vdd vddio  clocked
 
 Xcore    ref div vctrl dum ibp vcn vcp trim0 trim1 vdd 0  core
-Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0          bias
-Xbuf     vctrl dum dum ibuf iload vdd vddio 0             buf
+Xbias    iref ibp vcn vcp iogate iload vdd vddio 0          bias
+Xbuf     vctrl dum dum iogate iload vdd vddio 0             buf
 Xlf      vctrl 0                                          lf
 
 .option chgtol=1e-16

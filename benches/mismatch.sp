@@ -25,8 +25,8 @@ Xiref iref vdd reference
 * Circuit
 * ============================================================================
 
-Xbias iref ibp vcn vcp ibuf iload vdd vddio vss bias
-Xbuf  out dum dum ibuf iload vdd vddio vss buf
+Xbias iref ibp vcn vcp iogate iload vdd vddio vss bias
+Xbuf  out dum dum iogate iload vdd vddio vss buf
 Xdut  up dn out dum ibp vcn vcp trim0 trim1 vdd vss cp
 
 * static steering and default trim

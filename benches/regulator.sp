@@ -8,7 +8,7 @@
 * only, so the bench includes the bias schematic itself. Each state first
 * prints the pump's steering from its cascode gates, 1 when the requested
 * source is steered as intended. The output sink currents are printed
-* against the reference diode's, ibuf at half of it.
+* against the reference diode's.
 
 .param sel_up=0 sel_dn=0 open_n=0 open_p=0
 
@@ -49,22 +49,20 @@ Cw_vcp   vcp    0  10f
 .include cells/cp.spice
 .include cells/bias.spice
 Xpump    up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0                  cp
-Xbias    iref ibp vcn vcp vcn_sense vcp_sense ibuf iload vdd vddio 0   bias_open
-Xbuf     vctrl dum dum ibuf iload vdd vddio 0                         buf
+Xbias    iref ibp vcn vcp vcn_sense vcp_sense iogate iload vdd vddio 0   bias_open
+Xbuf     vctrl dum dum iogate iload vdd vddio 0                         buf
 
 .control
 save v(vcn) v(vcn_sense) v(vcp) v(vcp_sense) v(vdd) v(xpump.gate_up_out) v(xpump.gate_up_dum) v(xpump.gate_dn_out) v(xpump.gate_dn_dum)
-save @n.xbias.xmref.nsg13_lv_nmos[ids] @n.xbias.xmibpc.nsg13_lv_nmos[ids] @n.xbias.xmloadc.nsg13_lv_nmos[ids] @n.xbias.xmbufh.nsg13_hv_nmos[ids]
+save @n.xbias.xmref.nsg13_lv_nmos[ids] @n.xbias.xmibpc.nsg13_lv_nmos[ids] @n.xbias.xmloadc.nsg13_lv_nmos[ids]
 
 * output sinks against the reference
 op
 let reference = @n.xbias.xmref.nsg13_lv_nmos[ids]
 let ibp_pct = 100*(@n.xbias.xmibpc.nsg13_lv_nmos[ids]/reference - 1)
 let iload_pct = 100*(@n.xbias.xmloadc.nsg13_lv_nmos[ids]/reference - 1)
-let ibuf_pct = 100*(2*@n.xbias.xmbufh.nsg13_hv_nmos[ids]/reference - 1)
 echo "ibp_error_pct = $&ibp_pct"
 echo "iload_error_pct = $&iload_pct"
-echo "ibuf_error_pct = $&ibuf_pct"
 
 set k = 0
 

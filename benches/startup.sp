@@ -40,8 +40,8 @@ XCvco    vctrl 0  cap_cmim w=18u l=18u
 * pump alone, so its steering state can be held
 .include cells/cp.spice
 Xpump    up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0  cp
-Xbias    iref ibp vcn vcp ibuf iload vdd vddio 0        bias
-Xbuf     vctrl dum dum ibuf iload vdd vddio 0           buf
+Xbias    iref ibp vcn vcp iogate iload vdd vddio 0        bias
+Xbuf     vctrl dum dum iogate iload vdd vddio 0           buf
 
 .control
 set wr_vecnames
@@ -52,14 +52,14 @@ listing e > startup_devices.txt
 alterparam full = 1
 reset
 op
-wrdata startup_op.txt v(vdd) v(vddio) v(dum) v(vctrl) v(vcn) v(vcp) v(ibp) v(ibuf) v(iload)
+wrdata startup_op.txt v(vdd) v(vddio) v(dum) v(vctrl) v(vcn) v(vcp) v(ibp) v(iogate) v(iload)
 
 * supply ramp
 alterparam full = 0
 reset
 tran 20n 21u 0 5n
 linearize
-wrdata startup.txt v(vdd) v(vddio) v(dum) v(vctrl) v(vcn) v(vcp) v(ibp) v(ibuf) v(iload)
+wrdata startup.txt v(vdd) v(vddio) v(dum) v(vctrl) v(vcn) v(vcp) v(ibp) v(iogate) v(iload)
 wrdata startup_nodes.txt all
 rusage time
 .endc

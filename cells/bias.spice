@@ -2,7 +2,7 @@
 * bias.spice  Cascoded bias mirror and regulated cascode gate lines
 * -----------------------------------------------------------------------------
 
-.subckt bias_open iref ibp vcn vcp vcn_sense vcp_sense ibuf iload vdd vddio vss
+.subckt bias_open iref ibp vcn vcp vcn_sense vcp_sense iogate iload vdd vddio vss
 
 * -----------------------------------------------------------------------------
 * Reference and core mirror
@@ -37,15 +37,10 @@ XMsbot2   sstack1  sbot     sstack2  vss      sg13_lv_nmos w=10.5u  l=3u     ng=
 XMsbot3   sstack2  sbot     sstack3  vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
 XMsbot4   sstack3  sbot     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
 
-* The hv level only shields lv cascodes from drains on vddio, so two hv diodes
-* are close enough. It sits above vdd at slow and is fed from vddio.
-XMhfeed   hcas     iogate   vddio    vddio    sg13_hv_pmos w=4.66u  l=1u     ng=1      $ 1 uA copy
-XMhcas1   hcas     hcas     hstack   vss      sg13_hv_nmos w=5.2u   l=1u     ng=1      $ 1.2 V at fast to 1.6 V at slow
-XMhcas2   hstack   hstack   vss      vss      sg13_hv_nmos w=5.2u   l=1u     ng=1
-
-* error amplifier tails
-* The tail reference is shielded by an hv device with its gate on vdd, so it
-* does not depend on the hv level that it feeds.
+* error amplifier and buffer tails
+* The tail reference is shielded by an hv device with its gate on vdd, since
+* its diode sits on vddio. Its gate line iogate also sets the buffer's tail,
+* so the buffer needs no current of its own to bias it.
 XMiofeed  iofeed   iref     iostack1 vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ four units in series, 2.5 uA
 XMiostk2  iostack1 iref     iostack2 vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
 XMiostk3  iostack2 iref     iostack3 vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
@@ -67,7 +62,7 @@ XMnfeed   ncas     pgate    vdd      vdd      sg13_lv_pmos w=7u     l=1u     ng=
 XMnrep    ncas     ncas     vss      vss      sg13_lv_nmos w=0.3u   l=0.75u  ng=1      $ vcn 0.54 V at tt, 0.49 V at fast
 
 * PMOS level
-XMprep    pcas     pcas     vdd      vdd      sg13_lv_pmos w=0.75u  l=0.5u   ng=1      $ vdd - 0.62 V at tt, vdd - 0.55 V at fast
+XMprep    pcas     pcas     vdd      vdd      sg13_lv_pmos w=0.55u  l=0.5u   ng=1      $ vdd - 0.65 V at tt, vdd - 0.60 V at fast, splits the UP stack margin
 XMpsink   pcas     iref     vss      vss      sg13_lv_nmos w=5.25u  l=3u     ng=1      $ half unit, 5 uA
 
 * -----------------------------------------------------------------------------
@@ -98,8 +93,8 @@ XMnkeep2  nkeep    iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=
 * vcp line
 * -----------------------------------------------------------------------------
 
-* The pump pushes charge into vcp at slow and draws up to 7 uA at fast and
-* 240 MHz, so an amplifier-driven sink takes up to 30 uA and a fixed 15 uA
+* The pump pushes charge into vcp at slow and draws about 4 uA at fast and
+* 200 MHz, so an amplifier-driven sink takes up to 30 uA and a fixed 10 uA
 * source covers the draw and keeps the sink conducting.
 
 * error amplifier
@@ -116,7 +111,6 @@ XCpmiller vcp      pdrive   cap_cmim     w=26u    l=26u                         
 * standing source
 XMpkeep1  vcp      pgate    vdd      vdd      sg13_lv_pmos w=7u     l=1u     ng=1      $ 5 uA copy
 XMpkeep2  vcp      pgate    vdd      vdd      sg13_lv_pmos w=7u     l=1u     ng=1      $ 5 uA copy
-XMpkeep3  vcp      pgate    vdd      vdd      sg13_lv_pmos w=7u     l=1u     ng=1      $ 5 uA copy
 
 * line decoupling
 XCn1      vcn      vss      cap_cmim     w=26u    l=26u                                $ 1 pF
@@ -136,21 +130,12 @@ XMibpc    ibp      scas     ibpsrc   vss      sg13_lv_nmos w=40u    l=4u     ng=
 XMload    loadsrc  iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ unit, 10 uA
 XMloadc   iload    scas     loadsrc  vss      sg13_lv_nmos w=40u    l=4u     ng=4      $ four lv cascode fingers
 
-* ibuf sink
-* A whole unit is split by two equal cascode stacks, because a unit stack
-* in series carries up to 4 % less than half. The other half goes to vdd.
-XMbuf     bufsrc   iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ unit, 10 uA
-XMbufc    bufmid   scas     bufsrc   vss      sg13_lv_nmos w=20u    l=4u     ng=2      $ two lv cascode fingers
-XMbufh    ibuf     hcas     bufmid   vss      sg13_hv_nmos w=26u    l=1u     ng=5      $ shield, drain on vddio
-XMdumpc   dumpmid  scas     bufsrc   vss      sg13_lv_nmos w=20u    l=4u     ng=2      $ two lv cascode fingers
-XMdumph   vdd      hcas     dumpmid  vss      sg13_hv_nmos w=26u    l=1u     ng=5      $ shield, equal to the ibuf side
-
 .ends bias_open
 
 * -----------------------------------------------------------------------------
 * Closed block
 * -----------------------------------------------------------------------------
 
-.subckt bias iref ibp vcn vcp ibuf iload vdd vddio vss
-Xopen     iref ibp vcn vcp vcn vcp ibuf iload vdd vddio vss  bias_open
+.subckt bias iref ibp vcn vcp iogate iload vdd vddio vss
+Xopen     iref ibp vcn vcp vcn vcp iogate iload vdd vddio vss  bias_open
 .ends bias

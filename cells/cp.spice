@@ -82,7 +82,7 @@ XMdnd  dum gate_dn_dum dn_drain vss sg13_lv_nmos w=36u l=0.25u ng=5      $ gm/ID
 
 * PMOS diode, cascoded to match the source drain
 XMpd   diode_drain gate_p vdd vdd sg13_lv_pmos w=17u l=1.2u ng=1         $ gm/ID 13 at 10 uA, 20 um2 for matching
-XMpdc  gate_p vcp diode_drain vdd sg13_lv_pmos w=22u l=0.25u ng=2       $ two cascode fingers, one fifth of the current
+XMpdc  gate_p vcp diode_drain vdd sg13_lv_pmos w=11u l=0.25u ng=1       $ one cascode finger, one fifth of the current
 
 * UP source, five units
 XMup1  up_drain gate_p vdd vdd sg13_lv_pmos w=17u l=1.2u ng=1            $ source unit
@@ -94,8 +94,8 @@ XMup5  up_drain gate_p vdd vdd sg13_lv_pmos w=17u l=1.2u ng=1
 * UP switched cascodes
 * Every PMOS cascode uses 11 um fingers, because fingers of 20 um and more
 * fall in a model bin with a threshold 75 mV higher.
-XMupo  out gate_up_out up_drain vdd sg13_lv_pmos w=110u l=0.25u ng=10   $ gm/ID 22 at 50 uA
-XMupd  dum gate_up_dum up_drain vdd sg13_lv_pmos w=110u l=0.25u ng=10   $ gm/ID 22 at 50 uA
+XMupo  out gate_up_out up_drain vdd sg13_lv_pmos w=55u l=0.25u ng=5     $ gm/ID 20 at 50 uA, 110 um coupled twice the charge into out
+XMupd  dum gate_up_dum up_drain vdd sg13_lv_pmos w=55u l=0.25u ng=5     $ gm/ID 20 at 50 uA
 * ============================================================================
 * Steering logic
 * ============================================================================
@@ -172,13 +172,13 @@ XMddbn on_dn_dum off_dn_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * make-before-break overlap and closes at rest.
 XMgdo1 gate_dn_out off_dn_out vcn vcn sg13_lv_pmos w=8u l=0.13u ng=2        $ hold at vcn, own well, Vsg only vcn
 XMgdo3 gate_dn_out off_dn_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1        $ pull-down, full Vgs
-XMvdo  dn_feed_out late_dn_dum vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       $ window switch
-XMkdo  dn_lift_out off_dn_out dn_feed_out vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ follower switch
+XMvdo  dn_feed_out late_dn_dum vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3       $ window switch, wide for the follower's drain at 1.08 V
+XMkdo  dn_lift_out off_dn_out dn_feed_out vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ follower switch
 XMfdo  dn_lift_out clamp_n gate_dn_out vss sg13_lv_nmos w=6u l=0.13u ng=2   $ follower, two replica fingers
 XMgdd1 gate_dn_dum off_dn_dum vcn vcn sg13_lv_pmos w=8u l=0.13u ng=2
 XMgdd3 gate_dn_dum off_dn_dum vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMvdd  dn_feed_dum late_dn_out vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMkdd  dn_lift_dum off_dn_dum dn_feed_dum vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMvdd  dn_feed_dum late_dn_out vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3
+XMkdd  dn_lift_dum off_dn_dum dn_feed_dum vdd sg13_lv_pmos w=12u l=0.13u ng=3
 XMfdd  dn_lift_dum clamp_n gate_dn_dum vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 * follower windows, low at once with the cascode and high 0.4 ns after it
@@ -244,15 +244,13 @@ XMudbn on_up_dum off_up_dum vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * source nears vcp, one replica Vsg above its gate. Most of the gate charge
 * goes to vss, and the gate never undershoots vcp. A kick straight to vss
 * undershot, and the pass devices refilled the gate from vcp while it was
-* still on, a draw the 15 uA standing source of vcp cannot meet at 200 MHz.
+* still on, a draw the standing source of vcp cannot meet at 200 MHz.
 * Each follower conducts only within its window, as on the DN side.
 *
-* The UP gate carries three times the DN gate's capacitance, and a PMOS
-* follower gives about half the current of an NMOS one, so the UP follower
-* is six times as wide as the DN follower, and its switches are widened with
-* it. The followers and their replica sit in wells on their sources. With the
-* bulk on vdd the replica had no headroom below vcp at slow, and the gate was
-* still 110 mV above vcp 1.1 ns after the UP edge.
+* The UP follower keeps the width it had for 110 um cascodes, six times the
+* DN follower's, because halved with the gate it turned UP on late at every
+* corner. The followers and their replica sit in wells on their sources. With
+* the bulk on vdd the replica had no headroom below vcp at slow.
 XMgup1 gate_up_out on_up_out vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2         $ pull-up to vdd, full Vsg
 XMgup3 gate_up_out on_up_out vcp vss sg13_lv_nmos w=8u l=0.13u ng=2         $ hold at vcp, Vgs only vdd - vcp
 XMkuo  up_drop_out on_up_out up_sink_out vss sg13_lv_nmos w=12u l=0.13u ng=3 $ follower switch, a third of the follower

@@ -8,8 +8,8 @@
 
 * blocks
 Xcore   ref div vctrl dum ibp vcn vcp trim0 trim1 vdd vss  core
-Xbias   iref ibp vcn vcp ibuf iload vdd vddio vss          bias
-Xbuf    vctrl dum dum ibuf iload vdd vddio vss             buf
+Xbias   iref ibp vcn vcp iogate iload vdd vddio vss        bias
+Xbuf    vctrl dum dum iogate iload vdd vddio vss           buf
 Xlf     vctrl vss                                          lf
 
 * estimated wire loads
@@ -18,7 +18,7 @@ Cw_dum    dum    vss  10f    $ 100 um from core to buffer
 Cw_ibp    ibp    vss  10f    $ 100 um from core to bias
 Cw_vcn    vcn    vss  10f    $ 100 um from bias to core
 Cw_vcp    vcp    vss  10f    $ 100 um from bias to core
-Cw_ibuf   ibuf   vss   5f    $ 50 um from bias to buffer
+Cw_iogate iogate vss   5f    $ 50 um from bias to buffer
 Cw_iload  iload  vss   5f    $ 50 um from bias to buffer
 
 .ends drumcp

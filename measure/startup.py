@@ -16,7 +16,7 @@ QUIET = 5e-6
 
 ERROR_TOLERANCE = 2e-3
 OUTPUT_TOLERANCE = 0.01
-BIAS_OUTPUTS = ("vcn", "vcp", "ibp", "ibuf", "iload")
+BIAS_OUTPUTS = ("vcn", "vcp", "ibp", "iogate", "iload")
 SIGNALS = ("vdd", "vddio", "dum", "vctrl") + BIAS_OUTPUTS
 
 DEVICE = re.compile(r"^\s*(?:\d+\s*:\s*)?(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S*:sg13g2_(lv|hv)_[np]mos",

@@ -13,7 +13,7 @@ from measure import startup
 from measure.record import RecordError, read_named
 
 CASES = Path(__file__).parent / "cases"
-FINALS = {"vctrl": 0.6, "vcn": 0.54, "vcp": 0.58, "ibp": 0.74, "ibuf": 2.57, "iload": 0.67}
+FINALS = {"vctrl": 0.6, "vcn": 0.54, "vcp": 0.58, "ibp": 0.74, "iogate": 2.33, "iload": 0.67}
 COLUMNS = ("vdd", "vddio", "dum", "vctrl") + startup.BIAS_OUTPUTS
 
 
@@ -44,7 +44,7 @@ def write_named(path, record, names, count=None):
 
 def nodes_record(record):
     nodes = {"time": record["time"], "vdd": record["vdd"], "vddio": record["vddio"],
-             "vcn": record["vcn"], "ibuf": record["ibuf"]}
+             "vcn": record["vcn"], "iogate": record["iogate"]}
     nodes["xbias.xopen.iref"] = 0.3 * record["vdd"] / 1.2
     nodes["xpump.gate"] = np.where(np.abs(record["time"] - 2e-6) < 0.1e-6, 1.5, record["vcn"])
     return nodes
