@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sizing stimulus sim layout lvs-kit test unit signoff inl-tight mismatch-300 crossings \
-        model-wide trim datasheet datasheet-build clean
+        model-wide trim power-split datasheet datasheet-build clean
 
 CROSSING_CORNERS := slow_cold_high slow_hot_low fast_hot_low fast_cold_high \
                     typical_wcs typical_bcs slow_bcs fast_wcs
@@ -73,6 +73,11 @@ trim: stimulus
 		echo "signoff sim sweeps/drumcp.toml trim --corner $$corner"; \
 		signoff sim sweeps/drumcp.toml trim --corner $$corner | tee build/sweeps/trim.$$corner.log; \
 	done
+
+# Supply power of each block at typical
+power-split: stimulus
+	@mkdir -p build/sweeps
+	signoff sim sweeps/drumcp.toml power_split --corner tt | tee build/sweeps/power_split.tt.log
 
 # The datasheet comes from the last `signoff run signoff/drumcp.toml`; CI
 # writes it under build/, and `make datasheet` writes the committed one.
