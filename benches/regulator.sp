@@ -8,7 +8,7 @@
 * only, so the bench includes the bias schematic itself. Each state first
 * prints the pump's steering from its cascode gates, 1 when the requested
 * source is steered as intended. The output sink currents are printed
-* against the reference diode's.
+* against the reference diode's, iload at half of it.
 
 .param sel_up=0 sel_dn=0 open_n=0 open_p=0
 
@@ -60,7 +60,7 @@ save @n.xbias.xmref.nsg13_lv_nmos[ids] @n.xbias.xmibpc.nsg13_lv_nmos[ids] @n.xbi
 op
 let reference = @n.xbias.xmref.nsg13_lv_nmos[ids]
 let ibp_pct = 100*(@n.xbias.xmibpc.nsg13_lv_nmos[ids]/reference - 1)
-let iload_pct = 100*(@n.xbias.xmloadc.nsg13_lv_nmos[ids]/reference - 1)
+let iload_pct = 100*(2*@n.xbias.xmloadc.nsg13_lv_nmos[ids]/reference - 1)
 echo "ibp_error_pct = $&ibp_pct"
 echo "iload_error_pct = $&iload_pct"
 

@@ -127,8 +127,11 @@ XMibp     ibpsrc   iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=
 XMibpc    ibp      scas     ibpsrc   vss      sg13_lv_nmos w=40u    l=4u     ng=4      $ four lv cascode fingers
 
 * iload sink
-XMload    loadsrc  iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ unit, 10 uA
-XMloadc   iload    scas     loadsrc  vss      sg13_lv_nmos w=40u    l=4u     ng=4      $ four lv cascode fingers
+* The buffer's load diode needs no precise current, so two units in series
+* give it 5 uA.
+XMload1   loadsrc  iref     loadstk  vss      sg13_lv_nmos w=10.5u  l=3u     ng=1      $ two units in series, 5 uA
+XMload2   loadstk  iref     vss      vss      sg13_lv_nmos w=10.5u  l=3u     ng=1
+XMloadc   iload    scas     loadsrc  vss      sg13_lv_nmos w=20u    l=4u     ng=2      $ two lv cascode fingers
 
 .ends bias_open
 

@@ -27,8 +27,8 @@ XMload2   stage1   first    vss      vss      sg13_hv_nmos w=1.3u   l=1u     ng=
 XMdrive   out      stage1   vss      vss      sg13_hv_nmos w=83.2u  l=1u     ng=8      $ load density x64 for zero systematic offset, 80 uA
 
 * load mirror
-XMldiode  iload    iload    vdd      vdd      sg13_lv_pmos w=3.84u  l=0.5u   ng=1      $ gm/ID 10 at 10 uA
-XMlsrc    out      iload    vdd      vdd      sg13_lv_pmos w=30.72u l=0.5u   ng=8      $ 1:8, 80 uA, 17.5 uA left with 62.5 uA sourced
+XMldiode  iload    iload    vdd      vdd      sg13_lv_pmos w=1.92u  l=0.5u   ng=1      $ gm/ID 10 at 5 uA
+XMlsrc    out      iload    vdd      vdd      sg13_lv_pmos w=30.72u l=0.5u   ng=8      $ 1:16, 80 uA, 17.5 uA left with 62.5 uA sourced
 
 * Miller compensation
 XRzero    out      zero     vss      rppd         w=0.5u   l=18u    b=0                $ 9.5 kohm, above 1/gm of the drive at 17.5 uA

@@ -59,9 +59,12 @@ XMti1n trim1_b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMnref  ref_drain gate_n vss vss sg13_lv_nmos w=10.5u l=3u ng=1          $ gm/ID 13 at 10 uA, L 3 for matching area
 XMnrefc gate_n vcn ref_drain vss sg13_lv_nmos w=7.2u l=0.25u ng=1       $ one cascode finger, one fifth of the current
 
-* leg into the PMOS diode
+* leg into the PMOS diode, two units
+* One leg unit and one diode unit set as much of the UP/DN spread as the five
+* source units of each side, so both are doubled.
 XMnleg  leg_drain gate_n vss vss sg13_lv_nmos w=10.5u l=3u ng=1          $ source unit, matched to DN
-XMnlegc gate_p vcn leg_drain vss sg13_lv_nmos w=7.2u l=0.25u ng=1       $ one cascode finger, one fifth of the current
+XMnleg2 leg_drain gate_n vss vss sg13_lv_nmos w=10.5u l=3u ng=1
+XMnlegc gate_p vcn leg_drain vss sg13_lv_nmos w=14.4u l=0.25u ng=2      $ two cascode fingers, two fifths of the current
 
 * DN source, five units
 XMdn1  dn_drain gate_n vss vss sg13_lv_nmos w=10.5u l=3u ng=1            $ source unit
@@ -80,9 +83,10 @@ XMdnd  dum gate_dn_dum dn_drain vss sg13_lv_nmos w=36u l=0.25u ng=5      $ gm/ID
 * PMOS diode and UP source
 * ============================================================================
 
-* PMOS diode, cascoded to match the source drain
-XMpd   diode_drain gate_p vdd vdd sg13_lv_pmos w=17u l=1.2u ng=1         $ gm/ID 13 at 10 uA, 20 um2 for matching
-XMpdc  gate_p vcp diode_drain vdd sg13_lv_pmos w=11u l=0.25u ng=1       $ one cascode finger, one fifth of the current
+* PMOS diode, two units, cascoded to match the source drain
+XMpd   diode_drain gate_p vdd vdd sg13_lv_pmos w=17u l=1.2u ng=1         $ source unit, gm/ID 13 at 10 uA
+XMpd2  diode_drain gate_p vdd vdd sg13_lv_pmos w=17u l=1.2u ng=1
+XMpdc  gate_p vcp diode_drain vdd sg13_lv_pmos w=22u l=0.25u ng=2       $ two cascode fingers, two fifths of the current
 
 * UP source, five units
 XMup1  up_drain gate_p vdd vdd sg13_lv_pmos w=17u l=1.2u ng=1            $ source unit

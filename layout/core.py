@@ -30,10 +30,10 @@ PORTS = "ref div out dum ibp vcn vcp trim0 trim1 vdd vss".split()
 # Dummies (D*) copy the device to their right and tie every terminal to the
 # row's supply. Nets and sizes of the others come from the netlist.
 SOURCE_ROWS = {
-    "n_source":  ["Dn1", "XMdn1", "XMdn2", "XMnref", "XMdn3", "XMnleg", "XMdn4", "XMdn5", "Dn2"],
+    "n_source":  ["Dn1", "XMdn1", "XMnleg", "XMdn2", "XMnref", "XMdn3", "XMdn4", "XMnleg2", "XMdn5", "Dn2"],
     "n_cascode": ["XMnrefc", "XMdno", "XMdnd", "XMnlegc"],
     "p_cascode": ["XMpdc", "XMupo", "XMupd"],
-    "p_source":  ["Dp1", "XMup1", "XMup2", "XMpd", "XMup3", "XMup4", "XMup5", "Dp2"],
+    "p_source":  ["Dp1", "XMup1", "XMpd", "XMup2", "XMup3", "XMup4", "XMpd2", "XMup5", "Dp2"],
 }
 
 # source rows beside the axis, from the axis outward, UP side first
