@@ -237,8 +237,9 @@ fix and the run that covers it.
 ==========================================
 
 The findings below came from comparing runs of the drawn core and of the
-model with the transistors. The table lists each with its failing case, its
-severity, the fix and the run that covers it.
+model with the transistors, and W4 to W6 from the rows that the CI run of
+commit 1d6f006 still missed. The table lists each with its failing case,
+its severity, the fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -275,3 +276,29 @@ severity, the fix and the run that covers it.
      - The pulse run holds 24 cycles and reads the last whole one (design
        failures, section 6.1).
      - row model at tt and slow
+   * - W4
+     - The UP out cascodes were 110 um, with three times the DN cascodes'
+       gate charge, and their gate swing reached the output. step_max was
+       missed at every corner (59.0 uA at fast), drive_up at fast
+       (55.05 uA) and the charge at zero phase at tt and fast.
+     - high
+     - UP cascodes at 55 um with the drivers kept, and DN follower feed
+       switches at 12 um for the charge at zero phase at slow (design
+       failures, section 2.13).
+     - inl and drive at every corner
+   * - W5
+     - Halving the UP cascodes raised their gate drive by about 25 mV and
+       left the UP source below Vdsat at both window ends at tt and slow
+       (down to -17.3 mV), although mismatch_window still passed.
+     - medium
+     - vcp reference diode at 0.55 um, which splits the UP stack's margin
+       between source and cascode (design failures, section 2.13).
+     - source and cascode margins of the mismatch bench at every corner
+   * - W6
+     - The power row was missed at tt (544 uW), with the buffer and the
+       bias block's standing currents at 225 uW.
+     - high
+     - Buffer biased from the bias block's iogate line at 2.5 and 80 uA,
+       vcp standing source at 10 uA, and the UP cascodes of W4 (design
+       failures, section 4.9).
+     - power at tt, block power bench (``make power-split``)

@@ -386,6 +386,72 @@ such capacitors (about 10 pF) it read 5.42 pA/rtHz. That filter takes about
 against a core of about 23 000 um2, so it is not in the design and the
 row stays a stretch row.
 
+2.13 UP cascode gates coupled charge into the output
+----------------------------------------------------
+
+With the pump of section 2.11 the CI run of commit 1d6f006 (extracted core)
+missed step_max at every corner (57.7, 58.3 and 59.0 uA at tt, slow and
+fast), drive_up at fast (55.05 uA) and the charge at zero phase at tt and
+fast (-1.25 and -1.68 fC). The largest step sat just above zero phase,
+where the UP pulse was still settling. The UP out and dum cascodes were
+110 um wide, three times the DN cascodes' gate charge, and their gate swing
+of about 0.6 V reached the output through their gate-drain capacitance.
+Both are now 55 um (five 11 um fingers) and the diode's cascode 11 um, with
+the drivers unchanged. On the schematic at fast (``signoff sim
+signoff/drumcp.toml inl --corner fast --schematic``) the largest step fell
+from 57.71 to 53.51 uA, the charge at zero phase from -2.28 to -0.33 fC and
+the INL from 0.514 to 0.219 %, and the drive bench's UP current from 54.81
+to 53.02 uA.
+
+Halving the UP drivers with the gate (followers of 20 or 16 um, switches of
+8 um, pull-up and hold of 4 um) turned UP on late. On the extracted core
+the largest step at fast rose to 57.71 and 58.47 uA and the charge at zero
+phase fell to -1.69 and -2.14 fC at fast and -2.07 and -3.01 fC at slow, so
+the drivers keep their size.
+
+The narrower cascode needs about 25 mV more gate drive, which came out of
+the UP source's drain. Its margin above Vdsat at the window ends fell to
+-0.2 and -6.7 mV at tt and -12.5 and -17.3 mV at slow (mismatch bench,
+extracted core). The vcp reference diode is now 0.55 um wide instead of
+0.75 um, which lowers vcp by 30 to 50 mV. The UP source keeps 33.9 and
+26.7 mV at tt, 17.1 and 11.9 mV at slow and 45.1 and 35.8 mV at fast, and
+the UP cascode 78.5, 144.9 and 12.5 mV at the top of the window (111.6,
+173.3 and 49.3 mV before). Diodes of 0.6 and 0.54 um left 3.4 and 10.2 mV
+at the smaller of the two.
+
+The faster UP gate left +2.09 fC at zero phase at slow, +2.88 fC with the
+new vcp, and the lock bench at slow then settled 54.9 ps off (limit 50).
+The UP follower at 28 um gave +2.73 fC, so the UP side is not what sets it
+at slow. The DN follower's drain hangs two PMOS switches below vdd, which at
+1.08 V and -40 C leave it little drive. With both switches 12 um wide in
+place of 8 um the inl bench gives -0.48, +0.96 and -0.41 fC at zero phase
+and largest steps of 53.16, 53.44 and 54.70 uA at tt, slow and fast
+(extracted core). The CI run of commit 7257b0a, with the leg and diode of
+section 2.14, gives -0.48, +0.93 and -0.40 fC and 53.03, 53.43 and
+54.64 uA, the UP current at 200 MHz at most 53.11 uA, and the lock bench
+settles within 14 ps at every corner.
+
+2.14 Random mismatch over the limit with a new sample draw
+----------------------------------------------------------
+
+With the changes of sections 2.13 and 4.9 the mismatch bench at tt read
+-3.82 to +5.00 % as mean +- 3 sigma of its 40 samples (limit +-5), where
+the CI run of commit 1d6f006 had read -3.06 to +4.40 %. The draw of each
+device's deviation follows the netlist, so the new netlist drew new
+samples. Over 300 samples the same pump, before its DN follower feed was
+widened (the mismatch bench holds the feed off), gave -3.40 to +4.13 %
+(``signoff sim signoff/drumcp.toml mismatch --corner tt --samples 300``),
+a sigma of 1.26 % against the 1.25 % that the matching budget allows, so
+the 40-sample figure stood within its scatter of the limit. The UP/DN ratio
+is set by one leg unit against five DN units and one PMOS diode unit
+against five UP units, so the single units carry five sixths of the
+variance. The leg and the diode are now two units each at 20 uA, which cuts
+the sigma by about a quarter, and the 40-sample figure reads -2.72 to
++3.33 % (schematic pump, which the mismatch bench uses). The two
+units sit in the source array's rows about the centroid of the five
+source units. They cost 12.3 uW at tt, of which the buffer's smaller
+load diode returns 6 uW (section 4.9).
+
 3 Bias
 ======
 
@@ -547,6 +613,63 @@ tt against 53.9 and 51.7 uA and keeps 1e-16 as well, because its rows are
 held to a fraction of a microampere. The lock bench now starts 0.2 % slow,
 runs 60 cycles and reads the last 20, as the function rows ask: 70.0 ps at
 tt against 68.6 ps from the last 10 of 80 cycles, in 176 s.
+
+4.9 Power over the limit with the drawn core
+--------------------------------------------
+
+The CI run of commit 1d6f006 gave 544 uW at tt. The block power bench
+(``make power-split``, extracted core) split the same circuit into 307.6 uW
+in the core, 51.4 and 18.1 uW in the bias block on vdd and vddio, 121.6 and
+33.5 uW in the buffer on vdd and vddio, and 12.1 uW in the reference
+current. Four changes brought it under the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Saved
+   * - The buffer's tail takes its gate from the bias block's iogate line,
+       so the buffer's own 5 uA diode on vddio, the bias block's 10 uA split
+       sink and its 1 uA hv cascode level go
+     - 26 uW
+   * - UP cascodes at 55 um (section 2.13), half the gate charge that the
+       UP drivers pull from vdd
+     - 9 uW
+   * - vcp standing source at 10 uA instead of 15 uA, since the pump draws
+       about 4 uA from vcp at fast and 200 MHz
+     - 6 uW
+   * - Buffer first stage at 2.5 uA and second stage at 80 uA, with a
+       9.5 kohm zero resistor and 0.6 pF of Miller capacitance
+     - 20 uW
+
+The first two savings were read from schematic runs with a supply source
+for each block or device group, and the last two are the standing currents
+taken out times their rail. The buffer's phase margin is now at least
+65.2 deg at a unity-gain frequency of 5.1 to 5.8 MHz (buffer bench,
+schematic), and its second stage keeps 17.5 uA with the largest trim
+current sourced. With 0.43 pF and the second stage still at 90 uA it had
+61.6 to 64.4 deg at 7.4 MHz, and at 80 uA with the 6.4 kohm resistor
+54.3 deg at fast.
+
+Two more savings were tried and left out. The phase detector's delayed
+output rises through a weak PMOS that fights the trip device from the
+output's edge until the trip, about 17 uA at tt in exploratory schematic
+runs. A PMOS in series, gated by the delay node, cut it to 5 uA but
+stretched the pulse at slow from 568 to 699 ps. The pull-up at 0.26 um
+length with a trip device of 6 um cut it to 7 uA, and with 12 fF on the
+delay node to keep the pulse at tt, the wide bench at slow lost the edge at
+-9 ns again (one sign error, extracted core). With 9.5 fF it kept the edge,
+but the smallest step at slow fell to 1.3 fC, so the detector is as in
+section 1.5. A vcn standing sink of 2.5 uA lowered the vcn regulator's
+phase margin at tt to 50.3 deg.
+
+The leg and diode units of section 2.14 added 12.3 uW. The buffer's load
+diode now takes 5 uA, from two units in series in the bias block, instead
+of 10 uA, which returns 6 uW. That lowered the buffer's phase margin to
+59.2 to 61.5 deg over the corners (65.2 to 69.5 deg before), and 1 pF on
+the load diode's gate gave back only about 1 deg, so it is not used. The
+power bench in the CI run of commit 7257b0a gives 487.2 uW at tt
+(extracted core, schematic rest).
 
 5 Layout
 ========

@@ -24,7 +24,7 @@ transistors and kit passives, sized from gm/ID and delay tables that
               |              +-------------------+<-+  |  | R, C1, C2|          |
               |                ^ ibp  ^ vcn vcp     |  |  +----------+          |
  iref 10uA ---+->+------+------+------+             |  +-> inp +-----+         |
- trim0,trim1 -+  | bias |--ibuf, iload------------->|--------->| buf |-> out --+ dum
+ trim0,trim1 -+  | bias |--iogate, iload----------->|--------->| buf |-> out --+ dum
               |  +------+                           +-- inn <--+-----+         |
               +---------------------------------------------------------------+
 ```
@@ -33,7 +33,7 @@ transistors and kit passives, sized from gm/ID and delay tables that
 
 The table below gives every row of the limits with its figure at each
 corner, from `signoff run signoff/drumcp.toml` in the CI run of commit
-1d6f006, whose circuits, benches and model this commit leaves unchanged.
+7257b0a, whose circuits, benches and model this commit leaves unchanged.
 The benches that hold the core (inl, wide, freq, power, lock, drive)
 simulate the drawn core extracted (capacitance only) with the other blocks
 on their schematics; the static benches (mismatch, buffer, startup,
@@ -45,39 +45,39 @@ ratio, window, ramp_io) or its mismatch samples.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
-| inl | inl.inl_pct | <= 2 | %FS | 0.6217 | 0.662 | 0.6401 | extracted core, schematic rest |
-| step_min | inl.step_min_ua | >= 45 | uA | 47.79 | 46.14 | 49.73 | extracted core, schematic rest |
-| step_max | inl.step_max_ua | <= 55 | uA | 57.74 | 58.33 | 58.97 | extracted core, schematic rest |
-| mismatch_window | mismatch.window_pct | <= 2 | % | 1.083 | 0.563 | 1.46 | schematic |
-| mismatch_random | mismatch.mid_pct | >= -5 and <= 5 | % | -3.064 to 4.403 (mean +- 3 sigma, 40 samples) |  |  | schematic |
+| inl | inl.inl_pct | <= 2 | %FS | 0.2637 | 0.2536 | 0.2931 | extracted core, schematic rest |
+| step_min | inl.step_min_ua | >= 45 | uA | 48.28 | 46.53 | 50.11 | extracted core, schematic rest |
+| step_max | inl.step_max_ua | <= 55 | uA | 53.03 | 53.43 | 54.64 | extracted core, schematic rest |
+| mismatch_window | mismatch.window_pct | <= 2 | % | 1.115 | 0.5825 | 1.511 | schematic |
+| mismatch_random | mismatch.mid_pct | >= -5 and <= 5 | % | -2.723 to 3.335 (mean +- 3 sigma, 40 samples) |  |  | schematic |
 | wide_sign | wide.sign_errors | <= 0 | points | 0 | 0 | 0 | extracted core, schematic rest |
-| wide_monotonic | wide.step_min_fc | >= 0 | fC | 50.36 | 50.19 | 51.62 | extracted core, schematic rest |
-| frequency | freq.detect_pct | >= 25 | % | 47.28 to 67.45 | 46.59 to 66.31 | 48.5 to 69.22 | extracted core, schematic rest |
-| buffer_pm | buffer.pm_deg | >= 55 | deg | 62.1 to 64.29 | 63.76 to 65.8 | 60.03 to 62.18 | schematic |
-| startup | startup.settle_us | <= 5 | us | 0.3 to 1.08 | 0.66 to 1.02 | 1.2 to 1.34 | schematic |
-| power | power.total_uw | <= 500 | uW | 544.4 |  |  | extracted core, schematic rest |
-| function_typical | lock.phase_error_ps | <= 50 | ps | 25.31 |  |  | extracted core, schematic rest |
-| function_corners | lock.phase_error_ps | <= 50 | ps | 25.31 | 20.99 | 31.1 | extracted core, schematic rest |
-| model | model.error_pct | <= 3 | %FS | 1.394 | 1.667 |  | model against extracted core |
-| noise (stretch) | noise.out_pa | <= 5 | pA/rtHz | 23.26 | 22.11 | 24.03 | schematic |
-| drive_up | drive.up_ua | >= 45 and <= 55 | uA | 53.37 | 53.23 | 55.05 | extracted core, schematic rest |
-| drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 50.77 | 50.85 | 51.99 | extracted core, schematic rest |
-| vcn_pm | regulator.vcn_pm_deg | >= 55 | deg | 68.46 | 73.44 | 67.48 | schematic |
-| vcp_pm | regulator.vcp_pm_deg | >= 55 | deg | 79.52 | 80 | 79.71 | schematic |
-| charge_zero | inl.charge_zero_fc | >= -1 and <= 1 | fC | -1.245 | -0.853 | -1.677 | extracted core, schematic rest |
+| wide_monotonic | wide.step_min_fc | >= 0 | fC | 50.54 | 50.01 | 51.75 | extracted core, schematic rest |
+| frequency | freq.detect_pct | >= 25 | % | 47.18 to 67.44 | 46.34 to 66.25 | 48.54 to 69.25 | extracted core, schematic rest |
+| buffer_pm | buffer.pm_deg | >= 55 | deg | 60.74 to 65.67 | 61.46 to 66.4 | 59.07 to 63.77 | schematic |
+| startup | startup.settle_us | <= 5 | us | 1.08 to 2.1 | 0.9 to 1.66 | 1.34 to 2.42 | schematic |
+| power | power.total_uw | <= 500 | uW | 487.2 |  |  | extracted core, schematic rest |
+| function_typical | lock.phase_error_ps | <= 50 | ps | 13.6 |  |  | extracted core, schematic rest |
+| function_corners | lock.phase_error_ps | <= 50 | ps | 13.6 | 13.92 | 8.872 | extracted core, schematic rest |
+| model | model.error_pct | <= 3 | %FS | 0.5924 | 0.2998 |  | model against extracted core |
+| noise (stretch) | noise.out_pa | <= 5 | pA/rtHz | 21.9 | 20.82 | 22.61 | schematic |
+| drive_up | drive.up_ua | >= 45 and <= 55 | uA | 51.51 | 50.24 | 53.11 | extracted core, schematic rest |
+| drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 50.57 | 50.37 | 51.9 | extracted core, schematic rest |
+| vcn_pm | regulator.vcn_pm_deg | >= 55 | deg | 68.41 | 73.39 | 67.37 | schematic |
+| vcp_pm | regulator.vcp_pm_deg | >= 55 | deg | 76.78 | 77.55 | 76.98 | schematic |
+| charge_zero | inl.charge_zero_fc | >= -1 and <= 1 | fC | -0.4805 | 0.9313 | -0.3961 | extracted core, schematic rest |
 
-That run ends in SIGNOFF OPEN. The whole circuit locks within 21 to 31 ps
-at every corner, the wide sweep keeps its sign and order from -9 to +9 ns,
-startup settles within 1.34 us after either supply ramps, and the model
-follows the transistors within 1.39 and 1.67 % of full scale at tt and
-slow. Four rows miss: the largest step (57.7 to 59.0 uA, at the point just
-above zero phase, where the UP pulse still settles), the UP current at
-200 MHz at fast (55.05 uA against 55), the charge at zero phase at tt and
-fast (-1.25 and -1.68 fC against 1 fC) and the power (544 uW against 500).
-Each is listed with its figures, its attempts and their design failures in
-`signoff/pending`, which CI prints. The rows drive_up, drive_dn, vcn_pm,
-vcp_pm and charge_zero are the project's own. The noise row is a stretch
-goal, estimated from .noise.
+Every row is met at every corner. The whole circuit locks within 14 ps at
+every corner, the wide sweep keeps its sign and order from -9 to +9 ns,
+startup settles within 2.42 us after either supply ramps, and the model
+follows the transistors within 0.59 and 0.30 % of full scale at tt and
+slow. The rows with the least margin are the largest step at fast
+(54.64 uA against 55), the charge at zero phase at slow (0.93 fC against
+1 fC) and the power (487.2 uW against 500). That run ended in SIGNOFF FAIL
+only because the four rows that `signoff/pending` then listed (step_max,
+charge_zero, power and drive_up) were met, and the list now holds none of
+them. The rows drive_up, drive_dn, vcn_pm, vcp_pm and charge_zero are the
+project's own. The noise row is a stretch goal, estimated from .noise, and
+stays on the pending list.
 
 The same run passes the planted fault of `signoff/drumcp.toml`: the DN out
 cascode drawn at 0.13 um in place of 0.25 um (a patch in tests/faults),
@@ -95,20 +95,20 @@ passes the kit's KLayout DRC with no error, an LVS match, the extraction,
 its gain row below and both planted faults (a via left out of stubs whose
 track lies below them, caught by LVS, and a trim switch gated from the
 wrong net, caught by the gain row) in the same CI run. The core's area is
-23 183 um2. The project's `layout/rules.py`, run by `make layout`, measures
+22 788 um2. The project's `layout/rules.py`, run by `make layout`, measures
 its largest distance from N+ to a substrate tie as 18.4 um (LU.b, at most
 20 um) and finds no wide-line spacing violation. The kit's own KLayout LVS
 (`make lvs-kit`) matches too.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
-| gain | core.gain_ua | >= 45 and <= 55 | uA | 51.65 | 51.47 | 53.07 | extracted |
+| gain | core.gain_ua | >= 45 and <= 55 | uA | 50.96 | 50.02 | 52.51 | extracted |
 
 Each block's shortest bench was also run at the eight crossings of the
 supply, temperature and passive ranges outside CI (`make -j2 crossings`,
 configuration `crossings/drumcp.toml`). Their figures are in the crossings
-document, section 2; drive_up and one wide crossing miss there and are on
-the pending list.
+document, section 2; one wide crossing misses there and is on the
+pending list.
 
 CI's simulation took 89.1 CPU-minutes by ngspice's own analysis times in
 the CI run of commit 1d6f006 (`python3 doc/cpu_table.py`, 8 workers on 8
@@ -129,8 +129,8 @@ The blocks are listed below with their files and ports, in order.
 | pfd | cells/pfd.spice | ref div up dn vdd vss | Two TSPC flip-flops with D tied high, each reset inside its first stage by a three-device stack; only rising edges are delayed, by an rppd and cap_cmim ramp into an NMOS threshold trip |
 | cp | cells/cp.spice | up dn out dum ibp vcn vcp trim0 trim1 vdd vss | Trim mirror, matched NMOS and PMOS sources, switched cascodes to out and dum, make-before-break drivers |
 | core | cells/core.spice | ref div out dum ibp vcn vcp trim0 trim1 vdd vss | pfd and cp, the drawn part (layout/core.py) |
-| bias | cells/bias.spice | iref ibp vcn vcp ibuf iload vdd vddio vss | Reference diode and cascoded unit sinks, vcn and vcp lines each held by an hv error amplifier driving one output device, buffer currents |
-| buf | cells/buf.spice | inp inn out ibuf iload vdd vddio vss | Two-stage Miller buffer at unity gain, hv input stage on vddio, 120 uA output stage on vdd, 3 pF on out |
+| bias | cells/bias.spice | iref ibp vcn vcp iogate iload vdd vddio vss | Reference diode and cascoded unit sinks, vcn and vcp lines each held by an hv error amplifier driving one output device, the buffer's tail gate line and load current |
+| buf | cells/buf.spice | inp inn out iogate iload vdd vddio vss | Two-stage Miller buffer at unity gain, 2.5 uA hv input stage on vddio, 80 uA output stage on vdd, 3 pF on out |
 | lf | cells/lf.spice | vctrl vss | 8 kohm rppd in series with 20 pF, 2 pF across |
 | drumcp | cells/drumcp.spice | ref div trim0 trim1 iref vctrl vdd vddio vss | The whole circuit |
 
@@ -175,6 +175,7 @@ that failed is listed in `signoff/pending`.
 | `make -j2 crossings` | runs each block's shortest bench at the crossings of the ranges (configuration `crossings/drumcp.toml`) and prints their table |
 | `make model-wide` | runs the model bench and the wide bench at every corner and compares the model's transfer over +-9 ns with the transistors (build/sweeps/model-wide.md) |
 | `make trim` | runs the gain of the whole circuit at all four trim codes at every corner (configuration `sweeps/drumcp.toml`) |
+| `make power-split` | runs the power bench at typical with one supply source for each block and rail (configuration `sweeps/drumcp.toml`) |
 | `make datasheet` | writes doc/datasheet.rst and its plots from the last `signoff run signoff/drumcp.toml` and the `make trim` logs |
 
 CI runs `.ci/run`, which installs its packages, runs `make test` and prints
@@ -198,7 +199,7 @@ datasheet from that run into build/datasheet.
 | model | the model of the transfer and noise, its command bench, the wide comparison and the datasheet generator |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | crossings | the configuration of the crossings of the ranges, run outside CI |
-| sweeps | the configuration of the trim sweep, run outside CI |
+| sweeps | the configuration of the trim sweep and the block power bench, run outside CI |
 | doc | datasheet (generated) and its plots, design review, design failures, crossings, and the scripts that type out their tables |
 | tests | pytest of the measurement code and the rule measurement, with their own inputs in tests/cases and the planted faults in tests/faults |
 
@@ -224,37 +225,35 @@ of the step figures against tight settings is therefore still open and is
 listed in `signoff/pending`.
 
 `make mismatch-300` ran the mismatch bench with 300 samples at typical on
-the schematic of the pump of commit 9e0251d, before its gate followers got
-their windows and their sizes (design failures, sections 2.9 to 2.11): mismatch_window
-0.980 % (limit 2), and mismatch_random from -3.253 to +4.030 % as mean
-+- 3 sigma of the 300 samples (limit +-5). Over the samples the window
-figure ran from 0.65 to 4.72 %, and the DN source's margin above Vdsat at
-the low end of the window from -2.7 to 42.6 mV. An earlier run on the pump
-before its present trim mirror and steering (commit 74ae171) gave 1.076 %
-and -3.193 to +3.958 %.
+commit 7257b0a (pump on its schematic): mismatch_window 1.115 % (limit 2),
+and mismatch_random from -2.267 to +2.993 % as mean +- 3 sigma of the 300
+samples (limit +-5), a sigma of 0.88 %. Over the samples the window figure
+ran from 0.66 to 3.94 %, and the DN source's margin above Vdsat at the low
+end of the window from -8.1 to 43.5 mV, the UP source's from 7.2 to
+50.2 mV. The pump of commit 9e0251d, with one leg unit and one PMOS diode
+unit, gave -3.253 to +4.030 % (design failures, section 2.14).
 
 `make model-wide` ran the model bench and the wide bench at tt, slow and
-fast on commit 9346c89 (drawn core extracted, the other blocks on their
-schematics; that commit's drawing still followed the hash seed, design
-failures section 5.8) and compared the model's transfer with the transistors
-at the 19 points of the wide sweep, from -9 to +9 ns. Within +-8 ns the
-model stays within 0.58, 0.69 and 0.56 % of its line's span over 18 ns at
-tt, slow and fast. At +-9 ns, where a pulse ends 1 ns before the next
-reference edge, the transistors give up to 2.01 % more charge than the
+fast on commit 7257b0a (drawn core extracted, the other blocks on their
+schematics) and compared the model's transfer with the transistors at the
+19 points of the wide sweep, from -9 to +9 ns. Within +-8 ns the model
+stays within 0.52, 0.36 and 0.42 % of its line's span over 18 ns at tt,
+slow and fast. At +-9 ns, where a pulse ends 1 ns before the next
+reference edge, the transistors give up to 1.56 % more charge than the
 model (slow, -9 ns), and the model has no term for that. The full table is
 written to build/sweeps/model-wide.md.
 
 `make trim` ran the gain of the whole circuit from -1 to +1 ns at every
 trim code on the same commit. The gain follows the codes' units at every
-corner, 1.1 to 3.2 uA above each nominal current, as the default code's gain
-is in the core's gain row.
+corner, from 0.1 uA below to 2.8 uA above each nominal current, as the
+default code's gain is in the core's gain row.
 
 | trim1 trim0 | Nominal (uA) | tt (uA) | slow (uA) | fast (uA) |
 |---|---|---|---|---|
-| 00 | 43.75 | 45.42 | 45.33 | 46.78 |
-| 01 | 50.00 | 51.63 | 51.38 | 53.03 |
-| 10 | 56.25 | 57.91 | 57.47 | 59.37 |
-| 11 | 62.50 | 64.26 | 63.61 | 65.74 |
+| 00 | 43.75 | 44.71 | 43.88 | 46.24 |
+| 01 | 50.00 | 50.96 | 50.02 | 52.51 |
+| 10 | 56.25 | 57.27 | 56.20 | 58.86 |
+| 11 | 62.50 | 63.64 | 62.42 | 65.25 |
 
 ## 6 Documents
 
