@@ -160,8 +160,10 @@ fix and the run that covers it.
        UP followers six times the DN followers' width, in wells on their
        sources, bring the charge to -1.25, -0.85 and -1.68 fC at tt, slow
        and fast in the CI run of commit 29d25a2, and the loop settles 25,
-       21 and 31 ps off (design failures, sections 2.6 to 2.11). The row
-       charge_zero stays on the pending list.
+       21 and 31 ps off (design failures, sections 2.6 to 2.11). With the
+       55 um UP cascodes and the wider DN follower feed of W4 the CI run of
+       commit 7257b0a gives -0.48, +0.93 and -0.40 fC, and the loop
+       settles within 14 ps at every corner.
      - row charge_zero (inl.charge_zero_fc within 1 fC) and lock at every
        corner
    * - V3
@@ -186,9 +188,10 @@ fix and the run that covers it.
        input with the pump in each steering state. Phase margin 70.7 to
        73.2 degrees on vcn and 79.4 to 81.4 on vcp over the corners and
        crossings with the earlier pump, and 67.5 to 73.4 on vcn and 79.6
-       to 80.0 on vcp at the corners with the present gate followers,
-       which conduct only around each switch-over (design failures,
-       section 2.9).
+       to 80.0 on vcp at the corners with the gate followers that conduct
+       only around each switch-over (design failures, section 2.9). With
+       the vcp standing source at 10 uA (W6) the CI run of commit 7257b0a
+       gives 67.4 to 73.4 on vcn and 76.8 to 77.6 on vcp.
      - rows vcn_pm and vcp_pm at every corner, startup at the crossings
    * - V5
      - No operating point with tt transistors and wcs passives: the

@@ -75,7 +75,8 @@ slow. The rows with the least margin are the largest step at fast
 1 fC) and the power (487.2 uW against 500). That run ended in SIGNOFF FAIL
 only because the four rows that `signoff/pending` then listed (step_max,
 charge_zero, power and drive_up) were met, and the list now holds none of
-them. The rows drive_up, drive_dn, vcn_pm, vcp_pm and charge_zero are the
+them. What it still holds, the wide crossing at slow_hot_low, the tight inl
+run and the noise stretch row, are items outside the sign-off rows. The rows drive_up, drive_dn, vcn_pm, vcp_pm and charge_zero are the
 project's own. The noise row is a stretch goal, estimated from .noise, and
 stays on the pending list.
 
@@ -110,15 +111,17 @@ configuration `crossings/drumcp.toml`). Their figures are in the crossings
 document, section 2; one wide crossing misses there and is on the
 pending list.
 
-CI's simulation took 89.1 CPU-minutes by ngspice's own analysis times in
-the CI run of commit 1d6f006 (`python3 doc/cpu_table.py`, 8 workers on 8
-cores), within the 100 CPU-minutes that a 2-core machine allows. inl took
-26.8, drive 14.0, wide 12.0, freq 11.7 (18 runs), lock 8.7, mismatch 5.7
-(43 runs) and the model 4.8 (its ten decks at tt and slow), and every other
-bench under 2. The lock, wide, freq and model decks run with the
-simulator's default charge tolerance, and the lock bench starts 0.2 % off
-and reads the last 20 of 60 cycles (design failures, section 4.8). The
-whole CI run took about 21 minutes on 8 cores.
+CI's simulation took 85.9 CPU-minutes by ngspice's own analysis times in
+the CI run of commit 9b9bcc6, whose circuits are those of commit 7257b0a
+(`python3 doc/cpu_table.py`, 8 workers on 8 cores), within the
+100 CPU-minutes that a 2-core machine allows. inl took 25.7, drive 14.0,
+wide 10.9, freq 10.8 (18 runs), lock 8.5, mismatch 5.7 (43 runs) and the
+model 4.8 (its ten decks at tt and slow), and every other bench under 2.
+The lock, wide, freq and model decks run with the simulator's default
+charge tolerance, and the lock bench starts 0.2 % off and reads the last
+20 of 60 cycles (design failures, section 4.8). The whole CI run took about
+17 minutes on 8 cores, and it ended in SIGNOFF PASS for both
+configurations, with the figures of the table above.
 
 ## 2 Blocks
 
