@@ -60,8 +60,8 @@ XMnref  ref_drain gate_n vss vss sg13_lv_nmos w=10.5u l=3u ng=1          $ gm/ID
 XMnrefc gate_n vcn ref_drain vss sg13_lv_nmos w=7.2u l=0.25u ng=1       $ one cascode finger, one fifth of the current
 
 * leg into the PMOS diode, two units
-* One leg unit and one diode unit set as much of the UP/DN spread as the five
-* source units of each side, so both are doubled.
+* A single leg unit or diode unit sets five times the UP/DN variance of the
+* five source units it is matched to, so both are doubled.
 XMnleg  leg_drain gate_n vss vss sg13_lv_nmos w=10.5u l=3u ng=1          $ source unit, matched to DN
 XMnleg2 leg_drain gate_n vss vss sg13_lv_nmos w=10.5u l=3u ng=1
 XMnlegc gate_p vcn leg_drain vss sg13_lv_nmos w=14.4u l=0.25u ng=2      $ two cascode fingers, two fifths of the current
@@ -98,8 +98,8 @@ XMup5  up_drain gate_p vdd vdd sg13_lv_pmos w=17u l=1.2u ng=1
 * UP switched cascodes
 * Every PMOS cascode uses 11 um fingers, because fingers of 20 um and more
 * fall in a model bin with a threshold 75 mV higher.
-XMupo  out gate_up_out up_drain vdd sg13_lv_pmos w=55u l=0.25u ng=5     $ gm/ID 20 at 50 uA, 110 um coupled twice the charge into out
-XMupd  dum gate_up_dum up_drain vdd sg13_lv_pmos w=55u l=0.25u ng=5     $ gm/ID 20 at 50 uA
+XMupo  out gate_up_out up_drain vdd sg13_lv_pmos w=55u l=0.25u ng=5     $ gm/ID 18 at 50 uA, 110 um coupled twice the charge into out
+XMupd  dum gate_up_dum up_drain vdd sg13_lv_pmos w=55u l=0.25u ng=5     $ gm/ID 18 at 50 uA
 * ============================================================================
 * Steering logic
 * ============================================================================

@@ -290,7 +290,7 @@ its severity, the fix and the run that covers it.
        failures, section 2.13).
      - inl and drive at every corner
    * - W5
-     - Halving the UP cascodes raised their gate drive by about 25 mV and
+     - Halving the UP cascodes raised their gate drive by about 40 mV and
        left the UP source below Vdsat at both window ends at tt and slow
        (down to -17.3 mV), although mismatch_window still passed.
      - medium

@@ -409,8 +409,8 @@ the largest step at fast rose to 57.71 and 58.47 uA and the charge at zero
 phase fell to -1.69 and -2.14 fC at fast and -2.07 and -3.01 fC at slow, so
 the drivers keep their size.
 
-The narrower cascode needs about 25 mV more gate drive, which came out of
-the UP source's drain. Its margin above Vdsat at the window ends fell to
+The narrower cascode needs about 40 mV more gate drive (gm/ID 18 against
+22, sizing table at 27 C), which came out of the UP source's drain. Its margin above Vdsat at the window ends fell to
 -0.2 and -6.7 mV at tt and -12.5 and -17.3 mV at slow (mismatch bench,
 extracted core). The vcp reference diode is now 0.55 um wide instead of
 0.75 um, which lowers vcp by 30 to 50 mV. The UP source keeps 33.9 and

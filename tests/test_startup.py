@@ -13,7 +13,7 @@ from measure import startup
 from measure.record import RecordError, read_named
 
 CASES = Path(__file__).parent / "cases"
-FINALS = {"vctrl": 0.6, "vcn": 0.54, "vcp": 0.58, "ibp": 0.74, "iogate": 2.33, "iload": 0.67}
+FINALS = {"vctrl": 0.6, "vcn": 0.54, "vcp": 0.58, "ibp": 0.74, "iogate": 2.57, "iload": 0.67}
 COLUMNS = ("vdd", "vddio", "dum", "vctrl") + startup.BIAS_OUTPUTS
 
 
