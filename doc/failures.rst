@@ -409,15 +409,15 @@ the largest step at fast rose to 57.71 and 58.47 uA and the charge at zero
 phase fell to -1.69 and -2.14 fC at fast and -2.07 and -3.01 fC at slow, so
 the drivers keep their size.
 
-The narrower cascode needs about 40 mV more gate drive (gm/ID 18 against
-22, sizing table at 27 C), which came out of the UP source's drain. Its margin above Vdsat at the window ends fell to
--0.2 and -6.7 mV at tt and -12.5 and -17.3 mV at slow (mismatch bench,
-extracted core). The vcp reference diode is now 0.55 um wide instead of
-0.75 um, which lowers vcp by 30 to 50 mV. The UP source keeps 33.9 and
-26.7 mV at tt, 17.1 and 11.9 mV at slow and 45.1 and 35.8 mV at fast, and
-the UP cascode 78.5, 144.9 and 12.5 mV at the top of the window (111.6,
-173.3 and 49.3 mV before). Diodes of 0.6 and 0.54 um left 3.4 and 10.2 mV
-at the smaller of the two.
+The narrower cascode needs about 40 mV more gate drive (gm/ID 18 against 22,
+sizing table at 27 C), which came out of the UP source's drain. Its margin
+above Vdsat at the window ends fell to -0.2 and -6.7 mV at tt and -12.5 and
+-17.3 mV at slow (mismatch bench, pump on its schematic). The vcp reference
+diode is now 0.55 um wide instead of 0.75 um, which lowers vcp by 30 to 50
+mV. The UP source keeps 33.9 and 26.7 mV at tt, 17.1 and 11.9 mV at slow and
+45.1 and 35.8 mV at fast, and the UP cascode 78.5, 144.9 and 12.5 mV at the
+top of the window (111.6, 173.3 and 49.3 mV before). Diodes of 0.6 and 0.54
+um left 3.4 and 10.2 mV at the smaller of the two.
 
 The faster UP gate left +2.09 fC at zero phase at slow, +2.88 fC with the
 new vcp, and the lock bench at slow then settled 54.9 ps off (limit 50).

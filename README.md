@@ -247,7 +247,8 @@ model (slow, -9 ns), and the model has no term for that. The full table is
 written to build/sweeps/model-wide.md.
 
 `make trim` ran the gain of the whole circuit from -1 to +1 ns at every
-trim code on the same commit. The gain follows the codes' units at every
+trim code on the same commit (drawn core extracted, the other blocks on
+their schematics). The gain follows the codes' units at every
 corner, from 0.1 uA below to 2.8 uA above each nominal current, as the
 default code's gain is in the core's gain row.
 
