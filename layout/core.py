@@ -29,15 +29,29 @@ PORTS = "ref div out dum ibp vcn vcp trim0 trim1 vdd vss".split()
 
 # Dummies (D*) copy the device to their right and tie every terminal to the
 # row's supply. Nets and sizes of the others come from the netlist.
+#
+# The trim row holds input (in), fixed (tr), trim0 (tt0) and trim1 (tt1, tt2)
+# units at positions 1 to 18. Input units and the trim1 pair lie in mirror
+# pairs about the centre (9.5). The lone trim0 unit takes 10 and the fixed
+# group 9, so that at code 01 and 11 the branch units, like the input units,
+# average 9.5. At code 00 and 10 the branch is 1/14 and 1/18 pitch off.
 SOURCE_ROWS = {
-    "n_source":  ["Dn1", "XMdn1", "XMnleg", "XMdn2", "XMnref", "XMdn3", "XMdn4", "XMnleg2", "XMdn5", "Dn2"],
-    "n_cascode": ["XMnrefc", "XMdno", "XMdnd", "XMnlegc"],
-    "p_cascode": ["XMpdc", "XMupo", "XMupd"],
-    "p_source":  ["Dp1", "XMup1", "XMpd", "XMup2", "XMup3", "XMup4", "XMpd2", "XMup5", "Dp2"],
+    "n_source":     ["Dn1", "XMdn1", "XMnleg", "XMdn2", "XMnref", "XMdn3", "XMdn4", "XMnleg2", "XMdn5", "Dn2"],
+    "n_cascode":    ["XMnrefc", "XMdno", "XMdnd", "XMnlegc"],
+    "p_cascode":    ["XMpdc", "XMupo", "XMupd"],
+    "p_source":     ["Dp1", "XMup1", "XMpd", "XMup2", "XMup3", "XMup4", "XMpd2", "XMup5", "Dp2"],
+    "trim_unit":    ["Dt1", "XMin1", "XMtr1", "XMin2", "XMtr2", "XMin3", "XMtt1", "XMin4", "XMtr3", "XMtr4",
+                     "XMtt0", "XMtr5", "XMin5", "XMtt2", "XMin6", "XMtr6", "XMin7", "XMtr7", "XMin8", "Dt2"],
+    "trim_cascode": ["XMinc", "XMtrc", "XMtc0", "XMtc1"],
 }
 
-# source rows beside the axis, from the axis outward, UP side first
-SOURCE_LEVELS = [("p_cascode", "n_cascode"), ("p_source", "n_source")]
+# source rows beside the axis, from the axis outward, UP side first; the
+# trim mirror lies on the DN side alone, beyond the NMOS source
+SOURCE_LEVELS = [("p_cascode", "n_cascode"), ("p_source", "n_source"), (None, "trim_unit"), (None, "trim_cascode")]
+
+# Trim units stand closer than other rows, so that the row of twenty is no
+# wider than the logic.
+SOURCE_GAPS = {"trim_unit": 0.15}
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
 
@@ -515,7 +529,8 @@ def image_columns(columns, devices):
 def build_levels(devices, cells, pins):
     """Pairs of slots (UP, DN) at equal distance from the axis.
 
-    A slot is (kind, rows, bulk): kind "pair" holds an NMOS row under its
+    A slot is (kind, rows, bulk), and a source slot adds its gap between
+    devices. Kind "pair" holds an NMOS row under its
     channel and a flipped PMOS row over it, so that most of its nets need one
     track; kind "row" holds one row on its bulk. A row is a list of (name,
     cell key, nets), with the device's x where it is set. A slot missing on
@@ -641,8 +656,14 @@ def build_levels(devices, cells, pins):
         if kind in ("nmos", "rppd") and nets["b"] != "vss":
             raise SystemExit(f"{path}: {kind} bulk {nets['b']}, the substrate is vss")
 
-    source = [(("row", [source_row(SOURCE_ROWS[up])], "vdd"), ("row", [source_row(SOURCE_ROWS[dn])], "vss"))
-              for up, dn in SOURCE_LEVELS]
+    def source_slot(name):
+        if name is None:
+            return None
+        row = source_row(SOURCE_ROWS[name])
+        bulk = next(nets["b"] for device, _, nets in row if not device.startswith("D"))
+        return ("row", [row], bulk, SOURCE_GAPS.get(name, ROW_GAP))
+
+    source = [(source_slot(up), source_slot(dn)) for up, dn in SOURCE_LEVELS]
 
     levels = []
     for titles in MIRRORED:
@@ -746,7 +767,7 @@ def place_level(library, halves, cells, pins, index, level, start, tracks, ties,
     for side, slot in zip(("up", "dn"), level):
         rows = slot[1] if slot else ([], []) if kind == "pair" else [[]]
         supplies = ("vss", "vdd") if kind == "pair" else (None,)
-        gap = PAIR_GAP if kind == "pair" else ROW_GAP
+        gap = slot[3] if slot and len(slot) > 3 else PAIR_GAP if kind == "pair" else ROW_GAP
         drawn.append([draw_row(cells, pins, row, f"{side}{index}_{number}", supplies[number], gap) if row else None
                       for number, row in enumerate(rows)])
         for row in drawn[-1]:
