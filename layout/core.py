@@ -11,7 +11,9 @@ import re
 import subprocess
 import sys
 import tempfile
+from collections import Counter
 from pathlib import Path
+from xml.etree import ElementTree
 
 import gdstk
 
@@ -552,7 +554,7 @@ def build_levels(devices, cells, pins):
             else:
                 path, kind, nets, params = by_name[name]
                 placed.add(path)
-                row.append((name, (kind, key_of(params)), nets))
+                row.append((path, (kind, key_of(params)), nets))
         return row
 
     def width(device):
@@ -978,10 +980,16 @@ def build(path, sources=CELLS):
     # levels outward from the axis; the DN half is drawn upward and reflected
     levels = build_levels(devices, cells, pins)
     spined = spined_nets(levels, pins)
-    tracks, ties = [], []
+    sections = {path: params["section"] for path, _, _, params in devices}
+    tracks, ties, groups = [], [], []
     start = {"up": HALF_GAP, "dn": HALF_GAP}
     for index, level in enumerate(levels):
-        start = place_level(library, halves, cells, pins, index, level, start, tracks, ties, spined)
+        following = place_level(library, halves, cells, pins, index, level, start, tracks, ties, spined)
+        for side, slot in zip(("up", "dn"), level):
+            if slot is not None:
+                named = [sections[entry[0]] for row in slot[1] for entry in row if entry[0] in sections]
+                groups.append((side, start[side], following[side], Counter(named).most_common(1)[0][0]))
+        start = following
     top.add(gdstk.Reference(halves["up"]))
     top.add(gdstk.Reference(halves["dn"], x_reflection=True))
 
@@ -1029,24 +1037,158 @@ def build(path, sources=CELLS):
 
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
-    return path
+    return path, groups
 
 
-RENDER = """
-import sys, klayout.lay as lay
-view = lay.LayoutView()
-view.load_layout(sys.argv[1])
-view.load_layer_props(sys.argv[3])
-view.max_hier()
-view.zoom_fit()
-view.save_image(sys.argv[2], 640, 480)
-"""
+# -----------------------------------------------------------------------------
+# Picture
+# -----------------------------------------------------------------------------
+
+PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+# drawn in this order, wells first
+PICTURE_LAYERS = [NWELL, PSD, ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, MIM,
+                  TOPMETAL1]
+
+# Names of the groups by the start of their section's title. Any other
+# section is named by its title up to the first comma.
+FIGURE_NAMES = {
+    "Reference flip-flop":         "PFD reference",
+    "Divided-clock flip-flop":     "PFD divided clock",
+    "UP steering":                 "UP steering",
+    "DN steering":                 "DN steering",
+    "UP cascode gate":             "UP cascode gate drivers",
+    "DN cascode gate":             "DN cascode gate drivers",
+    "PMOS diode and UP source":    "UP source array",
+    "NMOS reference":              "DN source array",
+    "Input diode and trim mirror": "trim mirror",
+}
+
+PICTURE_WIDTH = 14.0
+PICTURE_DPI   = 160
+PICTURE_FILL  = 0.9
+LABEL_ROOM    = 1.2
+FOOT_ROOM     = 0.7
+FONT_SIZE     = 10
+SCALE_BAR     = 20.0
+COLOURS       = 64
 
 
-def render(gds, png):
-    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
-    props = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-    subprocess.run([python, "-c", RENDER, str(gds), str(png), str(props)], check=True)
+def figure_name(section):
+    for start, name in FIGURE_NAMES.items():
+        if section.lower().startswith(start.lower()):
+            return name
+    return section.split(",")[0]
+
+
+def kit_colours(layers):
+    """Fill colour of each layer in the kit's KLayout layer properties."""
+    tree = ElementTree.parse(Path(os.environ["PDK_ROOT"]) / PROPERTIES)
+    colours = {}
+    for entry in tree.getroot().iter("properties"):
+        source = re.match(r"\s*(\d+)/(\d+)", entry.findtext("source") or "")
+        if source and entry.findtext("valid") != "false":
+            colours.setdefault((int(source[1]), int(source[2])), entry.findtext("fill-color"))
+    missing = [layer for layer in layers if layer not in colours]
+    if missing:
+        raise SystemExit(f"no colour for layers {missing} in {PROPERTIES}")
+    return {layer: colours[layer] for layer in layers}
+
+
+def group_spans(groups):
+    """Neighbouring levels of one name joined, as (name, low, high) in y of the core."""
+    joined = []
+    for side, low, high, section in groups:
+        name = figure_name(section)
+        last = next((span for span in reversed(joined) if span[0] == side), None)
+        if last and last[1] == name and math.isclose(last[3], low):
+            last[3] = high
+        else:
+            joined.append([side, name, low, high])
+    sign = {"up": 1.0, "dn": -1.0}
+    return [(name, min(sign[side] * low, sign[side] * high), max(sign[side] * low, sign[side] * high))
+            for side, name, low, high in joined]
+
+
+def picture(gds, png, groups):
+    """The core turned a quarter left, UP half on the left, groups named above."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    from PIL import Image
+
+    library = gdstk.read_gds(str(gds))
+    core = next(cell for cell in library.top_level() if cell.name == "core")
+    (x1, y1), (x2, y2) = core.bounding_box()
+    flat = core.copy("core_flat").flatten()
+    colours = kit_colours(PICTURE_LAYERS)
+
+    # picture x is -y of the core, picture y is its x
+    left, right, bottom, top = -y2, -y1, x1, x2
+    scale = PICTURE_WIDTH * PICTURE_FILL / (right - left)
+    height = (top - bottom) * scale + LABEL_ROOM + FOOT_ROOM
+    figure = plt.figure(figsize=(PICTURE_WIDTH, height), dpi=PICTURE_DPI)
+    axes = figure.add_axes([0.03, FOOT_ROOM / height, PICTURE_FILL, (top - bottom) * scale / height])
+    axes.set_xlim(left, right)
+    axes.set_ylim(bottom, top)
+    axes.set_facecolor("black")
+    axes.set_xticks([])
+    axes.set_yticks([])
+
+    # layers
+    shapes = {}
+    for polygon in flat.polygons:
+        shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points[:, ::-1] * (-1.0, 1.0))
+    for layer in PICTURE_LAYERS:
+        if layer in shapes:
+            axes.add_collection(PolyCollection(shapes[layer], facecolors=colours[layer], edgecolors="none",
+                                               alpha=0.35 if layer in (NWELL, PSD) else 0.6, antialiased=False))
+
+    # Group names go above their brackets, wrapped to two lines where wider
+    # than the group, and lifted a tier where they would meet a neighbour.
+    renderer = figure.canvas.get_renderer()
+    ink = {"color": "0.15", "lw": 0.8, "clip_on": False}
+    points = 72.0 * scale
+    bracket, base, tier_height = top + 1.2, top + 3.6, 2.4 * FONT_SIZE / points
+    placed = []
+    for name, low, high in sorted(group_spans(groups), key=lambda span: -span[2]):
+        start, end = -high + 0.6, -low - 0.6
+        middle = (start + end) / 2
+        axes.plot([start, start, end, end], [bracket, bracket + 1.2, bracket + 1.2, bracket], **ink)
+        text = axes.text(middle, base, name, ha="center", va="bottom", fontsize=FONT_SIZE, clip_on=False)
+        extent = text.get_window_extent(renderer)
+        if extent.width / PICTURE_DPI * 72 > 0.9 * (end - start) * points and " " in name:
+            spaces = [index for index, char in enumerate(name) if char == " "]
+            cut = min(spaces, key=lambda index: abs(index - len(name) / 2))
+            text.set_text(name[:cut] + "\n" + name[cut + 1:])
+            text.set_multialignment("center")
+            extent = text.get_window_extent(renderer)
+        tier = 0
+        while any(other == tier and extent.x0 < right_edge + 6 and left_edge < extent.x1 + 6
+                  for other, left_edge, right_edge in placed):
+            tier += 1
+        if tier:
+            text.set_y(base + tier * tier_height)
+            axes.plot([middle, middle], [bracket + 1.2, base + tier * tier_height - 0.4], **ink)
+        placed.append((tier, extent.x0, extent.x1))
+
+    # spines, axis, scale and size
+    axes.plot([right + 1.0, right + 2.0, right + 2.0, right + 1.0], [bottom + 0.3, bottom + 0.3, -1.2, -1.2], **ink)
+    axes.text(right + 3.0, (bottom - 1.2) / 2, "Metal2\nspines", va="center", fontsize=FONT_SIZE)
+    axes.plot([0.0, 0.0], [bottom - 1.0, bottom - 3.5], **ink)
+    axes.text(0.0, bottom - 4.5, "mirror axis", ha="center", va="top", fontsize=FONT_SIZE)
+    axes.plot([left, left + SCALE_BAR], [bottom - 4.0, bottom - 4.0], color="black", lw=3, clip_on=False,
+              solid_capstyle="butt")
+    axes.text(left + SCALE_BAR / 2, bottom - 5.5, f"{SCALE_BAR:g} um", ha="center", va="top", fontsize=FONT_SIZE)
+    size = f"{right - left:.1f} um x {top - bottom:.1f} um, {(right - left) * (top - bottom):.0f} um2"
+    axes.text(right, bottom - 4.5, f"{size}, drawn by make layout", ha="right", va="top", fontsize=FONT_SIZE)
+
+    # A palette of a few dozen colours keeps the file small.
+    png.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png, dpi=PICTURE_DPI, bbox_inches="tight", pad_inches=0.1)
+    plt.close(figure)
+    Image.open(png).convert("RGB").quantize(colors=COLOURS).save(png, optimize=True)
 
 
 def main():
@@ -1056,9 +1198,9 @@ def main():
     parser.add_argument("--gds", type=Path, default=BUILD / "core.gds")
     args = parser.parse_args()
 
-    gds = build(args.gds, args.cells)
+    gds, groups = build(args.gds, args.cells)
     if args.png:
-        render(gds, ROOT / "doc" / "core.png")
+        picture(gds, ROOT / "doc" / "core.png", groups)
     print(gds)
 
 
