@@ -330,8 +330,9 @@ def write(run, out, commit, sweeps=None):
 
     text += heading("8 Layout", "=")
     text += ["The drawn core holds the phase detector, the pump's sources, cascodes,",
-             "steering logic and drivers, in two halves mirrored about one axis, with the",
-             "source array between them.", "", ".. image:: core.png", ""]
+             "steering logic and drivers in two halves mirrored about one axis, with the",
+             "source arrays at their outer ends and the trim mirror beyond the DN source.", "",
+             ".. image:: core.png", ""]
 
     (out / "datasheet.rst").write_text("\n".join(text))
     return out / "datasheet.rst"

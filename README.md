@@ -34,8 +34,10 @@ transistors and kit passives, sized from gm/ID and delay tables that
 The table below gives every row of the limits with its figure at each
 corner, from `signoff run signoff/drumcp.toml` in the CI run of commit
 7257b0a, whose circuits, benches and model this commit leaves unchanged.
-The benches that hold the core (inl, wide, freq, power, lock, drive)
-simulate the drawn core extracted (capacitance only) with the other blocks
+The core's drawing has changed since, with its trim mirror in one
+common-centroid row (section 2), and that configuration has not yet been
+run on the new drawing. The benches that hold the core (inl, wide, freq,
+power, lock, drive) simulate the drawn core extracted (capacitance only) with the other blocks
 on their schematics; the static benches (mismatch, buffer, startup,
 regulator, noise) hold the pump's schematic. The model row compares the
 model with the transistors, the drawn core extracted. The table was typed
@@ -92,18 +94,22 @@ The datasheet, `doc/datasheet.rst` with its plots, is written by the model
 with the trim gains of `make trim` (section 5).
 
 The drawn core alone is judged by `signoff run signoff/core.toml`, which
-passes the kit's KLayout DRC with no error, an LVS match, the extraction,
-its gain row below and both planted faults (a via left out of stubs whose
-track lies below them, caught by LVS, and a trim switch gated from the
-wrong net, caught by the gain row) in the same CI run. The core's area is
-22 788 um2. The project's `layout/rules.py`, run by `make layout`, measures
-its largest distance from N+ to a substrate tie as 18.4 um (LU.b, at most
-20 um) and finds no wide-line spacing violation. The kit's own KLayout LVS
-(`make lvs-kit`) matches too.
+on commit 6cf7f19 passes the kit's KLayout DRC with no error, an LVS match,
+the extraction, its gain row below and both planted faults (a via left out
+of stubs whose track lies below them, caught by LVS, and a trim switch
+gated from the wrong net, caught by the gain row), and ends in SIGNOFF PASS.
+The core's area is 23 203 um2 and its extracted wiring 861 fF, against
+22 788 um2 and 812 fF with the trim mirror in two rows of the DN half
+(commit 705ccb2). The mirror's unit drains now run the length of its row,
+which adds 11 to 20 fF to each of them and 16 fF to ibp, and no switching
+net changes. The project's `layout/rules.py`, run by `make layout`,
+measures its largest distance from N+ to a substrate tie as 18.4 um (LU.b,
+at most 20 um) and finds no wide-line spacing violation. The kit's own
+KLayout LVS (`make lvs-kit`) matches too.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
-| gain | core.gain_ua | >= 45 and <= 55 | uA | 50.96 | 50.02 | 52.51 | extracted |
+| gain | core.gain_ua | >= 45 and <= 55 | uA | 50.97 | 50.04 | 52.53 | extracted |
 
 Each block's shortest bench was also run at the eight crossings of the
 supply, temperature and passive ranges outside CI (`make -j2 crossings`,
@@ -146,15 +152,26 @@ The trim sets the pump current at the default trim 01 and in steps of 12.5 %.
 The core is drawn by `layout/core.py`, one gdstk script that reads the
 device lines of the pfd, cp and core netlists, takes each device from the
 kit's PCells through the klayout module, and places the pump's sources as a
-common-centroid array with dummies beside their cascodes. The rest of the
-core is drawn as two halves mirrored about one axis (UP and reference side,
-DN and divided-clock side), in rows with their own ties. In the logic each
+common-centroid array with dummies beside their cascodes. The trim mirror's
+eight input units and ten branch units stand in one common-centroid row of
+the DN half, beyond the NMOS source, with a dummy at each end and their
+cascodes in a row beside it. The input units and the trim1 pair lie in
+mirror pairs about the row's centre, and the lone trim0 unit and one fixed
+unit take the two middle places, so the branch units at trim 01 and 11
+share the input units' centroid. The rest of the core is drawn as two
+halves mirrored about one axis (UP and reference side, DN and
+divided-clock side), in rows with their own ties. In the logic each
 NMOS stands under the PMOS of its gate, the columns are ordered for the
 shortest nets, and the DN side takes the image of the UP order. Sources on
 a supply drop to the row's tie in Metal1, and every other net runs on one
 straight Metal3 track of its channel, which it shares with nets that lie
 clear of it. Nets that leave their level are joined by Metal2 spines on the
-left, the switching nets nearest the rows. Its picture is `doc/core.png`.
+left, the switching nets nearest the rows.
+
+The script also writes the picture below, `doc/core.png`, from the drawn
+GDS (`make layout`). The core is turned a quarter so that its halves run
+across the page, UP on the left, in the colours of the kit's KLayout layer
+properties, with each group of levels named above it.
 
 ![drawn core](doc/core.png)
 
