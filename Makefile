@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing stimulus sim layout lvs-kit test unit signoff inl-tight mismatch-300 crossings \
+.PHONY: all packages sizing stimulus sim layout lvs-kit test unit signoff inl-tight mismatch-300 crossings \
         model-wide trim power-split datasheet datasheet-build clean
 
 CROSSING_CORNERS := slow_cold_high slow_hot_low fast_hot_low fast_cold_high \
@@ -15,13 +15,24 @@ CROSSING_BENCHES := buffer regulator startup drive wide
 all: sizing stimulus
 
 # -----------------------------------------------------------------------------
+# Python packages
+# -----------------------------------------------------------------------------
+
+PACKAGES := numpy pytest klayout gdstk matplotlib
+
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore $(PACKAGES)
+
+# -----------------------------------------------------------------------------
 # Generated inputs
 # -----------------------------------------------------------------------------
 
-sizing:
+# The generated inputs wait for the packages, so every target built on them
+# runs alone on a fresh clone, under make -j as well.
+sizing: packages
 	$(PYTHON) -m sizing.sweep
 
-stimulus:
+stimulus: packages
 	$(PYTHON) -m benches.stimulus
 	git diff --exit-code -- benches/stimulus.spice
 
@@ -29,7 +40,7 @@ stimulus:
 # Simulation
 # -----------------------------------------------------------------------------
 
-sim: stimulus
+sim: packages stimulus layout
 	signoff sim signoff/drumcp.toml lock --corner tt
 
 inl-tight: stimulus
@@ -93,7 +104,7 @@ datasheet-build:
 
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-layout:
+layout: packages
 	$(PYTHON) -m layout.core --png
 	$(PYTHON) -m layout.rules build/layout/core.gds
 
@@ -109,7 +120,7 @@ lvs-kit: layout
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: sizing unit lvs-kit signoff datasheet-build
+test: packages sizing unit lvs-kit signoff datasheet-build
 
 unit: stimulus
 	$(PYTHON) -m pytest -q tests

@@ -161,18 +161,24 @@ left, the switching nets nearest the rows. Its picture is `doc/core.png`.
 ## 3 Use
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with NumPy, pytest, klayout, gdstk and matplotlib, and `signoff`, the sign-off tool installed on
-every machine of the project. `signoff` runs every bench at the typical, slow
-and fast corners and holds each figure to the specification's limits. Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item
-that failed is listed in `signoff/pending`.
+Python 3 with NumPy, pytest, klayout, gdstk and matplotlib, and `signoff`,
+the sign-off tool installed on every machine of the project. `make packages`
+installs the Python packages with pip. `signoff` runs every bench at the
+typical, slow and fast corners and holds each figure to the specification's
+limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every item that failed is listed in `signoff/pending`.
+
+The make targets are listed below. `make sim` and `make test` first install
+the packages and build the inputs that they need, so each runs alone on a
+fresh clone.
 
 | Command | Does |
 |---|---|
-| `make sim` | runs the whole circuit's lock bench at typical and prints its figures |
+| `make packages` | installs the Python packages that the project imports (numpy, pytest, klayout, gdstk, matplotlib) with pip |
+| `make sim` | installs the packages, writes the bench stimulus, draws the core as `make layout` does, and runs the whole circuit's lock bench at typical with the drawn core extracted and prints its figures |
 | `make layout` | draws the core into build/layout/core.gds and doc/core.png, and measures its tie distance and wide-line spacing with `layout/rules.py` |
 | `make lvs-kit` | runs the kit's own KLayout LVS on the drawn core against a flat reference written from the netlists |
-| `make test` | builds the sizing tables and the bench stimulus, runs the tests and the kit's LVS, draws the core, and runs the whole of `signoff run` on each configuration in `signoff/` |
+| `make test` | installs the packages, builds the sizing tables and the bench stimulus, runs the tests, draws the core, runs the kit's LVS and the whole of `signoff run` on each configuration in `signoff/`, and writes the datasheet into build/datasheet |
 | `make inl-tight` | reruns inl at typical with reltol 1e-5 and a 1 ps maximum step beside the CI settings, and writes both runs' steps and CPU time to build/tight/report.txt |
 | `make mismatch-300` | runs the mismatch bench with 300 samples at typical |
 | `make -j2 crossings` | runs each block's shortest bench at the crossings of the ranges (configuration `crossings/drumcp.toml`) and prints their table |
@@ -181,7 +187,8 @@ that failed is listed in `signoff/pending`.
 | `make power-split` | runs the power bench at typical with one supply source for each block and rail (configuration `sweeps/drumcp.toml`) |
 | `make datasheet` | writes doc/datasheet.rst and its plots from the last `signoff run signoff/drumcp.toml` and the `make trim` logs |
 
-CI runs `.ci/run`, which installs its packages, runs `make test` and prints
+CI runs `.ci/run`, which installs make, git and patch with apt and the
+Python packages with `make packages`, runs `make test` and prints
 the analysis time of every bench (`python3 doc/cpu_table.py`) and
 `signoff/pending`. `signoff/drumcp.toml` holds every row of the
 specification, of kind models, and simulates the drawn core extracted
