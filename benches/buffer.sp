@@ -3,9 +3,12 @@
 * buffer.sp    buffer loop gain in every steering state
 * =============================================================================
 * The loop is opened at inn by a 1 GH choke and a 1 F coupling capacitor,
-* so the operating point is the closed unity-gain loop. Each case first
-* prints its state from the pump's cascode gates and the trim pin, 1 when
-* the requested source is steered as intended.
+* so the operating point is the closed unity-gain loop. Each state first
+* prints its steering from the pump's cascode gates and the trim pin, 1 when
+* the requested source is steered as intended. Every state starts with no
+* plot left, and one whose steering, operating point or crossing fails
+* prints none for its own figures and the worst case, because a failed meas
+* would otherwise leave another state's value in their place.
 
 .param sel_up=0 sel_dn=0 sel_trim1=0
 
@@ -42,133 +45,75 @@ Xbuf     vctrl inn dum iogate iload vdd vddio 0           buf
 .control
 save v(dum) v(inn) v(trim1) v(vdd) v(xpump.gate_up_out) v(xpump.gate_up_dum) v(xpump.gate_dn_out) v(xpump.gate_dn_dum)
 
-* idle, trim 01
-alterparam sel_up = 0
-alterparam sel_dn = 0
-alterparam sel_trim1 = 0
-reset
-op
-let state = (v(xpump.gate_up_dum) lt v(xpump.gate_up_out)) * (v(xpump.gate_dn_dum) gt v(xpump.gate_dn_out)) * (v(trim1) lt v(vdd)/2)
-echo "state_idle_t01 = $&state"
-ac dec 40 1k 1g
-let loop_db = db(-v(dum)/v(inn))
-let loop_deg = 180/pi*cph(-v(dum)/v(inn))
-meas ac ugf when loop_db=0
-meas ac phase find loop_deg at=ugf
-let pm = 180 + phase
-let ugf_mhz = ugf/1e6
-echo "pm_idle_t01 = $&pm"
-echo "ugf_idle_t01_mhz = $&ugf_mhz"
-set pm1 = "$&pm"
-set ugf1 = "$&ugf_mhz"
+* steering states
+set names    = ( idle_t01 up_t01 dn_t01 idle_t11 up_t11 dn_t11 )
+set up_on    = ( 0        1      0      0        1      0      )
+set dn_on    = ( 0        0      1      0        0      1      )
+set trim_on  = ( 0        0      0      1        1      1      )
 
-* UP on, trim 01
-alterparam sel_up = 1
-alterparam sel_dn = 0
-alterparam sel_trim1 = 0
-reset
-op
-let state = (v(xpump.gate_up_out) lt v(xpump.gate_up_dum)) * (v(xpump.gate_dn_dum) gt v(xpump.gate_dn_out)) * (v(trim1) lt v(vdd)/2)
-echo "state_up_t01 = $&state"
-ac dec 40 1k 1g
-let loop_db = db(-v(dum)/v(inn))
-let loop_deg = 180/pi*cph(-v(dum)/v(inn))
-meas ac ugf when loop_db=0
-meas ac phase find loop_deg at=ugf
-let pm = 180 + phase
-let ugf_mhz = ugf/1e6
-echo "pm_up_t01 = $&pm"
-echo "ugf_up_t01_mhz = $&ugf_mhz"
-set pm2 = "$&pm"
-set ugf2 = "$&ugf_mhz"
+set margin_list = ( )
+set crossing_list = ( )
+set k = 1
 
-* DN on, trim 01
-alterparam sel_up = 0
-alterparam sel_dn = 1
-alterparam sel_trim1 = 0
-reset
-op
-let state = (v(xpump.gate_dn_out) gt v(xpump.gate_dn_dum)) * (v(xpump.gate_up_dum) lt v(xpump.gate_up_out)) * (v(trim1) lt v(vdd)/2)
-echo "state_dn_t01 = $&state"
-ac dec 40 1k 1g
-let loop_db = db(-v(dum)/v(inn))
-let loop_deg = 180/pi*cph(-v(dum)/v(inn))
-meas ac ugf when loop_db=0
-meas ac phase find loop_deg at=ugf
-let pm = 180 + phase
-let ugf_mhz = ugf/1e6
-echo "pm_dn_t01 = $&pm"
-echo "ugf_dn_t01_mhz = $&ugf_mhz"
-set pm3 = "$&pm"
-set ugf3 = "$&ugf_mhz"
+foreach name $names
+  alterparam sel_up = $up_on[$k]
+  alterparam sel_dn = $dn_on[$k]
+  alterparam sel_trim1 = $trim_on[$k]
 
-* idle, trim 11
-alterparam sel_up = 0
-alterparam sel_dn = 0
-alterparam sel_trim1 = 1
-reset
-op
-let state = (v(xpump.gate_up_dum) lt v(xpump.gate_up_out)) * (v(xpump.gate_dn_dum) gt v(xpump.gate_dn_out)) * (v(trim1) gt v(vdd)/2)
-echo "state_idle_t11 = $&state"
-ac dec 40 1k 1g
-let loop_db = db(-v(dum)/v(inn))
-let loop_deg = 180/pi*cph(-v(dum)/v(inn))
-meas ac ugf when loop_db=0
-meas ac phase find loop_deg at=ugf
-let pm = 180 + phase
-let ugf_mhz = ugf/1e6
-echo "pm_idle_t11 = $&pm"
-echo "ugf_idle_t11_mhz = $&ugf_mhz"
-set pm4 = "$&pm"
-set ugf4 = "$&ugf_mhz"
+  * operating point and steering
+  destroy all
+  reset
+  op
+  let up_out = v(xpump.gate_up_out) lt v(xpump.gate_up_dum)
+  let up_dum = v(xpump.gate_up_dum) lt v(xpump.gate_up_out)
+  let dn_out = v(xpump.gate_dn_out) gt v(xpump.gate_dn_dum)
+  let dn_dum = v(xpump.gate_dn_dum) gt v(xpump.gate_dn_out)
+  let trim_high = v(trim1) gt v(vdd)/2
+  let trim_low = v(trim1) lt v(vdd)/2
+  let state = ($up_on[$k] ? up_out : up_dum) * ($dn_on[$k] ? dn_out : dn_dum) * ($trim_on[$k] ? trim_high : trim_low)
+  echo "state_$name = $&state"
+  set steered = 0
+  if state
+    set steered = 1
+  end
 
-* UP on, trim 11
-alterparam sel_up = 1
-alterparam sel_dn = 0
-alterparam sel_trim1 = 1
-reset
-op
-let state = (v(xpump.gate_up_out) lt v(xpump.gate_up_dum)) * (v(xpump.gate_dn_dum) gt v(xpump.gate_dn_out)) * (v(trim1) gt v(vdd)/2)
-echo "state_up_t11 = $&state"
-ac dec 40 1k 1g
-let loop_db = db(-v(dum)/v(inn))
-let loop_deg = 180/pi*cph(-v(dum)/v(inn))
-meas ac ugf when loop_db=0
-meas ac phase find loop_deg at=ugf
-let pm = 180 + phase
-let ugf_mhz = ugf/1e6
-echo "pm_up_t11 = $&pm"
-echo "ugf_up_t11_mhz = $&ugf_mhz"
-set pm5 = "$&pm"
-set ugf5 = "$&ugf_mhz"
+  * loop gain
+  ac dec 40 1k 1g
+  let loop_db = db(-v(dum)/v(inn))
+  let loop_deg = 180/pi*cph(-v(dum)/v(inn))
+  meas ac ugf when loop_db=0
+  meas ac phase find loop_deg at=ugf
+  let pm = 180 + phase
+  let ugf_mhz = ugf/1e6
 
-* DN on, trim 11
-alterparam sel_up = 0
-alterparam sel_dn = 1
-alterparam sel_trim1 = 1
-reset
-op
-let state = (v(xpump.gate_dn_out) gt v(xpump.gate_dn_dum)) * (v(xpump.gate_up_dum) lt v(xpump.gate_up_out)) * (v(trim1) gt v(vdd)/2)
-echo "state_dn_t11 = $&state"
-ac dec 40 1k 1g
-let loop_db = db(-v(dum)/v(inn))
-let loop_deg = 180/pi*cph(-v(dum)/v(inn))
-meas ac ugf when loop_db=0
-meas ac phase find loop_deg at=ugf
-let pm = 180 + phase
-let ugf_mhz = ugf/1e6
-echo "pm_dn_t11 = $&pm"
-echo "ugf_dn_t11_mhz = $&ugf_mhz"
-set pm6 = "$&pm"
-set ugf6 = "$&ugf_mhz"
+  * margin of this state only
+  set pm_text = none
+  set ugf_text = none
+  if $steered * length(pm)
+    set pm_text = "$&pm"
+    set ugf_text = "$&ugf_mhz"
+    set margin_list = ( $margin_list $pm_text )
+    set crossing_list = ( $crossing_list $ugf_text )
+  end
+  echo "pm_$name = $pm_text"
+  echo "ugf_{$name}_mhz = $ugf_text"
+
+  let next = $k + 1
+  set k = "$&next"
+end
 
 * worst case
-compose margins values $pm1 $pm2 $pm3 $pm4 $pm5 $pm6
-compose crossings values $ugf1 $ugf2 $ugf3 $ugf4 $ugf5 $ugf6
-let pm_worst = vecmin(margins)
-let ugf_low = vecmin(crossings)
-echo "pm_deg = $&pm_worst"
-echo "ugf_mhz = $&ugf_low"
+if $#margin_list = $#names
+  compose margins values $margin_list
+  compose crossings values $crossing_list
+  let pm_worst = vecmin(margins)
+  let ugf_low = vecmin(crossings)
+  echo "pm_deg = $&pm_worst"
+  echo "ugf_mhz = $&ugf_low"
+else
+  echo "pm_deg = none"
+  echo "ugf_mhz = none"
+end
 rusage time
 .endc
 

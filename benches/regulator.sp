@@ -5,10 +5,13 @@
 * Each loop is opened at its sense input by a 1 GH choke and a 1 F coupling
 * capacitor, so the operating point is the closed loop, while the other loop
 * stays closed through a 1 fH choke. The sense inputs are ports of bias_open
-* only, so the bench includes the bias schematic itself. Each state first
+* only, so the bench includes the bias schematic itself. Each run first
 * prints the pump's steering from its cascode gates, 1 when the requested
-* source is steered as intended. The output sink currents are printed
-* against the reference diode's, iload at half of it.
+* source is steered as intended. Every run starts with no plot left, and
+* one whose steering, operating point or crossing fails prints none for its
+* own figures and its line's worst case, because a failed meas would
+* otherwise leave another state's value in their place. The output sink
+* currents are printed against the reference diode's, iload at half of it.
 
 .param sel_up=0 sel_dn=0 open_n=0 open_p=0
 
@@ -64,65 +67,78 @@ let iload_pct = 100*(2*@n.xbias.xmloadc.nsg13_lv_nmos[ids]/reference - 1)
 echo "ibp_error_pct = $&ibp_pct"
 echo "iload_error_pct = $&iload_pct"
 
-set k = 0
+* steering states and lines
+set names    = ( idle up dn )
+set up_on    = ( 0    1  0  )
+set dn_on    = ( 0    0  1  )
+set lines    = ( vcn vcp )
+set break_n  = ( 1   0   )
+set break_p  = ( 0   1   )
+set j = 1
 
-foreach name idle up dn
-  let sel_up = $k eq 1
-  let sel_dn = $k eq 2
-  alterparam sel_up = $&sel_up
-  alterparam sel_dn = $&sel_dn
+foreach line $lines
+  alterparam open_n = $break_n[$j]
+  alterparam open_p = $break_p[$j]
+  set margin_list = ( )
+  set k = 1
 
-  * vcn loop open
-  alterparam open_n = 1
-  alterparam open_p = 0
-  reset
-  op
-  let up_out = v(xpump.gate_up_out) lt v(xpump.gate_up_dum)
-  let dn_out = v(xpump.gate_dn_out) gt v(xpump.gate_dn_dum)
-  let state = (up_out eq ($k eq 1)) * (dn_out eq ($k eq 2))
-  echo "state_$name = $&state"
-  ac dec 40 1k 1g
-  let loop_db = db(-v(vcn)/v(vcn_sense))
-  let loop_deg = 180/pi*cph(-v(vcn)/v(vcn_sense))
-  meas ac ugf when loop_db=0
-  meas ac phase find loop_deg at=ugf
-  let pm = 180 + phase
-  let ugf_mhz = ugf/1e6
-  let dc_db = loop_db[0]
-  echo "vcn_pm_$name = $&pm"
-  echo "vcn_ugf_mhz_$name = $&ugf_mhz"
-  echo "vcn_gain_db_$name = $&dc_db"
-  set vcn_pm_$name = "$&pm"
+  foreach name $names
+    alterparam sel_up = $up_on[$k]
+    alterparam sel_dn = $dn_on[$k]
 
-  * vcp loop open
-  alterparam open_n = 0
-  alterparam open_p = 1
-  reset
-  op
-  ac dec 40 1k 1g
-  let loop_db = db(-v(vcp)/v(vcp_sense))
-  let loop_deg = 180/pi*cph(-v(vcp)/v(vcp_sense))
-  meas ac ugf when loop_db=0
-  meas ac phase find loop_deg at=ugf
-  let pm = 180 + phase
-  let ugf_mhz = ugf/1e6
-  let dc_db = loop_db[0]
-  echo "vcp_pm_$name = $&pm"
-  echo "vcp_ugf_mhz_$name = $&ugf_mhz"
-  echo "vcp_gain_db_$name = $&dc_db"
-  set vcp_pm_$name = "$&pm"
+    * operating point and steering
+    destroy all
+    reset
+    op
+    let up_out = v(xpump.gate_up_out) lt v(xpump.gate_up_dum)
+    let dn_out = v(xpump.gate_dn_out) gt v(xpump.gate_dn_dum)
+    let state = (up_out eq $up_on[$k]) * (dn_out eq $dn_on[$k])
+    echo "state_$name = $&state"
+    set steered = 0
+    if state
+      set steered = 1
+    end
 
-  let next = $k + 1
-  set k = "$&next"
+    * loop gain
+    ac dec 40 1k 1g
+    let loop_db = db(-v($line)/v({$line}_sense))
+    let loop_deg = 180/pi*cph(-v($line)/v({$line}_sense))
+    meas ac ugf when loop_db=0
+    meas ac phase find loop_deg at=ugf
+    let pm = 180 + phase
+    let ugf_mhz = ugf/1e6
+    let dc_db = loop_db[0]
+
+    * margin of this state only
+    set pm_text = none
+    set ugf_text = none
+    set gain_text = none
+    if $steered * length(pm)
+      set pm_text = "$&pm"
+      set ugf_text = "$&ugf_mhz"
+      set gain_text = "$&dc_db"
+      set margin_list = ( $margin_list $pm_text )
+    end
+    echo "{$line}_pm_$name = $pm_text"
+    echo "{$line}_ugf_mhz_$name = $ugf_text"
+    echo "{$line}_gain_db_$name = $gain_text"
+
+    let next = $k + 1
+    set k = "$&next"
+  end
+
+  * worst case
+  if $#margin_list = $#names
+    compose margins values $margin_list
+    let pm_worst = vecmin(margins)
+    echo "{$line}_pm_deg = $&pm_worst"
+  else
+    echo "{$line}_pm_deg = none"
+  end
+
+  let next = $j + 1
+  set j = "$&next"
 end
-
-* worst case
-compose vcn_margins values $vcn_pm_idle $vcn_pm_up $vcn_pm_dn
-compose vcp_margins values $vcp_pm_idle $vcp_pm_up $vcp_pm_dn
-let vcn_worst = vecmin(vcn_margins)
-let vcp_worst = vecmin(vcp_margins)
-echo "vcn_pm_deg = $&vcn_worst"
-echo "vcp_pm_deg = $&vcp_worst"
 rusage time
 .endc
 
