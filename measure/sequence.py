@@ -76,4 +76,13 @@ DRIVE = _build("drive", 5e-9, 60, [0.0, 1e-9, -1e-9], 5)
 MODEL_POINTS = [round((-5 + j) * 400e-12, 15) for j in range(11)]
 MODEL = _build("model", 10e-9, 10, MODEL_POINTS, 2, warmup_phase=MODEL_POINTS[0])
 
-SEQUENCES = {sequence.name: sequence for sequence in (INL, WIDE, DRIVE, MODEL)}
+# blind: held 1.5 ns short of a whole period on each side, so the earlier
+# clock's next edge follows the later edge by 1.5 ns. Each side is entered
+# and left at no more than 2 ns a cycle, and the second of its three held
+# cycles is measured.
+BLIND_PHASES = (0.0, 0.0, 0.0, -2e-9, -4e-9, -6e-9, -8e-9, -8.5e-9, -8.5e-9, -8.5e-9,
+                -6.5e-9, -4.5e-9, -2.5e-9, -0.5e-9, 1.5e-9, 3.5e-9, 5.5e-9, 7.5e-9,
+                8.5e-9, 8.5e-9, 8.5e-9)
+BLIND = Sequence("blind", 10e-9, 5e-9, BLIND_PHASES, ((8, -8.5e-9), (19, 8.5e-9)))
+
+SEQUENCES = {sequence.name: sequence for sequence in (INL, WIDE, DRIVE, MODEL, BLIND)}
