@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sizing stimulus sim layout lvs-kit test unit signoff inl-tight mismatch-300 crossings \
-        model-wide trim power-split datasheet datasheet-build clean
+        model-wide trim power-split charge-zero-mc datasheet datasheet-build clean
 
 CROSSING_CORNERS := slow_cold_high slow_hot_low fast_hot_low fast_cold_high \
                     typical_wcs typical_bcs slow_bcs fast_wcs
@@ -78,6 +78,19 @@ trim: stimulus
 power-split: stimulus
 	@mkdir -p build/sweeps
 	signoff sim sweeps/drumcp.toml power_split --corner tt | tee build/sweeps/power_split.tt.log
+
+# Charge at zero phase over 40 mismatch samples at typical, two at a time.
+# signoff draws every sample from the kit's mismatch models with its own
+# fixed seed (1 to 40), and applies it to each transistor of the drawn core
+# as extracted by Magic (capacitance only) and of bias, buf and lf on their
+# schematics.
+charge-zero-mc: stimulus layout
+	@mkdir -p build/sweeps
+	signoff sim sweeps/drumcp.toml charge_zero --corner tt --samples 40 -j 2 \
+		--out build/sweeps/charge_zero_mc | tee build/sweeps/charge_zero_mc.log
+	$(PYTHON) -m measure.samples build/sweeps/charge_zero_mc/spec/charge_zero tt 40 \
+		charge_zero_fc settle_fc > build/sweeps/charge_zero_mc.txt
+	cat build/sweeps/charge_zero_mc.txt
 
 # The datasheet comes from the last `signoff run signoff/drumcp.toml`; CI
 # writes it under build/, and `make datasheet` writes the committed one.

@@ -22,6 +22,15 @@ def integrate(time, current, start, stop):
     return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
 
 
+def peak(time, current, start, stop):
+    """Largest magnitude of current over [start, stop], ends interpolated."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise RecordError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = current[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, current)
+    return float(np.max(np.abs(np.concatenate((ends, inside)))))
+
+
 def quiet_window(ref_edge, div_edge, period, reset_s):
     """One period that starts in the middle of the quiet gap before a pulse.
 

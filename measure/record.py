@@ -102,6 +102,21 @@ def read_named(path, stop_s=None, min_points=1):
     return record
 
 
+def require_resolution(time, start, stop, step):
+    """The record must hold a point at least every step over [start, stop].
+
+    A thinned or damaged record would otherwise read low peaks and a
+    wrong spectrum without any error.
+    """
+    inside = time[(time > start) & (time < stop)]
+    points = np.concatenate(([start], inside, [stop]))
+    gaps = np.diff(points)
+    if np.max(gaps) > step * (1 + 1e-6):
+        where = points[np.argmax(gaps)]
+        raise RecordError(f"{np.max(gaps) * 1e12:.4g} ps without a point from {where:.6g} s, "
+                          f"at most {step * 1e12:.4g} ps allowed")
+
+
 def plain_name(name):
     name = name.lower()
     if name.startswith("v(") and name.endswith(")"):

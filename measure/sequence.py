@@ -76,4 +76,11 @@ DRIVE = _build("drive", 5e-9, 60, [0.0, 1e-9, -1e-9], 5)
 MODEL_POINTS = [round((-5 + j) * 400e-12, 15) for j in range(11)]
 MODEL = _build("model", 10e-9, 10, MODEL_POINTS, 2, warmup_phase=MODEL_POINTS[0])
 
-SEQUENCES = {sequence.name: sequence for sequence in (INL, WIDE, DRIVE, MODEL)}
+# charge_zero: 25 cycles at zero phase, the last and the fifth before it
+# measured. The lines settle with a time constant of about 120 ns, but 25
+# cycles keep a mismatch sample near a minute, so the difference of the two
+# charges is printed to show how far the lines still move.
+SETTLE = 5
+ZERO = _build("charge_zero", 10e-9, 15, [0.0, 0.0], SETTLE)
+
+SEQUENCES = {sequence.name: sequence for sequence in (INL, WIDE, DRIVE, MODEL, ZERO)}

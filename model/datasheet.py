@@ -37,6 +37,13 @@ PINS = [
     ("vss",   "ground", "",      "Ground and substrate"),
 ]
 
+# figures printed by the posts that no row holds: (figure, meaning, unit, format)
+SWITCHING = [
+    ("lock.ripple_mv",     "Ripple of vctrl at fref, peak amplitude",                  "mV",  ".3f"),
+    ("lock.spur_dbc",      "Reference spur, estimate from the ripple at 100 MHz/V",    "dBc", ".1f"),
+    ("inl.switch_peak_ua", "Largest output current in the measured zero-phase cycle",  "uA",  ".0f"),
+]
+
 # trim mirror: eight input units, seven fixed branch units, one on trim0, two on trim1
 TRIM_UNITS = {(0, 0): 7, (0, 1): 8, (1, 0): 9, (1, 1): 10}
 
@@ -68,6 +75,30 @@ def read_values(run):
             values[entry["row"]][corner].append(float(entry["value"]))
             netlist[entry["row"]] = entry["netlist"]
     return values, netlist
+
+
+def read_printed(run, figures):
+    """Figures that the posts printed at each corner, from each run's post.log.
+
+    A corner that the run does not hold gives no entry; a figure printed
+    with a value that is no number stops the datasheet.
+    """
+    found = defaultdict(dict)
+    for figure in figures:
+        bench, name = figure.split(".")
+        for corner in CORNERS:
+            path = run / "spec" / bench / corner / "post.log"
+            if not path.is_file():
+                continue
+            for line in path.read_text().splitlines():
+                match = re.fullmatch(rf"\s*{name}\s*=\s*(\S+)\s*", line)
+                if not match:
+                    continue
+                try:
+                    found[figure][corner] = float(match.group(1))
+                except ValueError:
+                    raise SystemExit(f"{path}: {name} is {match.group(1)}") from None
+    return found
 
 
 def read_trim(sweeps):
@@ -199,6 +230,17 @@ def source_text(name, netlist, core_rows):
     return "extracted core, schematic rest" if name in core_rows else "schematic"
 
 
+def switching_table(run, whole):
+    printed = read_printed(run, [figure for figure, *_ in SWITCHING])
+    lines = []
+    for figure, meaning, unit, style in SWITCHING:
+        corners = [format(printed[figure][corner], style) if corner in printed[figure] else "-"
+                   for corner in CORNERS]
+        source = "extracted core, schematic rest" if figure.split(".")[0] in whole else "schematic"
+        lines.append((figure, meaning, unit, *corners, source))
+    return table(["Figure", "Meaning", "Unit", "tt", "slow", "fast", "Source"], lines)
+
+
 def heading(text, mark):
     return [text, mark * len(text), ""]
 
@@ -261,6 +303,16 @@ def write(run, out, commit, sweeps=None):
     text += ["A dash marks a corner that the row does not ask for, or a figure that the",
              "run did not give. The project's list of open items holds every row that is",
              "missed, with its reason.", ""]
+
+    text += ["The output also carries a ripple at the reference frequency and the current",
+             "spikes of the out cascodes' gate swings, which are given in the table below",
+             "without a limit. The ripple A is the peak amplitude of the component of vctrl",
+             "at fref over the last 20 reference cycles of the lock bench. The reference spur",
+             "is an estimate from that ripple by narrow-band FM, with the bench VCO's gain",
+             "Kvco of 100 MHz/V, as 20 log10(Kvco A / 2 fref). The switching current is the",
+             "largest magnitude of the held output's current within the measured cycle at",
+             "zero phase of the inl bench."]
+    text += [""] + switching_table(run, whole) + [""]
 
     text += heading("5 Trim", "=")
     text += ["The two trim pins switch branch units of the pump's bias mirror, whose input",

@@ -70,3 +70,21 @@ def write_wrdata(path, record, names, keep=1.0):
         columns += [time[:count], record[name][:count]]
     np.savetxt(path, np.column_stack(columns), fmt="%.12e")
     return path
+
+
+def spike(record, name, centre, height, width=100e-12):
+    """Record with a triangle of height and base width added to one column."""
+    corners = centre + np.array([-width / 2, 0, width / 2])
+    time = np.union1d(record["time"], corners)
+    spiked = {"time": time}
+    for key, value in record.items():
+        if key != "time":
+            spiked[key] = np.interp(time, record["time"], value)
+    spiked[name] = spiked[name] + height * np.clip(1 - np.abs(time - centre) / (width / 2), 0, None)
+    return spiked
+
+
+def thin(record, start, stop):
+    """Record with every point between start and stop left out."""
+    keep = (record["time"] <= start) | (record["time"] >= stop)
+    return {key: value[keep] for key, value in record.items()}

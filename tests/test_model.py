@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from measure.record import RecordError
-from model import blocks
+from model import blocks, datasheet
 from model.transfer import Parameters, charge, error_pct, injection, transfer
 
 CASES = Path(__file__).parent / "cases"
@@ -149,3 +149,34 @@ def test_coupling_counts_only_dum_to_out_in_core(tmp_path):
                        "C1 dum out 10f\nC2 out dum 0.02p\nC3 dum vss 50f\n.ends core\n"
                        ".subckt buf out dum\nC4 dum out 1p\n.ends buf\n")
     assert blocks.coupling(netlist) == pytest.approx(30e-15)
+
+
+# -----------------------------------------------------------------------------
+# Datasheet readers
+# -----------------------------------------------------------------------------
+
+def write_post(run, bench, corner, text):
+    folder = run / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+
+
+def test_printed_figures_by_corner(tmp_path):
+    write_post(tmp_path, "lock", "tt", "phase_error_ps = 13.6\nripple_mv = 0.1375\nspur_dbc = -83.25\n")
+    write_post(tmp_path, "lock", "slow", "ripple_mv = 0.2\nspur_dbc = -80\n")
+    write_post(tmp_path, "inl", "fast", "inl_pct = 0.29\nswitch_peak_ua = 340\n")
+    found = datasheet.read_printed(tmp_path, ["lock.ripple_mv", "lock.spur_dbc", "inl.switch_peak_ua"])
+    assert found["lock.ripple_mv"] == {"tt": pytest.approx(0.1375), "slow": pytest.approx(0.2)}
+    assert found["lock.spur_dbc"]["tt"] == pytest.approx(-83.25)
+    assert found["inl.switch_peak_ua"] == {"fast": pytest.approx(340)}
+
+
+def test_printed_figure_that_is_no_number_fails(tmp_path):
+    write_post(tmp_path, "lock", "tt", "ripple_mv = nan-garbage\n")
+    with pytest.raises(SystemExit):
+        datasheet.read_printed(tmp_path, ["lock.ripple_mv"])
+
+
+def test_failed_post_gives_no_figure(tmp_path):
+    write_post(tmp_path, "inl", "tt", "inl: record ends at 6e-07 s, before the stop time 9.75e-07 s\n")
+    assert not datasheet.read_printed(tmp_path, ["inl.switch_peak_ua"])["inl.switch_peak_ua"]
