@@ -72,7 +72,9 @@ the same limits.
 
 Each block is run at every crossing with its shortest bench: buffer for the
 buffer, regulator and startup for the bias, drive for the core with its
-lines, and wide for the phase detector's blind zone. ``make -j2 crossings``
+lines, and wide for the phase detector's blind zone. The inl bench is run at
+every crossing too, so that the main figure is shown at each one with its
+rows inl, step_min, step_max and charge_zero. ``make -j2 crossings``
 runs
 ``signoff sim crossings/drumcp.toml BENCH --corner CROSSING`` for each pair,
 writes each log and values to build/crossings, and prints the table with
@@ -161,3 +163,23 @@ wide sweep loses the -9 ns edge at slow_hot_low, where ss devices at
 105 C and 1.08 V leave the blind zone longer than the 1 ns that the edge
 allows (design failures, section 4.6). That miss stands in
 ``signoff/pending`` under the crossings item.
+
+The inl bench joined the crossings after that run and has been run at one
+crossing so far, slow_hot_low, by ``signoff sim crossings/drumcp.toml inl
+--corner slow_hot_low`` on commit ccee085 (drawn core extracted, other
+blocks on their schematics), whose analysis took 526 s. The rows below are
+those that ``python3 doc/crossings_table.py inl`` prints from that run,
+which lists the other seven crossings as not run.
+
+.. csv-table::
+   :header: "Bench", "Crossing", "Row", "Figure", "Limit", "Status"
+
+   "inl", "slow_hot_low", "inl", "0.2514", "<= 2 %FS", "met"
+   "inl", "slow_hot_low", "step_min", "47.31", ">= 45 uA", "met"
+   "inl", "slow_hot_low", "step_max", "52.99", "<= 55 uA", "met"
+   "inl", "slow_hot_low", "charge_zero", "-1.265", ">= -1 and <= 1 fC", "MISSED"
+
+The transfer stays linear at slow_hot_low, but the charge at zero phase
+reads -1.265 fC against the 1 fC of the charge_zero row, where the CI run
+of commit 7257b0a read -0.48 fC at tt and 0.93 fC at slow. That miss also
+stands under the crossings item of ``signoff/pending``.

@@ -2,7 +2,9 @@
 # crossings_table.py    crossings table from the make crossings logs
 # =============================================================================
 # Run from the project root after `make crossings`. Reads the values that
-# each run left in build/crossings and prints an RST table of them.
+# each run left in build/crossings and prints an RST table of them. Every
+# row of a bench's figures is listed at each crossing, and a row that the
+# run did not give counts as missed.
 
 import csv
 import sys
@@ -42,11 +44,17 @@ def main():
             if not values:
                 lines.append(f"| {bench} | {corner} | no value | | | |")
                 failures += 1
-            by_row = {}
+                continue
+            by_row = {name: [] for name, row in rows.items() if row["figure"].split(".")[0] == bench}
             for value in values:
                 by_row.setdefault(value["row"], []).append(value)
             for name, entries in by_row.items():
                 row = rows.get(name, {})
+                if not entries:
+                    lines.append(f"| {bench} | {corner} | {name} | no value | {limit_text(row)} {row.get('unit', '')} | "
+                                 "MISSED |")
+                    failures += 1
+                    continue
                 numbers = []
                 for entry in entries:
                     try:

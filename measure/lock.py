@@ -16,7 +16,7 @@ CYCLES = 60
 LAST = 20
 EDGE_TOLERANCE = 10e-12
 
-# bench VCO of lock.sp
+# gain of the bench VCO in lock.sp (Hz/V)
 KVCO = 100e6
 
 
@@ -52,7 +52,8 @@ def component(time, value, start, stop, frequency):
 
 def ripple(record, ref_edges):
     """Amplitude of vctrl at fref over the last cycles, and its spur by narrow-band FM."""
-    # the source's own edges bound the window, so it ends exactly at the stop time
+    # The window starts on the source's nominal edge, because the measured edges
+    # lie a fraction of a ps late and the last cycle ends at the stop time.
     nominal = FIRST_EDGE + PERIOD * np.arange(CYCLES - LAST, CYCLES)
     if np.max(np.abs(ref_edges[-LAST:] - nominal)) > EDGE_TOLERANCE:
         raise RecordError("ref edges of the last cycles are off the reference period")
@@ -66,7 +67,7 @@ def ripple(record, ref_edges):
 
 
 def figures(record):
-    """Largest distance from a reference edge to its nearest divided edge."""
+    """Largest distance from a reference edge to its nearest divided edge, and the ripple."""
     time = record["time"]
     ref_edges = require_edges(rising_edges(time, record["ref"]), CYCLES, "ref")
     div_edges = require_edges(rising_edges(time, record["div"]), CYCLES // 2, "div")

@@ -234,6 +234,8 @@ def switching_table(run, whole):
     printed = read_printed(run, [figure for figure, *_ in SWITCHING])
     lines = []
     for figure, meaning, unit, style in SWITCHING:
+        if not printed[figure]:
+            raise SystemExit(f"{run}: no corner of the run printed {figure}")
         corners = [format(printed[figure][corner], style) if corner in printed[figure] else "-"
                    for corner in CORNERS]
         source = "extracted core, schematic rest" if figure.split(".")[0] in whole else "schematic"

@@ -180,3 +180,18 @@ def test_printed_figure_that_is_no_number_fails(tmp_path):
 def test_failed_post_gives_no_figure(tmp_path):
     write_post(tmp_path, "inl", "tt", "inl: record ends at 6e-07 s, before the stop time 9.75e-07 s\n")
     assert not datasheet.read_printed(tmp_path, ["inl.switch_peak_ua"])["inl.switch_peak_ua"]
+
+
+def test_switching_table_gives_a_dash_for_a_missing_corner(tmp_path):
+    write_post(tmp_path, "lock", "tt", "ripple_mv = 0.1375\nspur_dbc = -83.25\n")
+    write_post(tmp_path, "inl", "tt", "switch_peak_ua = 207.1\n")
+    write_post(tmp_path, "inl", "fast", "switch_peak_ua = 340.4\n")
+    lines = datasheet.switching_table(tmp_path, {"lock", "inl"})
+    assert any(line.startswith("lock.spur_dbc") and "-83.2" in line and " - " in line for line in lines)
+    assert any(line.startswith("inl.switch_peak_ua") and "207" in line and "340" in line for line in lines)
+
+
+def test_switching_table_of_a_run_without_the_figures_fails(tmp_path):
+    write_post(tmp_path, "lock", "tt", "phase_error_ps = 13.6\n")
+    with pytest.raises(SystemExit):
+        datasheet.switching_table(tmp_path, {"lock", "inl"})

@@ -80,6 +80,19 @@ run and the noise stretch row, are items outside the sign-off rows. The rows dri
 project's own. The noise row is a stretch goal, estimated from .noise, and
 stays on the pending list.
 
+Two more figures of the whole circuit are printed without a limit. The
+lock bench takes the component of vctrl at the reference frequency over
+its last 20 cycles, 0.138 mV in amplitude, and estimates the reference spur
+from it by narrow-band FM with the bench VCO's 100 MHz/V as -83.3 dBc. The
+ripple of about 3.6 mV peak to peak is mostly short spikes, whose content
+at 100 MHz is small. The inl bench's largest output current within the
+measured cycle at zero phase is 207 uA, from the out cascodes' gate swings.
+Both figures are at tt, from `signoff sim signoff/drumcp.toml lock --corner
+tt` and `signoff sim signoff/drumcp.toml inl --corner tt` on commit ccee085
+(drawn core extracted, other blocks on their schematics), whose circuits
+are those of commit 7257b0a. The datasheet gives them at every corner of a
+whole run.
+
 The same run passes the planted fault of `signoff/drumcp.toml`: the DN out
 cascode drawn at 0.13 um in place of 0.25 um (a patch in tests/faults),
 which the mismatch_window row catches. The fault moves the model's DN
@@ -109,7 +122,10 @@ Each block's shortest bench was also run at the eight crossings of the
 supply, temperature and passive ranges outside CI (`make -j2 crossings`,
 configuration `crossings/drumcp.toml`). Their figures are in the crossings
 document, section 2; one wide crossing misses there and is on the
-pending list.
+pending list. The inl bench now runs at the crossings too, and has been run
+at slow_hot_low only (`signoff sim crossings/drumcp.toml inl --corner
+slow_hot_low` on commit ccee085), where inl, step_min and step_max are met
+and charge_zero reads -1.265 fC against 1 fC, which is on the pending list.
 
 CI's simulation took 85.9 CPU-minutes by ngspice's own analysis times in
 the CI run of commit 9b9bcc6, whose circuits are those of commit 7257b0a
@@ -175,10 +191,11 @@ that failed is listed in `signoff/pending`.
 | `make test` | builds the sizing tables and the bench stimulus, runs the tests and the kit's LVS, draws the core, and runs the whole of `signoff run` on each configuration in `signoff/` |
 | `make inl-tight` | reruns inl at typical with reltol 1e-5 and a 1 ps maximum step beside the CI settings, and writes both runs' steps and CPU time to build/tight/report.txt |
 | `make mismatch-300` | runs the mismatch bench with 300 samples at typical |
-| `make -j2 crossings` | runs each block's shortest bench at the crossings of the ranges (configuration `crossings/drumcp.toml`) and prints their table |
+| `make -j2 crossings` | runs each block's shortest bench and the inl bench at the crossings of the ranges (configuration `crossings/drumcp.toml`) and prints their table |
 | `make model-wide` | runs the model bench and the wide bench at every corner and compares the model's transfer over +-9 ns with the transistors (build/sweeps/model-wide.md) |
 | `make trim` | runs the gain of the whole circuit at all four trim codes at every corner (configuration `sweeps/drumcp.toml`) |
 | `make power-split` | runs the power bench at typical with one supply source for each block and rail (configuration `sweeps/drumcp.toml`) |
+| `make charge-zero-mc` | runs the charge at zero phase over 40 mismatch samples at typical, two at a time (configuration `sweeps/drumcp.toml`), and writes each sample's figure with their mean and sigma to build/sweeps/charge_zero_mc.txt |
 | `make datasheet` | writes doc/datasheet.rst and its plots from the last `signoff run signoff/drumcp.toml` and the `make trim` logs |
 
 CI runs `.ci/run`, which installs its packages, runs `make test` and prints
@@ -198,11 +215,11 @@ datasheet from that run into build/datasheet.
 | layout | the core's drawing script, its flat LVS reference, and the tie-distance and spacing measurement |
 | sizing | sweeps of the kit's models into gm/ID and delay tables (written to build/sizing) |
 | benches | one ngspice deck a bench, and the generator of the clock stimulus |
-| measure | charge extraction, line fit, steps, detection, lock and start-up figures |
+| measure | charge extraction, line fit, steps, detection, lock, ripple and start-up figures, and statistics over mismatch samples |
 | model | the model of the transfer and noise, its command bench, the wide comparison and the datasheet generator |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | crossings | the configuration of the crossings of the ranges, run outside CI |
-| sweeps | the configuration of the trim sweep and the block power bench, run outside CI |
+| sweeps | the configuration of the trim sweep, the block power bench and the charge at zero phase over mismatch, run outside CI |
 | doc | datasheet (generated) and its plots, design review, design failures, crossings, and the scripts that type out their tables |
 | tests | pytest of the measurement code and the rule measurement, with their own inputs in tests/cases and the planted faults in tests/faults |
 
@@ -226,6 +243,20 @@ clocks start an edge together at zero phase, with a step below the
 resolution of a time near 555 ns (design failures, section 4.7). The proof
 of the step figures against tight settings is therefore still open and is
 listed in `signoff/pending`.
+
+`make charge-zero-mc` ran the charge at zero phase over 40 mismatch
+samples at typical on commit ccee085, with the drawn core extracted and the
+other blocks on their schematics, every transistor drawn from the kit's
+mismatch models (seeds 1 to 40). Its bench holds the whole circuit at zero
+phase for 25 cycles of 100 MHz with the output at vdd/2, and measures the
+last cycle. The samples give a mean of -0.364 fC and a sigma of 0.781 fC,
+from -1.957 fC (seed 32) to +1.749 fC (seed 11), and 13 of the 40 lie
+outside the 1 fC of the charge_zero row, which is met without mismatch
+only. This is on the pending list. Over the last five cycles the charge
+still moved by 0.020 fC on average and by 0.049 fC at most. The same bench
+lengthened to 80 cycles, without mismatch, settles at -0.497 fC, 0.022 fC
+below its 25th cycle, so 25 cycles leave an error far under the spread.
+The run took 69 CPU-minutes, 104 s a sample, two at a time.
 
 `make mismatch-300` ran the mismatch bench with 300 samples at typical on
 commit 7257b0a (pump on its schematic): mismatch_window 1.115 % (limit 2),
