@@ -85,4 +85,11 @@ BLIND_PHASES = (0.0, 0.0, 0.0, -2e-9, -4e-9, -6e-9, -8e-9, -8.5e-9, -8.5e-9, -8.
                 8.5e-9, 8.5e-9, 8.5e-9)
 BLIND = Sequence("blind", 10e-9, 5e-9, BLIND_PHASES, ((8, -8.5e-9), (19, 8.5e-9)))
 
-SEQUENCES = {sequence.name: sequence for sequence in (INL, WIDE, DRIVE, MODEL, BLIND)}
+# charge_zero: 25 cycles at zero phase, the last and the fifth before it
+# measured. The lines settle with a time constant of about 120 ns, but 25
+# cycles keep a mismatch sample near a minute, so the difference of the two
+# charges is printed to show how far the lines still move.
+SETTLE = 5
+ZERO = _build("charge_zero", 10e-9, 15, [0.0, 0.0], SETTLE)
+
+SEQUENCES = {sequence.name: sequence for sequence in (INL, WIDE, DRIVE, MODEL, BLIND, ZERO)}
