@@ -105,21 +105,21 @@ XMupd  dum gate_up_dum up_drain vdd sg13_lv_pmos w=55u l=0.25u ng=5     $ gm/ID 
 * Overlap stretch
 * ============================================================================
 
-* The overlap of up and dn is held for about 0.4 ns after it ends and ORed
-* into both steering chains, so both out windows end on one edge and differ
-* by exactly the phase. One cell serves both sides because two cells would
+* The overlap of up and dn is held for about 1.1 ns after it ends (tt) and
+* ORed into both steering chains, so both out windows end on one edge and
+* differ by exactly the phase. One cell serves both sides because two cells would
 * put their random delay difference into the charge at zero phase.
 *
 * The overlap discharges ramp at once, and stretch rises three stages later,
 * before the copies of up and dn held over the reset fall. After the
 * overlap, ramp charges through an rppd until the trip PMOS turns off near
 * vdd less its threshold, which comes earlier at slow and low supply and
-* offsets the slower gates behind it. The trip is restored by one inverter,
+* offsets part of the slower gates behind it. The trip is restored by one inverter,
 * so stretch falls on a sharp edge that both chains share.
 XMsp1  ramp_feed up_overlap vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ either input low starts the ramp
 XMsp2  ramp_feed dn_overlap vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-XRs    ramp_feed ramp    vss           rppd w=0.5u l=18u b=0               $ 10 kohm, sets the stretch
-XCs    ramp      vss                   cap_cmim w=2u l=2u                  $ 6 fF, 12 fF with the gates
+XRs    ramp_feed ramp    vss           rppd w=0.5u l=50u b=0               $ 27 kohm, sets the stretch
+XCs    ramp      vss                   cap_cmim w=2u l=2u                  $ 6 fF, 12 fF with the gates and wire
 XMsn1  ramp      up_overlap ramp_x    vss sg13_lv_nmos w=3u   l=0.13u ng=1   $ discharges ramp within 30 ps
 XMsn2  ramp_x    dn_overlap vss       vss sg13_lv_nmos w=3u   l=0.13u ng=1
 

@@ -305,3 +305,60 @@ its severity, the fix and the run that covers it.
        vcp standing source at 10 uA, and the UP cascodes of W4 (design
        failures, section 4.9).
      - power at tt, block power bench (``make power-split``)
+
+4 Review of the plan for the short reset and the modes
+======================================================
+
+The plan for the short reset, the power-down and hold modes, the filtered
+source gates and the drawn macro was read by a reviewer who had no part in
+it. The table below lists each finding with its failing case, its severity,
+the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A 1 Mohm and 10 pF filter on the source gates needs about 70 us for
+       DN and 90 us for UP to bring the pump current within 1 % after a
+       supply ramp or a release of power-down, against 5 us, and the
+       start-up bench stops 20 us after the ramp.
+     - high
+     - A switch across each filter resistor, closed in power-down and for
+       about 2 us after the bias is up, with the out windows held closed
+       until it opens.
+     - the start-up and wake benches of the filtered source gates, which
+       come with the power-down and hold modes and are not built yet
+   * - P2
+     - At ss, 105 C, 1.08 V the reset stack alone takes about 0.29 ns, so a
+       blind zone of 0.55 ns and a pump window of 0.6 ns at fast cannot
+       both come from the detector.
+     - medium
+     - The detector resets through a two-device stack with no delay and
+       the pump stretches the overlap. The blind zone is held to 0.7 ns at
+       every corner, and the window is set by the pump's linearity at fast
+       (design failures, section 7).
+     - row blind_zone at every corner, blind and wide at the crossings,
+       inl steps at fast
+   * - P3
+     - One stretch cell a side puts the random mismatch of two delays, about
+       1 fC at 3 sigma, into the charge at zero phase.
+     - medium
+     - One stretch of the overlap, ORed into both steering chains, so both
+       windows end on one edge.
+     - ``make charge-zero-mc`` (40 mismatch samples at tt, recorded in the
+       README)
+   * - P4
+     - A drawn bias block closes its sense nets inside the cell, so the
+       regulator benches have no loop to open, and benches that hold the
+       pump in a static state cannot use the extracted core.
+     - medium
+     - The bias leaf is drawn with its sense nets on pins and closed in the
+       top, and static benches keep the pump's schematic.
+     - the regulator bench on the drawn bias leaf, which comes with the
+       drawn macro and is not built yet

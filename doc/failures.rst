@@ -67,6 +67,19 @@ Changing the detector NMOS from one finger to two moved the overlap by 9 %,
 because the model is binned by finger width and that gate is most of the
 delay capacitance. The rppd length was set after the finger count.
 
+1.7 Reset delay that set the blind zone
+--------------------------------------
+
+At ss, 105 C, 1.08 V the detector was ready again 0.96 ns after the later
+edge (clock to output, 415 ps of rppd delay, the reset stack and the
+precharge), so the wide sweep lost its -9 ns edge at that crossing (section
+4.6). The delay was there only because the pump needed windows of about
+0.6 ns. The detector now resets through a two-device stack with no delay,
+and the pump stretches the overlap once for both windows (section 7). The
+blind bench reads 1.058 ns for the old detector at slow_hot_low (``signoff
+sim crossings/drumcp.toml blind --corner slow_hot_low`` on commit 705ccb2,
+extracted core).
+
 2 Charge pump
 =============
 
@@ -809,3 +822,110 @@ at tt, extracted core, the second figure recomputed from its record), because th
 within the cycle and the measured charge is taken over the whole cycle.
 The redrawn core has 12.6 fF of coupling, and the term moves the charge by
 at most 0.4 fC at +-2 ns, so it stays as an upper bound.
+
+7 Short reset and overlap stretch
+=================================
+
+The figures of this section come from runs outside the project unless a
+run of a project bench is named: a probe deck that saves the steering nodes
+over the blind bench's clocks, and a short deck of nine points 100 ps apart
+over +-0.4 ns with ten warm-up cycles, both run with ``signoff sim`` on
+snapshots of the netlists. Their steps are read like those of the inl bench
+but after fewer warm-up cycles.
+
+7.1 Slow trip edge stretched the window at slow
+-----------------------------------------------
+
+The first stretch fed its rppd ramp into a skewed inverter whose weak
+NMOS was gated by the ramp itself. The trip came near 0.6 vdd and not near
+the PMOS threshold, and the weak device pulled stretch down over 0.3 ns at
+fast and 0.47 ns at slow_hot_low, so the steering window was 0.65 ns at
+fast and 1.05 ns at slow_hot_low (schematic). The weak device is now gated
+by the node above the rppd, which is low during the overlap and high after
+it, and the trip is restored by an inverter and a NAND. The trip then
+comes earlier at slow_hot_low than at fast, counted from the end of the
+overlap.
+
+7.2 Window started by the stretch on the lagging side
+-----------------------------------------------------
+
+With each chain's NOR fed by a copy of up two inverters late, the stretch
+rose as early as the lagging side's own copy, and the lagging window
+started on whichever came first. The inl bench read 1.32 %FS with steps of
+41.6 to 78.2 uA and -1.71 fC at zero phase (``signoff sim`` of the inl
+bench at tt on a snapshot, extracted core). The NOR now takes up itself,
+which starts the window, and the copy held over the reset, which covers the
+gap until the stretch is up.
+
+7.3 Lagging output slowed by the other reset stack
+--------------------------------------------------
+
+The latch outputs drive both reset stacks. The lagging output turns on the
+other flip-flop's stack while that stack discharges its first stage, so it
+sees the Miller capacitance of a falling drain, and the leading output does
+not. d1 fell 62, 71 and 75 ps after up with up leading, at zero phase and
+lagging (schematic, tt), and the steps next to zero were 59.5 and 64.4 uA.
+The stretch first took its inputs from buffers of its own, which left
+56.2 and 57.1 uA, because the NOR's input still came from the loaded
+output. The pump's steering and overlap inputs now come from inverters of
+their own on the second stage, and the steps next to zero read 52.2 and
+53.1 uA on the same deck.
+
+7.4 No operating point at fast_cold_high
+----------------------------------------
+
+With the pump's inputs on inverters of the second stage, the clocked
+benches found no operating point at ff, -40 C, 1.32 V: gmin and source
+stepping and the transient fallback failed. The second stage floats at an
+operating point, so the pump's inputs were undefined, which the earlier
+detector avoided because the pump hung on the latch outputs that the
+benches set with .ic. Every clocked bench and the model's pulse run now set
+up_drive, dn_drive, up_overlap and dn_overlap to zero as well.
+
+7.5 Stretch that never fired on the drawn core
+----------------------------------------------
+
+The stretch lay beyond the NMOS source, with 38 fF of wire on stretch and
+25 to 29 fF on its inputs. Its inputs came through two inverters from a
+pulse about 0.15 ns wide, which did not get through, so ramp never fell and
+each window ended on its held copy of up. The whole sign-off run on that
+netlist (``signoff run signoff/drumcp.toml`` on the working tree before
+commit 4256117, extracted core) read 1.57, 1.42 and 5.73 %FS INL at tt,
+slow and fast with steps down to -92 uA at fast. The stretch now lies next
+to the axis (22 fF on stretch, 9 fF on each input), and its inputs come
+from the detector's own inverters.
+
+7.6 Stretch that cut the lagging side's NOR
+-------------------------------------------
+
+The stretch rose while the lagging side's d1 was still falling, and it cut
+the NOR's PMOS stack off from d1, so the lagging side's d1 fell faster than
+the leading side's. The steps next to zero at fast were 57.0 uA (extracted,
+short deck). The stretch now drives only the NOR's PMOS stack, with a weak
+keeper on d1, and two inverters after its NAND keep its rise two stages
+clear of the lagging d1.
+
+7.7 Charge sharing in the reset pair
+------------------------------------
+
+At slow the lagging flip-flop set 167 to 187 ps after its edge, depending
+on the lead of the other, and the steps next to zero read 43.0 and 56.0 uA
+(extracted, short deck). The node between the reset devices was left
+discharged, and the other side's rise connected it to the precharged first
+stage. A PMOS from vdd to that node, gated by the own output, removed the
+sharing but charged a first stage that its high clock held low after a
+reset, and the probe at fast showed the reference flip-flop set 0.24 ns
+after a divided-clock edge with no reference edge. The PMOS now ties the
+node to the first stage while the output is low, and the steps at slow read
+47.6 to 53.0 uA on the short deck.
+
+7.8 First stage barely discharged at fast
+-----------------------------------------
+
+At fast the reset pulled the earlier flip-flop's first stage only to 0.17
+to 0.26 of vdd before its output fell and opened the stack, so a blind
+figure that required the stage to fall below 0.1 vdd had no value. The
+flip-flop resets once its second stage is pulled up, which a partial
+discharge does while its clock is low. The blind post now takes the time
+at which the output has fallen and the first stage is back within 10 % of
+vdd.
