@@ -362,3 +362,73 @@ the fix and the run that covers it.
        top, and static benches keep the pump's schematic.
      - the regulator bench on the drawn bias leaf, which comes with the
        drawn macro and is not built yet
+
+5 Second review of the whole circuit
+====================================
+
+The landed design was run again on a clean clone, read as netlists and
+probed at fixed phases on the extracted core at tt, slow and ss, 105 C,
+1.08 V. The table below lists each finding with its failing case, its
+severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - ``make sim`` on a fresh clone stopped with "there is no file
+       build/layout/core.gds", and only .ci/run installed the Python
+       packages.
+     - high
+     - ``make packages`` installs them, .ci/run calls it, and ``make sim``
+       and ``make test`` build the stimulus and draw the core first.
+     - ``make sim`` on a fresh clone with an empty HOME (README, section 3),
+       and .ci/run, which runs ``make test``
+   * - X2
+     - The detector was ready again 0.96 ns after the later edge at ss,
+       105 C, 1.08 V, 37 ps before the next edge at -9 ns.
+     - high
+     - Short reset in the detector and one overlap stretch in the pump
+       (design failures, sections 1.7 and 7).
+     - row blind_zone at every corner, blind and wide at the crossings
+   * - X3
+     - The buffer and regulator benches measured every steering state into
+       the same vectors, so a state whose measurement failed printed the
+       previous state's margin.
+     - medium
+     - One loop over the states, each with its own figures, and a state
+       that is not steered as asked or has no crossing prints none, which
+       fails the bench.
+     - rows buffer_pm, vcn_pm and vcp_pm at every corner; local copies with
+       a state held wrong or swept short of its crossing failed (not kept)
+   * - X4
+     - The 18 trim mirror units lay in two rows of the DN half with no
+       stated centroid or dummies.
+     - medium
+     - One common-centroid row with a dummy at each end, its order stated
+       in the drawing script.
+     - row gain of the core's configuration at every corner, DRC and both
+       LVS runs
+   * - X5
+     - The core's picture showed a strip in a tenth of the frame with
+       labels over it.
+     - low
+     - The picture is cropped to the core, turned to landscape, drawn in
+       the kit's layer colours with the groups named beside it and a scale
+       bar.
+     - ``make layout``
+   * - X6
+     - The out cascodes' gate swings put spikes of 200 to 340 uA into the
+       output each cycle, and the lock bench's vctrl ripple gave a reference
+       spur that no figure reported.
+     - medium
+     - The lock bench prints the ripple at the reference frequency and the
+       spur it gives with the bench VCO's 100 MHz/V, the inl bench prints
+       the largest output current at zero phase, and the datasheet gives
+       both at every corner.
+     - lock and inl at every corner, datasheet section 4
