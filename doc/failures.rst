@@ -70,15 +70,17 @@ delay capacitance. The rppd length was set after the finger count.
 1.7 Reset delay that set the blind zone
 --------------------------------------
 
-At ss, 105 C, 1.08 V the detector was ready again 0.96 ns after the later
-edge (clock to output, 415 ps of rppd delay, the reset stack and the
-precharge), so the wide sweep lost its -9 ns edge at that crossing (section
-4.6). The delay was there only because the pump needed windows of about
-0.6 ns. The detector now resets through a two-device stack with no delay,
-and the pump stretches the overlap once for both windows (section 7). The
-blind bench reads 1.058 ns for the old detector at slow_hot_low (``signoff
-sim crossings/drumcp.toml blind --corner slow_hot_low`` on commit 705ccb2,
-extracted core).
+At ss, 105 C, 1.08 V the detector is ready again about 0.96 ns after the
+later edge (clock to output, 415 ps of rppd delay, the reset stack and the
+precharge), so the wide sweep loses its -9 ns edge at that crossing
+(section 4.6). The delay is there only because the pump needs windows of
+about 0.6 ns. A detector that resets through a two-device stack with no
+delay, with the overlap stretched once in the pump, meets a blind zone of
+0.7 ns at every corner but is not yet in the design (section 7). The blind
+bench reads 1.058 ns for the present detector at slow_hot_low and 0.764 ns
+at tt (``signoff sim`` of the blind bench on the circuits of commit 705ccb2
+at slow_hot_low and ``signoff sim sweeps/drumcp.toml blind --corner tt`` on
+commit 2b900b0, extracted core).
 
 2 Charge pump
 =============
@@ -826,8 +828,10 @@ at most 0.4 fC at +-2 ns, so it stays as an upper bound.
 7 Short reset and overlap stretch
 =================================
 
-The figures of this section come from runs outside the project unless a
-run of a project bench is named: a probe deck that saves the steering nodes
+The circuit of this section is kept as a patch outside the design,
+explore/short_reset.patch, because it still misses two rows (section 7.9). Where a fix below says "now", it is in that patch. The figures of
+this section come from runs outside the project unless a run of a project
+bench is named: a probe deck that saves the steering nodes
 over the blind bench's clocks, and a short deck of nine points 100 ps apart
 over +-0.4 ns with ten warm-up cycles, both run with ``signoff sim`` on
 snapshots of the netlists. Their steps are read like those of the inl bench
@@ -929,3 +933,32 @@ flip-flop resets once its second stage is pulled up, which a partial
 discharge does while its clock is low. The blind post now takes the time
 at which the output has fallen and the first stage is back within 10 % of
 vdd.
+
+7.9 Window length against power and the slow corner
+---------------------------------------------------
+
+The step just above zero phase at fast, where the UP pulse is still
+settling, read 53.8 uA on the schematic but 55.97, 55.66, 55.25, 55.03 and
+54.71 uA on the extracted core with stretch resistors of 7.5, 10, 14, 18
+and 27 kohm (inl bench at fast, ``signoff sim`` on snapshots), against at
+most 55. The window at zero phase grows with the resistor to 1.24 ns at
+fast and 1.69 ns at slow_hot_low with 27 kohm, because about 0.6 ns of it
+at fast is gate delay that doubles at slow. Windows that long merge at
+-8 ns as well as at -9 ns, so both points carry the same charge: the wide
+bench at slow read -3.66 fC as its smallest step with 27 kohm, -3.14 fC
+with 24 kohm and +0.07 fC with 22 kohm (extracted), where the step above
+zero at fast read 54.71 uA. The patch keeps 22 kohm, which meets both rows
+by small margins. The sign-off run of
+commit c472bdf (27 kohm) also gave 523.6 uW at tt against 500, of which
+351.9 uW in the core (block power bench, extracted). On the schematic the
+block power bench gives 297.2 uW in the core with the patch (22 kohm)
+against 279.5 uW without it (``signoff sim sweeps/drumcp.toml power_split
+--corner tt --schematic`` on commit 2b900b0 with and without the patch), so
+the new NOR stages, keeper, stretch buffers and trip current add about
+18 uW and their wiring about as much again, and at fast, window 0,
+the buffer bench found an operating point of the idle state at trim 11
+with no loop gain (-116.5 dB at 1 kHz), which the former bench had hidden
+by reprinting the previous state's margin (design review, X3). Every other
+row was met there, with a blind zone of 0.40, 0.62 and 0.28 ns at tt, slow
+and fast. The power and buffer_pm rows stay open with the patch, and the
+design keeps the detector of section 1.5 until they are met.

@@ -33,67 +33,73 @@ transistors and kit passives, sized from gm/ID and delay tables that
 
 The table below gives every row of the limits with its figure at each
 corner, from `signoff run signoff/drumcp.toml` in the CI run of commit
-7257b0a, whose circuits, benches and model this commit leaves unchanged.
-The core's drawing has changed since, with its trim mirror in one
-common-centroid row (section 2), and that configuration has not yet been
-run on the new drawing. The benches that hold the core (inl, wide, freq,
-power, lock, drive) simulate the drawn core extracted (capacitance only) with the other blocks
-on their schematics; the static benches (mismatch, buffer, startup,
-regulator, noise) hold the pump's schematic. The model row compares the
-model with the transistors, the drawn core extracted. The table was typed
-out by `python3 doc/results_table.py` from that run's values. A range gives
-the least and the greatest figure over the row's conditions (fref and
-ratio, window, ramp_io) or its mismatch samples.
+2b900b0 (`.ci/run` on a clean clone with an empty HOME), whose circuits,
+benches and model this commit leaves unchanged. The circuits are those of
+commit 7257b0a, and the drawn core has its trim mirror in one
+common-centroid row (section 2). The benches that hold the core (inl, wide,
+freq, power, lock, drive) simulate the drawn core extracted (capacitance
+only) with the other blocks on their schematics; the static benches
+(mismatch, buffer, startup, regulator, noise) hold the pump's schematic.
+The model row compares the model with the transistors, the drawn core
+extracted. The table was typed out by `python3 doc/results_table.py` from
+that run's values. A range gives the least and the greatest figure over
+the row's conditions (fref and ratio, window, ramp_io) or its mismatch
+samples.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
-| inl | inl.inl_pct | <= 2 | %FS | 0.2637 | 0.2536 | 0.2931 | extracted core, schematic rest |
-| step_min | inl.step_min_ua | >= 45 | uA | 48.28 | 46.53 | 50.11 | extracted core, schematic rest |
-| step_max | inl.step_max_ua | <= 55 | uA | 53.03 | 53.43 | 54.64 | extracted core, schematic rest |
+| inl | inl.inl_pct | <= 2 | %FS | 0.2643 | 0.254 | 0.2952 | extracted core, schematic rest |
+| step_min | inl.step_min_ua | >= 45 | uA | 48.26 | 46.59 | 50.11 | extracted core, schematic rest |
+| step_max | inl.step_max_ua | <= 55 | uA | 53.06 | 53.45 | 54.65 | extracted core, schematic rest |
 | mismatch_window | mismatch.window_pct | <= 2 | % | 1.115 | 0.5825 | 1.511 | schematic |
 | mismatch_random | mismatch.mid_pct | >= -5 and <= 5 | % | -2.723 to 3.335 (mean +- 3 sigma, 40 samples) |  |  | schematic |
 | wide_sign | wide.sign_errors | <= 0 | points | 0 | 0 | 0 | extracted core, schematic rest |
-| wide_monotonic | wide.step_min_fc | >= 0 | fC | 50.54 | 50.01 | 51.75 | extracted core, schematic rest |
-| frequency | freq.detect_pct | >= 25 | % | 47.18 to 67.44 | 46.34 to 66.25 | 48.54 to 69.25 | extracted core, schematic rest |
+| wide_monotonic | wide.step_min_fc | >= 0 | fC | 50.57 | 49.95 | 51.7 | extracted core, schematic rest |
+| frequency | freq.detect_pct | >= 25 | % | 47.18 to 67.44 | 46.33 to 66.25 | 48.56 to 69.25 | extracted core, schematic rest |
 | buffer_pm | buffer.pm_deg | >= 55 | deg | 60.74 to 65.67 | 61.46 to 66.4 | 59.07 to 63.77 | schematic |
 | startup | startup.settle_us | <= 5 | us | 1.08 to 2.1 | 0.9 to 1.66 | 1.34 to 2.42 | schematic |
 | power | power.total_uw | <= 500 | uW | 487.2 |  |  | extracted core, schematic rest |
-| function_typical | lock.phase_error_ps | <= 50 | ps | 13.6 |  |  | extracted core, schematic rest |
-| function_corners | lock.phase_error_ps | <= 50 | ps | 13.6 | 13.92 | 8.872 | extracted core, schematic rest |
-| model | model.error_pct | <= 3 | %FS | 0.5924 | 0.2998 |  | model against extracted core |
+| function_typical | lock.phase_error_ps | <= 50 | ps | 13.56 |  |  | extracted core, schematic rest |
+| function_corners | lock.phase_error_ps | <= 50 | ps | 13.56 | 13.76 | 8.897 | extracted core, schematic rest |
+| model | model.error_pct | <= 3 | %FS | 0.5853 | 0.319 |  | model against extracted core |
 | noise (stretch) | noise.out_pa | <= 5 | pA/rtHz | 21.9 | 20.82 | 22.61 | schematic |
-| drive_up | drive.up_ua | >= 45 and <= 55 | uA | 51.51 | 50.24 | 53.11 | extracted core, schematic rest |
-| drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 50.57 | 50.37 | 51.9 | extracted core, schematic rest |
+| drive_up | drive.up_ua | >= 45 and <= 55 | uA | 51.52 | 50.26 | 53.12 | extracted core, schematic rest |
+| drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 50.58 | 50.39 | 51.9 | extracted core, schematic rest |
 | vcn_pm | regulator.vcn_pm_deg | >= 55 | deg | 68.41 | 73.39 | 67.37 | schematic |
 | vcp_pm | regulator.vcp_pm_deg | >= 55 | deg | 76.78 | 77.55 | 76.98 | schematic |
-| charge_zero | inl.charge_zero_fc | >= -1 and <= 1 | fC | -0.4805 | 0.9313 | -0.3961 | extracted core, schematic rest |
+| charge_zero | inl.charge_zero_fc | >= -1 and <= 1 | fC | -0.4777 | 0.9208 | -0.394 | extracted core, schematic rest |
 
 Every row is met at every corner. The whole circuit locks within 14 ps at
 every corner, the wide sweep keeps its sign and order from -9 to +9 ns,
 startup settles within 2.42 us after either supply ramps, and the model
-follows the transistors within 0.59 and 0.30 % of full scale at tt and
+follows the transistors within 0.59 and 0.32 % of full scale at tt and
 slow. The rows with the least margin are the largest step at fast
-(54.64 uA against 55), the charge at zero phase at slow (0.93 fC against
-1 fC) and the power (487.2 uW against 500). That run ended in SIGNOFF FAIL
-only because the four rows that `signoff/pending` then listed (step_max,
-charge_zero, power and drive_up) were met, and the list now holds none of
-them. What it still holds, the wide crossing at slow_hot_low, the tight inl
-run and the noise stretch row, are items outside the sign-off rows. The rows drive_up, drive_dn, vcn_pm, vcp_pm and charge_zero are the
-project's own. The noise row is a stretch goal, estimated from .noise, and
-stays on the pending list.
+(54.65 uA against 55), the charge at zero phase at slow (0.92 fC against
+1 fC) and the power (487.2 uW against 500). The run ended in SIGNOFF PASS.
+The items of `signoff/pending` are outside the sign-off rows: the wide
+crossing at slow_hot_low with the blind zone behind it, the tight inl run,
+the noise stretch row and the charge at zero phase over mismatch. The rows
+drive_up, drive_dn, vcn_pm, vcp_pm and charge_zero are the project's own.
+The noise row is a stretch goal, estimated from .noise.
 
-Two more figures of the whole circuit are printed without a limit. The
-lock bench takes the component of vctrl at the reference frequency over
-its last 20 cycles, 0.138 mV in amplitude, and estimates the reference spur
-from it by narrow-band FM with the bench VCO's 100 MHz/V as -83.3 dBc. The
-ripple of about 3.6 mV peak to peak is mostly short spikes, whose content
-at 100 MHz is small. The inl bench's largest output current within the
-measured cycle at zero phase is 207 uA, from the out cascodes' gate swings.
-Both figures are at tt, from `signoff sim signoff/drumcp.toml lock --corner
-tt` and `signoff sim signoff/drumcp.toml inl --corner tt` on commit ccee085
-(drawn core extracted, other blocks on their schematics), whose circuits
-are those of commit 7257b0a. The datasheet gives them at every corner of a
-whole run.
+The buffer and regulator benches measure each steering state on its own
+and print none for a state that is not steered as asked or has no unity-gain
+crossing, which fails the row. The buffer's worst state is UP on at trim
+11 at every corner and both window ends.
+
+Two more figures of the whole circuit are printed without a limit. The lock
+bench takes the component of vctrl at the reference frequency over its last
+20 cycles and estimates the reference spur from it by narrow-band FM with
+the bench VCO's 100 MHz/V. The inl bench gives the largest output current
+within the measured cycle at zero phase, which comes from the out
+cascodes' gate swings. The table below holds both from the same run (drawn
+core extracted, other blocks on their schematics).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| vctrl ripple at fref (mV, amplitude) | 0.138 | 0.068 | 0.144 |
+| reference spur, estimate with 100 MHz/V (dBc) | -83.2 | -89.3 | -82.9 |
+| largest output current at zero phase (uA) | 206.6 | 126.8 | 232.8 |
 
 The same run passes the planted fault of `signoff/drumcp.toml`: the DN out
 cascode drawn at 0.13 um in place of 0.25 um (a patch in tests/faults),
@@ -106,19 +112,20 @@ The datasheet, `doc/datasheet.rst` with its plots, is written by the model
 (`make datasheet`, which runs `python3 -m model.datasheet`) from that run,
 with the trim gains of `make trim` (section 5).
 
-The drawn core alone is judged by `signoff run signoff/core.toml`, which
-on commit 6cf7f19 passes the kit's KLayout DRC with no error, an LVS match,
+The drawn core alone is judged by `signoff run signoff/core.toml`, which in
+the same CI run passes the kit's KLayout DRC with no error, an LVS match,
 the extraction, its gain row below and both planted faults (a via left out
 of stubs whose track lies below them, caught by LVS, and a trim switch
-gated from the wrong net, caught by the gain row), and ends in SIGNOFF PASS.
-The core's area is 23 203 um2 and its extracted wiring 861 fF, against
-22 788 um2 and 812 fF with the trim mirror in two rows of the DN half
-(commit 705ccb2). The mirror's unit drains now run the length of its row,
-which adds 11 to 20 fF to each of them and 16 fF to ibp, and no switching
-net changes. The project's `layout/rules.py`, run by `make layout`,
-measures its largest distance from N+ to a substrate tie as 18.4 um (LU.b,
-at most 20 um) and finds no wide-line spacing violation. The kit's own
-KLayout LVS (`make lvs-kit`) matches too.
+gated from the wrong net, caught by the gain row), and ends in SIGNOFF
+PASS. The core's area is 23 203 um2 and its extracted wiring 861 fF,
+against 22 788 um2 and 812 fF with the trim mirror in two rows of the DN
+half (commit 705ccb2, extraction of `signoff/core.toml`). The mirror's unit
+drains now run the length of its row, which adds 11 to 20 fF to each of
+them and 16 fF to ibp, and no switching net changes. The project's
+`layout/rules.py`, run by `make layout`, measures its largest distance from
+N+ to a substrate tie as 18.4 um (LU.b, at most 20 um) and finds no
+wide-line spacing violation. The kit's own KLayout LVS (`make lvs-kit`)
+matches too.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
@@ -132,18 +139,32 @@ pending list. The inl bench now runs at the crossings too, and has been run
 at slow_hot_low only (`signoff sim crossings/drumcp.toml inl --corner
 slow_hot_low` on commit ccee085), where inl, step_min and step_max are met
 and charge_zero reads -1.265 fC against 1 fC, which is on the pending list.
+The other seven inl crossings have not been run.
 
-CI's simulation took 85.9 CPU-minutes by ngspice's own analysis times in
-the CI run of commit 9b9bcc6, whose circuits are those of commit 7257b0a
-(`python3 doc/cpu_table.py`, 8 workers on 8 cores), within the
-100 CPU-minutes that a 2-core machine allows. inl took 25.7, drive 14.0,
-wide 10.9, freq 10.8 (18 runs), lock 8.5, mismatch 5.7 (43 runs) and the
-model 4.8 (its ten decks at tt and slow), and every other bench under 2.
+CI's simulation took 89.5 CPU-minutes by ngspice's own analysis times in
+the CI run of commit 2b900b0 (`python3 doc/cpu_table.py`, 8 workers on 8
+cores, with no other work on the machine), within the 100 CPU-minutes that
+a 2-core machine allows but above the 85 that would leave room for the
+modes and the drawn macro. The table below gives each bench's share.
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| inl | 3 | 26.9 |
+| drive | 3 | 14.1 |
+| wide | 3 | 11.7 |
+| freq | 18 | 11.5 |
+| lock | 3 | 8.8 |
+| mismatch | 43 | 6.1 |
+| model | 10 | 5.0 |
+| core (configuration of the drawn core) | 3 | 1.5 |
+| faults (both configurations) | 6 | 1.9 |
+| every other bench | 19 | 1.9 |
+| total | 111 | 89.5 |
+
 The lock, wide, freq and model decks run with the simulator's default
 charge tolerance, and the lock bench starts 0.2 % off and reads the last
-20 of 60 cycles (design failures, section 4.8). The whole CI run took about
-17 minutes on 8 cores, and it ended in SIGNOFF PASS for both
-configurations, with the figures of the table above.
+20 of 60 cycles (design failures, section 4.8). The whole CI run took
+about 22 minutes on 8 cores.
 
 ## 2 Blocks
 
@@ -243,7 +264,8 @@ datasheet from that run into build/datasheet.
 | model | the model of the transfer and noise, its command bench, the wide comparison and the datasheet generator |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | crossings | the configuration of the crossings of the ranges, run outside CI |
-| sweeps | the configuration of the trim sweep, the block power bench and the charge at zero phase over mismatch, run outside CI |
+| sweeps | the configuration of the trim sweep, the block power bench, the charge at zero phase over mismatch and the blind zone, run outside CI |
+| explore | a circuit change kept as a patch until it meets every row (the short reset) |
 | doc | datasheet (generated) and its plots, design review, design failures, crossings, and the scripts that type out their tables |
 | tests | pytest of the measurement code and the rule measurement, with their own inputs in tests/cases and the planted faults in tests/faults |
 
@@ -282,6 +304,22 @@ lengthened to 80 cycles, without mismatch, settles at -0.497 fC, 0.022 fC
 below its 25th cycle, so 25 cycles leave an error far under the spread.
 The run took 69 CPU-minutes, 104 s a sample, two at a time.
 
+The blind bench, `signoff sim sweeps/drumcp.toml blind --corner NAME`,
+holds each side 1.5 ns short of a whole period and times the earlier
+clock's flip-flop from the later edge until its output has fallen and its
+first stage is back within 10 % of vdd. The present detector reads
+0.764 ns at tt on commit 2b900b0 and 1.058 ns at slow_hot_low with the
+circuits of commit 705ccb2 (drawn core extracted), which is why the wide
+crossing at slow_hot_low loses its -9 ns edge. A detector that resets
+through a two-device stack with no delay, with the overlap stretched once
+in the pump for both steering chains, is kept as
+`explore/short_reset.patch`. In its own sign-off run (commit c472bdf,
+drawn core extracted) it read 0.40, 0.62 and 0.28 ns at tt, slow and fast,
+and it meets inl, the steps, the charge at zero phase, lock and drive, but
+it missed power at tt (523.6 uW), wide_monotonic at slow with its longest
+stretch and the buffer bench's operating point at fast, so it is not in the
+design yet (design failures, section 7).
+
 `make mismatch-300` ran the mismatch bench with 300 samples at typical on
 commit 7257b0a (pump on its schematic): mismatch_window 1.115 % (limit 2),
 and mismatch_random from -2.267 to +2.993 % as mean +- 3 sigma of the 300
@@ -302,17 +340,19 @@ model (slow, -9 ns), and the model has no term for that. The full table is
 written to build/sweeps/model-wide.md.
 
 `make trim` ran the gain of the whole circuit from -1 to +1 ns at every
-trim code on the same commit (drawn core extracted, the other blocks on
-their schematics). The gain follows the codes' units at every
-corner, from 0.1 uA below to 2.8 uA above each nominal current, as the
-default code's gain is in the core's gain row.
+trim code on commit 2b900b0, with the trim mirror in its common-centroid
+row (drawn core extracted, the other blocks on their schematics). The gain
+follows the codes' units at every corner, from 0.1 uA below to 2.8 uA above
+each nominal current, as the default code's gain is in the core's gain row.
+The run of commit 7257b0a, with the mirror in two rows, gave the same gains
+within 0.03 uA.
 
 | trim1 trim0 | Nominal (uA) | tt (uA) | slow (uA) | fast (uA) |
 |---|---|---|---|---|
-| 00 | 43.75 | 44.71 | 43.88 | 46.24 |
-| 01 | 50.00 | 50.96 | 50.02 | 52.51 |
-| 10 | 56.25 | 57.27 | 56.20 | 58.86 |
-| 11 | 62.50 | 63.64 | 62.42 | 65.25 |
+| 00 | 43.75 | 44.73 | 43.90 | 46.26 |
+| 01 | 50.00 | 50.97 | 50.04 | 52.53 |
+| 10 | 56.25 | 57.27 | 56.22 | 58.88 |
+| 11 | 62.50 | 63.65 | 62.43 | 65.26 |
 
 ## 6 Documents
 
