@@ -38,7 +38,7 @@ Vdrive   drive  0  dc 0 ac 1
 * pump alone, so its steering state can be held
 .include cells/cp.spice
 .include benches/frame.spice
-Xpump    up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0  cp
+Xpump    up dn up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0  cp
 Xbias    iref ibp vcn vcp iogate iload vdd vddio 0        bias
 Xbuf     vctrl inn dum iogate iload vdd vddio 0           buf
 

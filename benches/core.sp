@@ -31,7 +31,8 @@ Xlf      vctrl 0                                          lf
 .option chgtol=1e-16
 
 * TSPC nodes have no DC path at the operating point
-.ic v(xcore.up) = 0 v(xcore.dn) = 0
+.ic v(xcore.up) = 0 v(xcore.dn) = 0 v(xcore.up_drive) = 0 v(xcore.dn_drive) = 0
++    v(xcore.up_overlap) = 0 v(xcore.dn_overlap) = 0
 
 .tran 50p 55n
 

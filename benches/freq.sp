@@ -25,7 +25,8 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 .option chgtol=1e-14
 
 * TSPC nodes have no DC path at the operating point
-.ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0
+.ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0 v(xdut.xcore.up_drive) = 0 v(xdut.xcore.dn_drive) = 0
++    v(xdut.xcore.up_overlap) = 0 v(xdut.xcore.dn_overlap) = 0
 .tran 50p {5n + 13 / fref}
 
 .control

@@ -29,7 +29,8 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
 * TSPC nodes have no DC path at the operating point, and the loop starts 0.2 % slow
 .ic v(vctrl) = {vdd / 2 + 0.048} v(xdut.xlf.zero) = {vdd / 2 + 0.048}
-.ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0
+.ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0 v(xdut.xcore.up_drive) = 0 v(xdut.xcore.dn_drive) = 0
++    v(xdut.xcore.up_overlap) = 0 v(xdut.xcore.dn_overlap) = 0
 * The figure comes from edge times, so the default charge tolerance serves.
 .option chgtol=1e-14
 

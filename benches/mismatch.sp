@@ -27,7 +27,7 @@ Xiref iref vdd reference
 
 Xbias iref ibp vcn vcp iogate iload vdd vddio vss bias
 Xbuf  out dum dum iogate iload vdd vddio vss buf
-Xdut  up dn out dum ibp vcn vcp trim0 trim1 vdd vss cp
+Xdut  up dn up dn out dum ibp vcn vcp trim0 trim1 vdd vss cp
 
 * static steering and default trim
 * The pfd is left out, because its dynamic nodes have no defined state at an

@@ -22,7 +22,8 @@ Xframe   ref_source div_source ref div iref trim0 trim1 vctrl vdd vddio  clocked
 Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
 * TSPC nodes have no DC path at the operating point
-.ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0
+.ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0 v(xdut.xcore.up_drive) = 0 v(xdut.xcore.dn_drive) = 0
++    v(xdut.xcore.up_overlap) = 0 v(xdut.xcore.dn_overlap) = 0
 
 .tran 50p 205n
 

@@ -43,7 +43,8 @@ Cw_iogate iogate  0   5f
 Cw_iload  iload   0   5f
 
 * TSPC nodes have no DC path at the operating point
-.ic v(xcore.up) = 0 v(xcore.dn) = 0
+.ic v(xcore.up) = 0 v(xcore.dn) = 0 v(xcore.up_drive) = 0 v(xcore.dn_drive) = 0
++    v(xcore.up_overlap) = 0 v(xcore.dn_overlap) = 0
 
 .tran 50p 205n
 

@@ -51,7 +51,7 @@ Cw_vcp   vcp    0  10f
 * pump alone, so its steering state can be held, and the bias with open loops
 .include cells/cp.spice
 .include cells/bias.spice
-Xpump    up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0                  cp
+Xpump    up dn up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0                  cp
 Xbias    iref ibp vcn vcp vcn_sense vcp_sense iogate iload vdd vddio 0   bias_open
 Xbuf     vctrl dum dum iogate iload vdd vddio 0                         buf
 

@@ -39,7 +39,7 @@ XCvco    vctrl 0  cap_cmim w=18u l=18u
 
 * pump alone, so its steering state can be held
 .include cells/cp.spice
-Xpump    up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0  cp
+Xpump    up dn up dn vctrl dum ibp vcn vcp trim0 trim1 vdd 0  cp
 Xbias    iref ibp vcn vcp iogate iload vdd vddio 0        bias
 Xbuf     vctrl dum dum iogate iload vdd vddio 0           buf
 

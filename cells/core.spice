@@ -4,7 +4,7 @@
 
 .subckt core ref div out dum ibp vcn vcp trim0 trim1 vdd vss
 
-Xpfd ref div up dn vdd vss pfd
-Xcp  up dn out dum ibp vcn vcp trim0 trim1 vdd vss cp
+Xpfd ref div up dn up_drive dn_drive up_overlap dn_overlap vdd vss pfd
+Xcp  up_drive dn_drive up_overlap dn_overlap out dum ibp vcn vcp trim0 trim1 vdd vss cp
 
 .ends core

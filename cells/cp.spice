@@ -2,7 +2,7 @@
 * cp.spice  steered cascode charge pump with trim
 * ----------------------------------------------------------------------------
 
-.subckt cp up dn out dum ibp vcn vcp trim0 trim1 vdd vss
+.subckt cp up dn up_overlap dn_overlap out dum ibp vcn vcp trim0 trim1 vdd vss
 
 * ============================================================================
 * Input diode and trim mirror
@@ -100,12 +100,58 @@ XMup5  up_drain gate_p vdd vdd sg13_lv_pmos w=17u l=1.2u ng=1
 * fall in a model bin with a threshold 75 mV higher.
 XMupo  out gate_up_out up_drain vdd sg13_lv_pmos w=55u l=0.25u ng=5     $ gm/ID 18 at 50 uA, 110 um coupled twice the charge into out
 XMupd  dum gate_up_dum up_drain vdd sg13_lv_pmos w=55u l=0.25u ng=5     $ gm/ID 18 at 50 uA
+
+* ============================================================================
+* Overlap stretch
+* ============================================================================
+
+* The overlap of up and dn is held for about 1 ns after it ends (tt) and
+* ORed into both steering chains, so both out windows end on one edge and
+* differ by exactly the phase. One cell serves both sides because two cells would
+* put their random delay difference into the charge at zero phase.
+*
+* The overlap discharges ramp at once, and stretch rises three stages later,
+* before the copies of up and dn held over the reset fall. After the
+* overlap, ramp charges through an rppd until the trip PMOS turns off near
+* vdd less its threshold, which comes earlier at slow and low supply and
+* offsets part of the slower gates behind it. The trip is restored by one inverter,
+* so stretch falls on a sharp edge that both chains share.
+XMsp1  ramp_feed up_overlap vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ either input low starts the ramp
+XMsp2  ramp_feed dn_overlap vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XRs    ramp_feed ramp    vss           rppd w=0.5u l=40u b=0               $ 22 kohm, sets the stretch
+XCs    ramp      vss                   cap_cmim w=2u l=2u                  $ 6 fF, 12 fF with the gates and wire
+XMsn1  ramp      up_overlap ramp_x    vss sg13_lv_nmos w=3u   l=0.13u ng=1   $ discharges ramp within 30 ps
+XMsn2  ramp_x    dn_overlap vss       vss sg13_lv_nmos w=3u   l=0.13u ng=1
+
+* trip, restored
+XMst   tripped_b ramp    vdd       vdd sg13_lv_pmos w=4u   l=0.13u ng=1   $ trip
+XMsw   tripped_b ramp_feed vss     vss sg13_lv_nmos w=0.3u l=0.3u ng=1    $ weak, on from the end of the overlap, wins once the trip is nearly off
+XMsip  tripped   tripped_b vdd     vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMsin  tripped   tripped_b vss     vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* stretch, nand(ramp, tripped) and two inverters
+* The inverters keep the rise of stretch two stages clear of the lagging
+* side's d1, whose PMOS stack it would otherwise cut while d1 still falls.
+XMsop  held      ramp    vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1   $ rises as ramp falls
+XMsoq  held      tripped vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XMson  held      tripped held_x    vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ late input on top
+XMsom  held_x    ramp    vss       vss sg13_lv_nmos w=2u   l=0.13u ng=1
+XMsbp  held_b    held    vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XMsbn  held_b    held    vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XMscp  stretch   held_b  vdd       vdd sg13_lv_pmos w=6u   l=0.13u ng=2   $ both chains' NOR and the wire across the axis, about 30 fF
+XMscn  stretch   held_b  vss       vss sg13_lv_nmos w=3u   l=0.13u ng=1
+
 * ============================================================================
 * Steering logic
 * ============================================================================
 
 * The up and dn sides carry the same chain and requests, so their
-* timing tracks over every corner.
+* timing tracks over every corner. The first stage of each chain is a NOR
+* of up, its copy held over the reset, and stretch, so each window starts
+* on up and both end on the fall of stretch. stretch has no pull-down in the
+* NOR, because it rises while the lagging side's d1 is still falling and
+* would start that side's window by a time that depends on the phase. A
+* weak keeper holds d1 low while stretch alone is high.
 *
 * Each switch-over is a weak turn-on of one cascode followed three stages
 * later by the strong turn-off of the other. The out cascode turns on at d1
@@ -119,8 +165,16 @@ XMupd  dum gate_up_dum up_drain vdd sg13_lv_pmos w=55u l=0.25u ng=5     $ gm/ID 
 * ============================================================================
 
 * delay chain
-XMdi1p dn_d1 dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1                 $ 2.25 um load on the pfd, as on up
-XMdi1n dn_d1 dn vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+XMde1p dn_early_b dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        $ weak rise holds dn_early over the reset
+XMde1n dn_early_b dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMde2p dn_early dn_early_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMde2n dn_early dn_early_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMdi1p dn_nor1 dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMdi1q dn_nor2 dn_early dn_nor1 vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMdi1s dn_d1 stretch dn_nor2 vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMdi1n dn_d1 dn vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1          $ starts the window
+XMdi1o dn_d1 dn_early vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+XMdi1k dn_d1 dn_d2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1           $ keeper, holds d1 while only stretch is high
 XMdi2p dn_d2 dn_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                $ fanout 3, as every tap
 XMdi2n dn_d2 dn_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMdi3p dn_d3 dn_d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -201,8 +255,16 @@ XCrdn  clamp_n vss cap_cmim w=16u l=16u                                  $ 0.38 
 * ============================================================================
 
 * delay chain
-XMui1p up_d1 up vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1                 $ 2.25 um load on the pfd, as on dn
-XMui1n up_d1 up vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+XMue1p up_early_b up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        $ weak rise holds up_early over the reset
+XMue1n up_early_b up vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMue2p up_early up_early_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMue2n up_early up_early_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMui1p up_nor1 up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMui1q up_nor2 up_early up_nor1 vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMui1s up_d1 stretch up_nor2 vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMui1n up_d1 up vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1          $ starts the window
+XMui1o up_d1 up_early vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+XMui1k up_d1 up_d2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1           $ keeper, holds d1 while only stretch is high
 XMui2p up_d2 up_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                $ fanout 3, as every tap
 XMui2n up_d2 up_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMui3p up_d3 up_d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -68,6 +68,12 @@ SIZES     = ("w", "l", "ng", "b")
 
 # From the axis outward, UP side first. A section belongs to the pair whose
 # text starts its title. Every other device lies beyond the NMOS source.
+#
+# A centre section serves both sides and lies next to the axis in the UP
+# half, with the DN half left empty beside it, so both halves start their
+# mirrored sections at one distance and its nets to both sides stay short.
+CENTRE = ("Overlap stretch",)
+
 MIRRORED = [
     ("Reference flip-flop", "Divided-clock flip-flop"),
     ("UP steering",         "DN steering"),
@@ -529,7 +535,7 @@ def image_columns(columns, devices):
 # -----------------------------------------------------------------------------
 
 def build_levels(devices, cells, pins):
-    """Pairs of slots (UP, DN) at equal distance from the axis.
+    """Pairs of slots (UP, DN) at equal distance from the axis, and the number of centre levels.
 
     A slot is (kind, rows, bulk), and a source slot adds its gap between
     devices. Kind "pair" holds an NMOS row under its
@@ -667,14 +673,26 @@ def build_levels(devices, cells, pins):
 
     source = [(source_slot(up), source_slot(dn)) for up, dn in SOURCE_LEVELS]
 
+    centre = [device for device in devices if device[3]["section"].lower().startswith(
+        tuple(title.lower() for title in CENTRE))]
+    placed.update(device[0] for device in centre)
     levels = []
+    if centre:
+        names = {device[0] for device in centre}
+        external = set(PORTS) | nets_of([device for device in devices if device[0] not in names])
+        wells = [device for device in centre if device[1] == "pmos" and device[2]["b"] != "vdd"]
+        order = order_columns(form_columns([device for device in centre if device not in wells]),
+                              column_width, external)
+        levels += [(slot, None) for slot in logic_slots(order, wells)]
+    centre_levels = len(levels)
+
     for titles in MIRRORED:
         levels += arrange(gather(titles))
     levels += source
 
     rest = [device for device in devices if device[0] not in placed]
     levels += [(None, slot) for slot in slots(rest, True)]
-    return levels
+    return levels, centre_levels
 
 
 # -----------------------------------------------------------------------------
@@ -978,7 +996,7 @@ def build(path, sources=CELLS):
     halves = {side: library.new_cell(f"core_{side}") for side in ("up", "dn")}
 
     # levels outward from the axis; the DN half is drawn upward and reflected
-    levels = build_levels(devices, cells, pins)
+    levels, centre_levels = build_levels(devices, cells, pins)
     spined = spined_nets(levels, pins)
     sections = {path: params["section"] for path, _, _, params in devices}
     tracks, ties, groups = [], [], []
@@ -990,6 +1008,8 @@ def build(path, sources=CELLS):
                 named = [sections[entry[0]] for row in slot[1] for entry in row if entry[0] in sections]
                 groups.append((side, start[side], following[side], Counter(named).most_common(1)[0][0]))
         start = following
+        if index < centre_levels:
+            start = dict.fromkeys(start, max(start.values()))
     top.add(gdstk.Reference(halves["up"]))
     top.add(gdstk.Reference(halves["dn"], x_reflection=True))
 

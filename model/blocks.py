@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.charge import cycle_charge
-from measure.record import RecordError, numbers, read_wrdata, rising_edges
+from measure.record import RecordError, numbers, read_named, read_wrdata, rising_edges
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = 5
@@ -68,7 +68,7 @@ def static_pump(steering):
         "Xiref    iref   vdd  reference",
         "Xbias    iref ibp vcn vcp iogate iload vdd vddio 0  bias",
         "Xbuf     out dum dum iogate iload vdd vddio 0         buf",
-        "Xpump    up dn out dum ibp vcn vcp trim0 trim1 vdd 0  cp",
+        "Xpump    up dn up dn out dum ibp vcn vcp trim0 trim1 vdd 0  cp",
         *steering,
         "Vtrim0   trim0  0  {vdd}",
         "Vtrim1   trim1  0  0",
@@ -83,7 +83,8 @@ def clocked_circuit(stimulus):
         "Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp",
         "* the model is held to 3 % of full scale, so the default charge tolerance serves",
         ".option chgtol=1e-14",
-        ".ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0",
+        ".ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0 v(xdut.xcore.up_drive) = 0 v(xdut.xcore.dn_drive) = 0",
+        "+    v(xdut.xcore.up_overlap) = 0 v(xdut.xcore.dn_overlap) = 0",
     ]
 
 
@@ -142,7 +143,7 @@ def sources(folder, vdd):
 
 
 # -----------------------------------------------------------------------------
-# Pulse: reset width and the charge at zero phase
+# Pulse: overlap window and the charge at zero phase
 # -----------------------------------------------------------------------------
 
 def pulse_stop():
@@ -150,47 +151,59 @@ def pulse_stop():
 
 
 def pulse_deck(env):
-    lines = preamble("model block: reset width and charge at zero phase", env, ["cells/drumcp.spice"])
+    lines = preamble("model block: overlap window and charge at zero phase", env, ["cells/drumcp.spice"])
     lines += clocked_circuit([
         f"Vref_source  ref_source 0  PULSE(0 {{vdd}} {FIRST_EDGE - 25e-12:.6g} 50p 50p 4.95n {PERIOD:.6g})",
         f"Vdiv_source  div_source 0  PULSE(0 {{vdd}} {FIRST_EDGE - 25e-12:.6g} 50p 50p 4.95n {PERIOD:.6g})",
     ])
+    # The stretch is xcp.stretch on the pump's schematic and xcp_stretch in
+    # the extracted core; only the name that exists is kept.
     lines += [
         ".control",
-        "save v(ref) v(xdut.xcore.up) v(xdut.xcore.dn) i(vhold)",
+        "save v(ref) v(xdut.xcore.up) v(xdut.xcore.dn) v(xdut.xcore.xcp.stretch) v(xdut.xcore.xcp_stretch) i(vhold)",
         f"tran 20p {pulse_stop():.6g}",
-        "wrdata pulse.dat v(ref) v(xdut.xcore.up) v(xdut.xcore.dn) i(vhold)",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "wrdata pulse.dat all",
         "rusage time",
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def widths(time, signal, threshold):
-    """Widths of the high pulses that start and end inside the record."""
-    high = signal > threshold
-    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
-    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
-    result = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            result.append(time[later[0]] - time[rise])
-    return np.array(result)
+def column(record, *endings):
+    """The one column whose name ends with one of the endings."""
+    names = [name for name in record if name.endswith(endings)]
+    if len(names) != 1:
+        raise RecordError(f"{len(names)} columns named like {endings[0]}, expected one")
+    return record[names[0]]
 
 
 def pulse(folder, vdd):
-    """Reset width (mean of the last UP and DN pulses) and charge of the last cycle."""
-    record = read_wrdata(Path(folder) / "pulse.dat", ("ref", "up", "dn", "iout"), pulse_stop(), min_points=100)
+    """Overlap window and the charge of the last cycle at zero phase.
+
+    The window runs from the rise of the PFD outputs to the fall of the
+    pump's stretch, the time for which both sources are steered to the
+    output, averaged over the last two cycles.
+    """
+    record = read_named(Path(folder) / "pulse.dat", pulse_stop(), min_points=100)
     time = record["time"]
+    record["iout"] = column(record, "vhold#branch", "i(vhold)")
     ref_edges = rising_edges(time, record["ref"])
     if len(ref_edges) != PULSE_CYCLES:
         raise RecordError(f"{folder}: {len(ref_edges)} reference edges, expected {PULSE_CYCLES}")
-    up = widths(time, record["up"], vdd / 2)
-    dn = widths(time, record["dn"], vdd / 2)
-    if len(up) < 3 or len(dn) < 3:
-        raise RecordError(f"{folder}: {len(up)} UP and {len(dn)} DN pulses, expected a pulse each cycle")
-    t_rst = float(np.mean(np.concatenate((up[-2:], dn[-2:]))))
+    up = rising_edges(time, column(record, ".up"), vdd / 2)
+    dn = rising_edges(time, column(record, ".dn"), vdd / 2)
+    stretch = column(record, "xcp.stretch", "xcp_stretch")
+    ends = rising_edges(time, -stretch, -vdd / 2)
+    if len(up) < PULSE_CYCLES - 1 or len(dn) < PULSE_CYCLES - 1 or len(ends) < PULSE_CYCLES - 1:
+        raise RecordError(f"{folder}: {len(up)} UP, {len(dn)} DN and {len(ends)} stretch pulses, "
+                          f"expected one each cycle")
+    starts = 0.5 * (up[-2:] + dn[-2:])
+    following = [ends[ends > start] for start in starts]
+    if any(len(after) == 0 for after in following):
+        raise RecordError(f"{folder}: the stretch does not end after the last pulses")
+    t_rst = float(np.mean([after[0] - start for after, start in zip(following, starts)]))
     edge = ref_edges[-2]
     q_zero = cycle_charge(record, "iout", edge, edge, PERIOD, t_rst)
     return t_rst, q_zero

@@ -344,11 +344,12 @@ def write(run, out, commit, sweeps=None):
              "   Q(phi) = Iup (max(phi, 0) + t_rst) - Idn (max(-phi, 0) + t_rst) + Qinj + Cp dVdum(phi)",
              "",
              "with the UP and DN currents taken along the output window from a static run of",
-             "the pump, the reset width t_rst and the charge at zero phase from a short run",
+             "the pump, the overlap window t_rst (the PFD's reset stretched in the pump, for",
+             "which both sources drive the output) and the charge at zero phase from a short run",
              "of the whole circuit, the capacitance that holds dum from an AC run of the",
              "buffer, and the coupling Cp from dum to the output from the core's netlist.",
              "dVdum is the droop of dum while the longer pulse's source is on the output.",
-             "Qinj is the charge at zero phase less the reset term. Each run is made by the",
+             "Qinj is the charge at zero phase less the overlap term. Each run is made by the",
              "model bench at the corner that it describes. The parameters follow."]
     parameter_rows = []
     for corner, record in records.items():

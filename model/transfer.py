@@ -12,7 +12,7 @@ class Parameters:
     window_v: tuple      # output levels of the current tables (V)
     iup_a: tuple         # UP current at each level (A)
     idn_a: tuple         # DN current at each level (A)
-    t_rst_s: float       # reset pulse width (s)
+    t_rst_s: float       # overlap window, the reset stretched in the pump (s)
     q_zero_c: float      # net charge a cycle at zero phase, from the pulse run (C)
     vout_v: float        # output level of that run (V)
     c_p_f: float         # capacitance between the steering nodes and dum (F)
@@ -56,7 +56,7 @@ def droop(parameters, phase, vout):
 
 
 def injection(parameters):
-    """Charge of switching: the zero-phase charge less the reset-overlap term."""
+    """Charge of switching: the zero-phase charge less the overlap term."""
     iup, idn = currents(parameters, parameters.vout_v)
     return parameters.q_zero_c - (iup - idn) * parameters.t_rst_s
 

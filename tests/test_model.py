@@ -137,10 +137,45 @@ def test_missing_droop_log_fails(tmp_path):
         blocks.droop(tmp_path)
 
 
-def test_pulse_widths_of_known_pulses():
-    time = np.linspace(0, 10e-9, 10001)
-    signal = ((time > 1e-9) & (time < 1.6e-9)) | ((time > 5e-9) & (time < 5.5e-9))
-    assert blocks.widths(time, signal * 1.2, 0.6) == pytest.approx([0.6e-9, 0.5e-9], abs=2e-12)
+def write_pulse(folder, stretch_names=("xdut.xcore.xcp_stretch",), window=0.7e-9, charge=1e-15):
+    """A zero-phase record: PFD pulses 0.15 ns wide, the stretch ending window after their rise."""
+    time = np.arange(0, blocks.pulse_stop() + 1e-12, 5e-12)
+    phase = (time - blocks.FIRST_EDGE) % blocks.PERIOD
+    started = (time >= blocks.FIRST_EDGE) & (time < blocks.pulse_stop() - 1e-12)
+    ref = 1.2 * (started & (phase < 5e-9))
+    pulse = 1.2 * (started & (phase > 0.1e-9) & (phase < 0.25e-9))
+    stretch = 1.2 * (started & (phase > 0.2e-9) & (phase < 0.1e-9 + window))
+    current = (charge / 1e-9) * (started & (phase > 0.3e-9) & (phase < 1.3e-9))
+    columns = {"time": time, "ref": ref, "xdut.xcore.up": pulse, "xdut.xcore.dn": pulse}
+    columns.update({name: stretch for name in stretch_names})
+    columns["vhold#branch"] = current
+    lines = [" ".join(columns)]
+    lines += [" ".join(f"{value:.6e}" for value in row) for row in zip(*columns.values())]
+    (folder / "pulse.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_pulse_window_and_charge_of_a_known_record(tmp_path):
+    write_pulse(tmp_path)
+    window, q_zero = blocks.pulse(tmp_path, 1.2)
+    assert window == pytest.approx(0.7e-9, abs=10e-12)
+    assert q_zero == pytest.approx(1e-15, rel=0.02)
+
+
+def test_pulse_window_follows_the_stretch(tmp_path):
+    write_pulse(tmp_path, window=0.35e-9)
+    assert blocks.pulse(tmp_path, 1.2)[0] == pytest.approx(0.35e-9, abs=10e-12)
+
+
+def test_pulse_without_stretch_fails(tmp_path):
+    write_pulse(tmp_path, stretch_names=())
+    with pytest.raises(RecordError):
+        blocks.pulse(tmp_path, 1.2)
+
+
+def test_pulse_with_two_stretch_columns_fails(tmp_path):
+    write_pulse(tmp_path, stretch_names=("xdut.xcore.xcp.stretch", "xdut.xcore.xcp_stretch"))
+    with pytest.raises(RecordError):
+        blocks.pulse(tmp_path, 1.2)
 
 
 def test_coupling_counts_only_dum_to_out_in_core(tmp_path):
