@@ -105,17 +105,17 @@ XMupd  dum gate_up_dum up_drain vdd sg13_lv_pmos w=55u l=0.25u ng=5     $ gm/ID 
 * Overlap stretch
 * ============================================================================
 
-* The overlap of up and dn is held for about 1 ns after it ends (tt) and
+* The overlap of up and dn is held for about 0.6 ns after it ends (tt) and
 * ORed into both steering chains, so both out windows end on one edge and
-* differ by exactly the phase. One cell serves both sides because two cells would
-* put their random delay difference into the charge at zero phase.
+* differ by exactly the phase. One cell serves both sides because two cells
+* would put their random delay difference into the charge at zero phase.
 *
 * The overlap discharges ramp at once, and stretch rises three stages later,
 * before the copies of up and dn held over the reset fall. After the
 * overlap, ramp charges through an rppd until the trip PMOS turns off near
 * vdd less its threshold, which comes earlier at slow and low supply and
-* offsets part of the slower gates behind it. The trip is restored by one inverter,
-* so stretch falls on a sharp edge that both chains share.
+* offsets part of the slower gates behind it. Two inverters restore the
+* trip, so stretch falls on one edge that both chains share.
 XMsp1  ramp_feed up_overlap vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ either input low starts the ramp
 XMsp2  ramp_feed dn_overlap vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 XRs    ramp_feed ramp    vss           rppd w=0.5u l=40u b=0               $ 22 kohm, sets the stretch
@@ -126,20 +126,14 @@ XMsn2  ramp_x    dn_overlap vss       vss sg13_lv_nmos w=3u   l=0.13u ng=1
 * trip, restored
 XMst   tripped_b ramp    vdd       vdd sg13_lv_pmos w=4u   l=0.13u ng=1   $ trip
 XMsw   tripped_b ramp_feed vss     vss sg13_lv_nmos w=0.3u l=0.3u ng=1    $ weak, on from the end of the overlap, wins once the trip is nearly off
-XMsip  tripped   tripped_b vdd     vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-XMsin  tripped   tripped_b vss     vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsip  tripped   tripped_b vdd     vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XMsin  tripped   tripped_b vss     vss sg13_lv_nmos w=1u   l=0.13u ng=1
 
-* stretch, nand(ramp, tripped) and two inverters
-* The inverters keep the rise of stretch two stages clear of the lagging
+* stretch
+* The two inverters also keep the rise of stretch clear of the lagging
 * side's d1, whose PMOS stack it would otherwise cut while d1 still falls.
-XMsop  held      ramp    vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1   $ rises as ramp falls
-XMsoq  held      tripped vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-XMson  held      tripped held_x    vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ late input on top
-XMsom  held_x    ramp    vss       vss sg13_lv_nmos w=2u   l=0.13u ng=1
-XMsbp  held_b    held    vdd       vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-XMsbn  held_b    held    vss       vss sg13_lv_nmos w=1u   l=0.13u ng=1
-XMscp  stretch   held_b  vdd       vdd sg13_lv_pmos w=6u   l=0.13u ng=2   $ both chains' NOR and the wire across the axis, about 30 fF
-XMscn  stretch   held_b  vss       vss sg13_lv_nmos w=3u   l=0.13u ng=1
+XMscp  stretch   tripped vdd       vdd sg13_lv_pmos w=6u   l=0.13u ng=2   $ both chains' NOR and the wire across the axis, about 30 fF
+XMscn  stretch   tripped vss       vss sg13_lv_nmos w=3u   l=0.13u ng=1
 
 * ============================================================================
 * Steering logic
