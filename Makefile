@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSING_CORNERS := slow_cold_high slow_hot_low fast_hot_low fast_cold_high \
                     typical_wcs typical_bcs slow_bcs fast_wcs
-CROSSING_BENCHES := buffer regulator startup drive wide inl
+CROSSING_BENCHES := buffer regulator startup drive wide inl blind
 
 all: sizing stimulus
 

@@ -118,7 +118,7 @@ XMupd  dum gate_up_dum up_drain vdd sg13_lv_pmos w=55u l=0.25u ng=5     $ gm/ID 
 * trip, so stretch falls on one edge that both chains share.
 XMsp1  ramp_feed up_overlap vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ either input low starts the ramp
 XMsp2  ramp_feed dn_overlap vdd       vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-XRs    ramp_feed ramp    vss           rppd w=0.5u l=40u b=0               $ 22 kohm, sets the stretch
+XRs    ramp_feed ramp    vss           rppd w=0.5u l=49u b=0               $ 27 kohm, sets the stretch
 XCs    ramp      vss                   cap_cmim w=2u l=2u                  $ 6 fF, 12 fF with the gates and wire
 XMsn1  ramp      up_overlap ramp_x    vss sg13_lv_nmos w=3u   l=0.13u ng=1   $ discharges ramp within 30 ps
 XMsn2  ramp_x    dn_overlap vss       vss sg13_lv_nmos w=3u   l=0.13u ng=1
