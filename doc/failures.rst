@@ -966,8 +966,8 @@ after ramp as before. With the same 22 kohm the window at zero phase fell
 from 1.04 to 0.75 ns at fast and to 1.08 ns at slow_hot_low, the stretch
 cell from 20.1 to 14.9 uW (schematic) and the power at tt from 520.5 to
 509.7 uW (power bench, extracted). The inl bench at fast still read
-54.67 uA as its largest step, so the step next to zero follows the start
-of both windows more than their length, and the wide bench read 38.1 fC as
+54.67 uA as its largest step, close to the 54.71 uA of the longer
+windows of section 7.9, and the wide bench read 38.1 fC as
 its smallest step at slow and 31.5 fC at slow_hot_low with no sign error.
 
 7.11 Shorter stretch and faster reset
@@ -982,6 +982,19 @@ fought the trip PMOS at the start of the overlap, and the window at
 slow_hot_low grew to 1.18 ns. A wider reset PMOS in each flip-flop's second
 stage (2.5 um in place of 1.5 um) shortened the overlap at slow_hot_low
 from 0.30 to 0.26 ns and the window to 1.01 ns, but the short deck read
-56.2 uA next to zero at fast. The window at slow_hot_low therefore stays
-at about 1.08 ns, above the 1 ns that drumcp architecture, section 8.1, asks for,
-while the blind zone there is 0.62 ns and the wide sweep keeps its order.
+56.2 uA next to zero at fast. The steps next to zero at slow need a
+longer window still (section 7.12), so the window at slow_hot_low stays
+above the 1 ns that drumcp architecture, section 8.1, asks for, while the
+blind zone there is 0.62 ns and the wide sweep keeps its order.
+
+7.12 Steps next to zero at slow with the shorter window
+-------------------------------------------------------
+
+With 22 kohm and the restoring path of section 7.10 the inl bench at slow
+read 44.83 uA as its smallest step, just below zero phase, against at
+least 45. With 27 and 33 kohm it read 46.00 and 45.98 uA there, and 54.72
+and 54.73 uA as the largest step at fast (inl bench, ``signoff sim`` on
+snapshots, extracted core). The design keeps 27 kohm. The longer window
+costs the wide sweep part of its margin: its smallest step at slow fell
+from 38.1 to 16.0 fC, and at slow_hot_low from 31.5 to 11.7 fC, with no
+sign error, and the window at zero phase at slow_hot_low is 1.28 ns.
