@@ -69,8 +69,9 @@ def _wide(name, period, warmup, points, slew):
 # wide: 19 points 1 ns apart over +-9 ns, each entered from zero phase
 WIDE = _wide("wide", 10e-9, 15, [round((-9 + j) * 1e-9, 15) for j in range(19)], 2e-9)
 
-# drive: UP and DN charge at 200 MHz once vcn and vcp carry the driver load
-DRIVE = _build("drive", 5e-9, 60, [0.0, 1e-9, -1e-9], 5)
+# drive: UP and DN charge at 200 MHz. The bench holds vcn and vcp under the
+# drivers' mean load for the 15 cycles at zero phase.
+DRIVE = _build("drive", 5e-9, 15, [0.0, 1e-9, -1e-9], 5)
 
 # model: the transistors at the model's 11 points over +-2 ns, 400 ps apart
 MODEL_POINTS = [round((-5 + j) * 400e-12, 15) for j in range(11)]
