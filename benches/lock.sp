@@ -2,11 +2,12 @@
 * =============================================================================
 * lock.sp    closed loop with a bench VCO at the divided frequency
 * =============================================================================
-* 60 reference cycles of 10 ns after a 5 ns start, stop at 605 ns. The VCO
+* 45 reference cycles of 10 ns after a 5 ns start, stop at 455 ns. The VCO
 * starts 0.2 % slow with vctrl 48 mV above vdd/2 and must pull in by itself.
-* The phase settles with a time constant of about 13 cycles, within 2 ps of
-* its end value by cycle 40, so the post reads lock.dat and takes the phase
-* error over the last 20 cycles.
+* The phase settles with a time constant of about 13 cycles. Its largest
+* error over cycles 25 to 45 is within 2 ps of that over cycles 40 to 60 at
+* tt, slow and fast, so the post reads lock.dat and takes the phase error
+* over the last 20 of 45 cycles.
 
 .include cells/drumcp.spice
 .include benches/frame.spice
@@ -36,7 +37,7 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
 .control
 save v(ref) v(div) v(vctrl)
-tran 50p 605n
+tran 50p 455n
 wrdata lock.dat v(ref) v(div) v(vctrl)
 let points = length(time)
 echo "tran_points = $&points"

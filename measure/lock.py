@@ -12,7 +12,7 @@ from measure.record import (RecordError, read_wrdata, require_edges, require_res
 
 PERIOD = 10e-9
 FIRST_EDGE = 5e-9
-CYCLES = 60
+CYCLES = 45
 LAST = 20
 EDGE_TOLERANCE = 10e-12
 

@@ -398,8 +398,9 @@ def test_lock_component_needs_whole_cycles():
 
 def test_lock_ripple_fails_on_a_thinned_record():
     record = lock_record(LOCKED)
+    start = lock.stop_time() - 5 * lock.PERIOD
     with pytest.raises(RecordError):
-        lock.figures(synth.thin(record, 500e-9, 501e-9))
+        lock.figures(synth.thin(record, start, start + 1e-9))
 
 
 def test_lock_main_prints_figures(tmp_path, monkeypatch, capsys):
