@@ -2,8 +2,8 @@
 * =============================================================================
 * inl.sp    phase-to-charge transfer over +-2 ns
 * =============================================================================
-* 97 reference cycles of 10 ns (15 warm-up cycles at -2 ns, then 41 points of
-* two cycles), stop at 975 ns. The post reads inl.dat and measures the second
+* 87 reference cycles of 10 ns (5 warm-up cycles at -2 ns, then 41 points of
+* two cycles), stop at 875 ns. The post reads inl.dat and measures the second
 * cycle of each point.
 
 .include cells/drumcp.spice
@@ -29,7 +29,7 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
 .control
 save v(ref) v(div) i(vhold)
-tran 50p 975n
+tran 50p 875n
 wrdata inl.dat v(ref) v(div) i(vhold)
 let points = length(time)
 echo "tran_points = $&points"

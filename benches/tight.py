@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure.sequence import INL
+
 BUILD = Path("build/tight")
 CONFIG = """include = "signoff/drumcp.limits.toml"
 
@@ -28,9 +30,11 @@ name = "inl"
 deck = "{deck}"
 post = "python3 -m measure.inl"
 """
+STOP = f"{INL.stop * 1e9:g}n"
+CI_TRAN = f"tran 50p {STOP}"
 RUNS = {
-    "ci":    ("reltol=1e-4 method=gear", "tran 50p 975n"),
-    "tight": ("reltol=1e-5 method=gear maxord=2", "tran 1p 975n 0 1p"),
+    "ci":    ("reltol=1e-4 method=gear", CI_TRAN),
+    "tight": ("reltol=1e-5 method=gear maxord=2", f"tran 1p {STOP} 0 1p"),
 }
 FIGURES = ("inl_pct", "step_min_ua", "step_max_ua", "step_below_zero_ua",
            "step_above_zero_ua", "tran_points")
@@ -40,9 +44,9 @@ def run(name, options, tran):
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = Path("benches/inl.sp").read_text()
-    if "tran 50p 975n\n" not in deck:
-        raise SystemExit("benches/inl.sp: tran line not found")
-    (folder / "inl.sp").write_text(deck.replace("tran 50p 975n\n", tran + "\n"))
+    if CI_TRAN + "\n" not in deck:
+        raise SystemExit(f"benches/inl.sp: {CI_TRAN} not found")
+    (folder / "inl.sp").write_text(deck.replace(CI_TRAN + "\n", tran + "\n"))
     config = folder / f"tight_{name}.toml"
     config.write_text(CONFIG.format(options=options, deck=folder / "inl.sp"))
     result = subprocess.run(["signoff", "sim", str(config), "inl", "--corner", "tt"],

@@ -39,10 +39,11 @@ def _build(name, period, warmup, points, repeats, warmup_phase=0.0):
 # -----------------------------------------------------------------------------
 
 # inl: 41 points 100 ps apart over +-2 ns, two cycles each, second measured.
-# The warm-up runs at the first point's phase, so the sweep starts with the
-# cascode lines and the buffer settled under that point's load.
+# The warm-up runs at the first point's phase. The first steps still carry
+# the lines' recovery from the start and move by up to 0.5 uA between 5 and
+# 15 warm-up cycles, while the steps next to zero move by less than 0.1 uA.
 INL_POINTS = [round((-20 + j) * 100e-12, 15) for j in range(41)]
-INL = _build("inl", 10e-9, 15, INL_POINTS, 2, warmup_phase=INL_POINTS[0])
+INL = _build("inl", 10e-9, 5, INL_POINTS, 2, warmup_phase=INL_POINTS[0])
 
 
 def _wide(name, period, warmup, points, slew):
@@ -75,7 +76,7 @@ DRIVE = _build("drive", 5e-9, 15, [0.0, 1e-9, -1e-9], 5)
 
 # model: the transistors at the model's 11 points over +-2 ns, 400 ps apart
 MODEL_POINTS = [round((-5 + j) * 400e-12, 15) for j in range(11)]
-MODEL = _build("model", 10e-9, 10, MODEL_POINTS, 2, warmup_phase=MODEL_POINTS[0])
+MODEL = _build("model", 10e-9, 5, MODEL_POINTS, 2, warmup_phase=MODEL_POINTS[0])
 
 # blind: held 1.5 ns short of a whole period on each side, so the earlier
 # clock's next edge follows the later edge by 1.5 ns. Each side is entered
