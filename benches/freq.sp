@@ -2,8 +2,8 @@
 * =============================================================================
 * freq.sp    frequency detection at fref with div at ratio x fref
 * =============================================================================
-* 13 reference cycles after a 5 ns start (2 warm-up, then 10 measured, two
-* whole beats of a clock 20 % off), stop at 5 ns + 13 / fref. The post reads
+* 12 reference cycles after a 5 ns start (2 warm-up, then 10 measured, two
+* whole beats of a clock 20 % off), stop at 5 ns + 12 / fref. The post reads
 * freq.dat. fref and ratio come from the row.
 
 .include cells/drumcp.spice
@@ -27,7 +27,7 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 * TSPC nodes have no DC path at the operating point
 .ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0 v(xdut.xcore.up_drive) = 0 v(xdut.xcore.dn_drive) = 0
 +    v(xdut.xcore.up_overlap) = 0 v(xdut.xcore.dn_overlap) = 0
-.tran 50p {5n + 13 / fref}
+.tran 50p {5n + 12 / fref}
 
 .control
 save v(ref) v(div) i(vhold)

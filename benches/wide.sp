@@ -2,10 +2,10 @@
 * =============================================================================
 * wide.sp    sign and monotonic charge over +-9 ns
 * =============================================================================
-* 104 reference cycles of 10 ns (15 warm-up, then 19 points, each entered
-* from zero phase and left again at no more than 2 ns a cycle, held for two
-* cycles and measured in the second), stop at 1045 ns. The post reads
-* wide.dat.
+* 100 reference cycles of 10 ns (15 warm-up, then 19 points, each entered
+* from zero phase and, but for the last, left again at no more than 2 ns a
+* cycle, held for two cycles and measured in the second), stop at 1005 ns.
+* The post reads wide.dat.
 
 .include cells/drumcp.spice
 .include benches/frame.spice
@@ -31,7 +31,7 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
 .control
 save v(ref) v(div) i(vhold)
-tran 50p 1045n
+tran 50p 1005n
 wrdata wide.dat v(ref) v(div) i(vhold)
 let points = length(time)
 echo "tran_points = $&points"

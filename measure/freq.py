@@ -15,7 +15,7 @@ FIRST_EDGE = 5e-9
 
 
 def stop_time(fref):
-    return FIRST_EDGE + (WARMUP + MEASURED + 1) / fref
+    return FIRST_EDGE + (WARMUP + MEASURED) / fref
 
 
 def figures(record, fref, ratio):
@@ -25,7 +25,7 @@ def figures(record, fref, ratio):
     """
     period = 1 / fref
     time = record["time"]
-    ref_edges = require_edges(rising_edges(time, record["ref"]), WARMUP + MEASURED + 1, "ref")
+    ref_edges = require_edges(rising_edges(time, record["ref"]), WARMUP + MEASURED, "ref")
     div_edges = rising_edges(time, record["div"])
     expected = ratio * (ref_edges[-1] - FIRST_EDGE) / period
     if abs(len(div_edges) - 1 - expected) > 1.5:

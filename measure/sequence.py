@@ -64,6 +64,9 @@ def _wide(name, period, warmup, points, slew):
         if phase > 0:
             phases += [round(phase - k * slew, 15) for k in range(1, steps + 1)
                        if phase - k * slew > 0]
+
+    # the last point is not left again
+    phases = phases[:measured[-1][0] + 1]
     return Sequence(name, period, 5e-9, tuple(phases), tuple(measured))
 
 
