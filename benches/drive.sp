@@ -30,12 +30,12 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 * from the operating point on, so the regulators already carry it, and
 * holds both lines for the same 15 cycles. Hold and load are removed
 * together 1 ns before the 16th edge, in the quiet part of the cycle.
-Rforce_n  xdut.vcn  force_n  1e12
-Rforce_p  xdut.vcp  force_p  1e12
+Rforce_n  xdut.vcn  force_n  1e12              $ 1 ohm while held
+Rforce_p  xdut.vcp  force_p  1e12              $ 1 ohm while held
 Vforce_n  force_n   0        0
 Vforce_p  force_p   0        0
-Gload_n   xdut.vcn  0        load_on  0  0
-Gload_p   xdut.vcp  0        load_on  0  0
+Gload_n   xdut.vcn  0        load_on  0  0     $ mean load in A/V, set by the held run
+Gload_p   xdut.vcp  0        load_on  0  0     $ mean load in A/V, set by the held run
 Vload_on  load_on   0        1
 
 .option chgtol=1e-16

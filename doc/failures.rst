@@ -629,6 +629,34 @@ held to a fraction of a microampere. The lock bench now starts 0.2 % slow,
 runs 60 cycles and reads the last 20, as the function rows ask: 70.0 ps at
 tt against 68.6 ps from the last 10 of 80 cycles, in 176 s.
 
+The clocked benches were shortened once more after the short reset of
+commit 4079d33 made them slower. Each bench was run before and after at
+tt, slow and fast with ``signoff sim`` on the extracted core. The drive
+bench with 30 warm-up cycles in place of 60 read DN 0.157 uA higher at
+slow. The drivers' mean load on vcp takes more than ten cycles to settle
+after the clocks start (7.4 uA falling to 2.2 uA at tt with the lines
+held), and the regulators then need about 300 ns to bring the lines back.
+The bench now holds both lines under the mean load that a held run of 15
+cycles finds, so the regulators carry it from the operating point, and
+releases them 1 ns before the 16th edge. It reads UP and DN within
+0.08 uA of the 60-cycle bench at every corner in 30 cycles and a 15-cycle
+run at the default charge tolerance. The lock bench reads the last 20 of
+45 cycles, 3.30, 5.18 and 2.05 ps at tt, slow and fast against 3.41, 6.83
+and 1.59 ps from the last 20 of 60. The inl sweep and the model's
+transistor run start after five warm-up cycles in place of 15 and ten.
+The first inl steps then move by up to 0.46 uA, but the INL, the steps
+and the charge at zero phase move by less than 0.006 %FS, 0.09 uA and
+0.006 fC, the largest switching current by 0.6 uA of 235 uA, and the
+model error by less than 0.08 %FS. The wide bench no longer leaves its
+last point, and the frequency bench stops at the end of its second beat,
+which leaves both benches' figures as they were. The frequency bench over
+one beat after two warm-up cycles, computed from the records of these
+runs, read 1.4 % low at 25 MHz at tt and 1.9 % low at 100 MHz at fast,
+both with the divided clock 20 % fast, because the first beat after the
+start is not yet periodic, so it keeps two beats. The wide bench keeps its
+15 warm-up cycles, because its smallest step at slow is 0.065 fC, between
+the saturated charges at +8 and +9 ns.
+
 4.9 Power over the limit with the drawn core
 --------------------------------------------
 

@@ -163,8 +163,9 @@ modes and the drawn macro. The table below gives each bench's share.
 
 The lock, wide, freq and model decks run with the simulator's default
 charge tolerance, and the lock bench starts 0.2 % off and reads the last
-20 of 60 cycles (design failures, section 4.8). The whole CI run took
-about 22 minutes on 8 cores.
+20 of 45 cycles. The drive bench holds vcn and vcp under the drivers'
+mean load for its first 15 cycles (design failures, section 4.8). The
+whole CI run took about 22 minutes on 8 cores.
 
 ## 2 Blocks
 
