@@ -2,10 +2,14 @@
 * =============================================================================
 * buffer.sp    buffer loop gain in every steering state
 * =============================================================================
-* The loop is opened at inn by a 1 GH choke and a 1 F coupling capacitor,
-* so the operating point is the closed unity-gain loop. Each state first
+* The loop stays closed through a voltage source at inn, so the operating
+* point is the closed unity-gain loop and ngspice's transient fallback can
+* reach it. The open-loop gain with dum unloaded, as a choke and coupling
+* capacitor would give it, is solved from two ac runs, one with a voltage
+* injected at inn and one with a current injected into dum. Each state first
 * prints its steering from the pump's cascode gates and the trim pin, 1 when
-* the requested source is steered as intended. Every state starts with no
+* the requested source is steered as intended, and the offset of dum from
+* vctrl. Every state starts with no
 * plot left, and one whose steering, operating point or crossing fails
 * prints none for its own figures and the worst case, because a failed meas
 * would otherwise leave another state's value in their place.
@@ -17,7 +21,12 @@ Vvdd     vdd    0  {vdd}
 Vvddio   vddio  0  {vddio}
 
 * reference current from a PMOS source on vdd
+* The reference diode hangs on an ideal current source, and from an all-zero
+* start the first iteration drives its gate so far below ground that the
+* transistor model returns no number. The nodeset starts it near its slow
+* level instead.
 Xiref    iref   vdd  reference
+.nodeset v(xiref.ref_gate)=0.4
 
 * steering and trim, held through resistors
 Vup      up_source  0  {sel_up*vdd}
@@ -30,10 +39,9 @@ Vtrim1   trim1  0  {sel_trim1*vdd}
 * output at the window end
 Vhold    vctrl  0  {0.4 + window*(vdd - 0.8)}
 
-* loop break
-Lbreak   dum    inn  1G
-Cbreak   inn    drive  1
-Vdrive   drive  0  dc 0 ac 1
+* loop injection
+Vinject  inn    dum  dc 0 ac 1
+Iinject  0      dum  dc 0 ac 0
 
 * pump alone, so its steering state can be held
 .include cells/cp.spice
@@ -43,7 +51,7 @@ Xbias    iref ibp vcn vcp iogate iload vdd vddio 0        bias
 Xbuf     vctrl inn dum iogate iload vdd vddio 0           buf
 
 .control
-save v(dum) v(inn) v(trim1) v(vdd) v(xpump.gate_up_out) v(xpump.gate_up_dum) v(xpump.gate_dn_out) v(xpump.gate_dn_dum)
+save v(dum) v(inn) i(vinject) v(vctrl) v(trim1) v(vdd) v(xpump.gate_up_out) v(xpump.gate_up_dum) v(xpump.gate_dn_out) v(xpump.gate_dn_dum)
 
 * steering states
 set names    = ( idle_t01 up_t01 dn_t01 idle_t11 up_t11 dn_t11 )
@@ -71,16 +79,33 @@ foreach name $names
   let trim_high = v(trim1) gt v(vdd)/2
   let trim_low = v(trim1) lt v(vdd)/2
   let state = ($up_on[$k] ? up_out : up_dum) * ($dn_on[$k] ? dn_out : dn_dum) * ($trim_on[$k] ? trim_high : trim_low)
+  let dum_mv = 1000*(v(dum) - v(vctrl))
   echo "state_$name = $&state"
+  echo "dum_{$name}_mv = $&dum_mv"
   set steered = 0
   if state
     set steered = 1
   end
 
-  * loop gain
+  * voltage injection
+  alter @vinject[acmag] = 1
+  alter @iinject[acmag] = 0
   ac dec 40 1k 1g
-  let loop_db = db(-v(dum)/v(inn))
-  let loop_deg = 180/pi*cph(-v(dum)/v(inn))
+  set voltage_plot = $curplot
+
+  * current injection
+  alter @vinject[acmag] = 0
+  alter @iinject[acmag] = 1
+  ac dec 40 1k 1g
+
+  * loop gain with dum unloaded
+  let in_v = {$voltage_plot}.v(inn)
+  let out_v = {$voltage_plot}.v(dum)
+  let load_v = -{$voltage_plot}.i(vinject)
+  let load_i = -i(vinject)
+  let loop = -(v(dum)*load_v + (1 - load_i)*out_v)/(v(inn)*load_v + (1 - load_i)*in_v)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
   meas ac ugf when loop_db=0
   meas ac phase find loop_deg at=ugf
   let pm = 180 + phase
