@@ -9,10 +9,10 @@
 * injected at inn and one with a current injected into dum. Each state first
 * prints its steering from the pump's cascode gates and the trim pin, 1 when
 * the requested source is steered as intended, and the offset of dum from
-* vctrl. Every state starts with no
-* plot left, and one whose steering, operating point or crossing fails
-* prints none for its own figures and the worst case, because a failed meas
-* would otherwise leave another state's value in their place.
+* vctrl. Every state starts with no plot left, and one whose steering,
+* operating point or crossing fails prints none for its own figures and the
+* worst case, because a failed meas would otherwise leave another state's
+* value in their place.
 
 .param sel_up=0 sel_dn=0 sel_trim1=0
 
@@ -23,8 +23,8 @@ Vvddio   vddio  0  {vddio}
 * reference current from a PMOS source on vdd
 * The reference diode hangs on an ideal current source, and from an all-zero
 * start the first iteration drives its gate so far below ground that the
-* transistor model returns no number. The nodeset starts it near its slow
-* level instead.
+* transistor model returns no number. The nodeset starts it near its level
+* at slow instead.
 Xiref    iref   vdd  reference
 .nodeset v(xiref.ref_gate)=0.4
 
@@ -99,6 +99,8 @@ foreach name $names
   ac dec 40 1k 1g
 
   * loop gain with dum unloaded
+  * dum is linear in the inn voltage and in the current drawn from dum, so
+  * the two runs give both terms and the gain with no current drawn.
   let in_v = {$voltage_plot}.v(inn)
   let out_v = {$voltage_plot}.v(dum)
   let load_v = -{$voltage_plot}.i(vinject)

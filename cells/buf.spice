@@ -39,7 +39,7 @@ XMcdiode  copy     copy     vdd      vdd      sg13_lv_pmos w=0.96u  l=0.25u  ng=
 XMcmirror iload    copy     vdd      vdd      sg13_lv_pmos w=0.96u  l=0.25u  ng=1      $ 1:1 into iload
 
 * push mirror on the rest of iload
-XMpdiode  iload    iload    vdd      vdd      sg13_lv_pmos w=0.96u  l=0.25u  ng=1      $ gm/ID 16 at 1.4 uA, iload pole near 150 MHz
+XMpdiode  iload    iload    vdd      vdd      sg13_lv_pmos w=0.96u  l=0.25u  ng=1      $ gm/ID 16 at 1.4 uA, iload pole above 100 MHz
 XMpush    out      iload    vdd      vdd      sg13_lv_pmos w=19.2u  l=0.25u  ng=20     $ 1:20, up to 100 uA, L 0.25 for 22 fF of gate
 
 * Miller compensation

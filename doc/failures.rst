@@ -1026,3 +1026,91 @@ snapshots, extracted core). The design keeps 27 kohm. The longer window
 costs the wide sweep part of its margin: its smallest step at slow fell
 from 38.1 to 16.0 fC, and at slow_hot_low from 31.5 to 11.7 fC, with no
 sign error, and the window at zero phase at slow_hot_low is 1.28 ns.
+
+8 Buffer output stage
+=====================
+
+The figures of this section are from schematic runs of bias and buf with
+the pump on its schematic, unless the drawn core is named. Where no project
+bench is named, they come from decks built outside the project on the
+buffer bench's run decks, with the buffer in question put in.
+
+8.1 Power over the limit with the short reset
+---------------------------------------------
+
+With the short reset and overlap stretch in the circuit, the power bench
+read 520.47 uW at tt against 500 (``signoff sim signoff/drumcp.toml power
+--corner tt`` on commit 4079d33, drawn core extracted). The buffer took 97.5
+uW from vdd (block power bench, schematic, same commit), because its class-A
+second stage ran 80 uA in every state so that it could source up to 62.5 uA
+in the static steering states and still keep 17.5 uA in its drive device.
+The second stage is now class AB. A 1:8 copy of the pull current is taken
+out of the 5 uA iload line, and the push device mirrors what is left 1:20,
+so both output devices carry 28.5 uA at idle. With 62.5 uA sourced the pull
+device keeps 9 to 11 uA, and with 62.5 uA sunk the push device is off. The
+buffer now takes 44.4 uW from vdd and 8.2 uW from vddio (``signoff sim
+sweeps/drumcp.toml power_split --corner tt --schematic``), the power bench
+reads 467.42 uW (drawn core extracted), and the buffer's margin is at least
+72.1 deg at every corner and crossing.
+
+8.2 Miller loop through a slow push mirror
+------------------------------------------
+
+The first class-AB stage used the load diode's 0.5 um length for the copy
+and push mirrors, with a 38.4 um push device, and kept the 9.5 kohm zero
+resistor. Its buffer margin was at least 78.0 deg, but the Miller loop,
+which now also closes through the push mirror, had 43 deg of margin at idle
+at tt, crossing at 30 MHz. That is the return ratio at the Miller
+capacitor's stage1 side with the main loop open, which reads 72 to 95 deg
+for the class-A stage. At idle the push mirror's diode carries 1.4 uA into
+110 fF of push gate, a pole near 30 MHz, and the zero resistor put the pole
+of the Miller branch itself at 28 MHz. The copy and push mirrors now have
+0.25 um channels (22 fF of push gate) and the zero resistor is 3.2 kohm. The
+Miller loop then has 58 to 61 deg at idle at tt and 55.1 deg at least
+(fast_cold_high, window 0). Two idle states, at fast and fast_wcs in
+window 0, found no operating point in these decks, and their twins at the
+other trim read 59.2 deg. The buffer's margin falls to 72.1 deg at least.
+
+8.3 Buffer bench without an operating point
+-------------------------------------------
+
+With the short reset in the pump, the buffer bench found no operating point
+in some steering states and printed none for them. With the first class-AB
+stage these were idle at fast, window 0, and DN on at trim 11 at
+typical_wcs in both windows and at fast_wcs in window 0 (``signoff sim`` of
+the buffer bench at those corners). The class-A stage lost DN on at trim 11
+at typical_wcs in both windows. Dynamic gmin stepping stopped at a fold
+near a gmin of 7.1e-6 S (typical_wcs), true gmin and source stepping
+failed, and the transient fallback cannot settle a loop closed through 1 GH
+and 1 F, so it ended with dum near vdd. The fold moved with any change of
+the netlist. A plain resistor in place of the stretch rppd, a 0 V source in
+the dum line or a tie on the rppd's thermal node each let one such state
+converge and left others failing, and KLU in place of Sparse lost at least
+one state in 20 of the 22 runs of the corners and crossings.
+
+The bench now keeps the loop closed through a 0 V source at inn, so the
+transient fallback can reach the operating point. It solves the open-loop
+gain with dum unloaded, which the choke and capacitor gave, from one ac run
+with a voltage injected at inn and one with a current injected into dum.
+On the class-A stage it reads the same margins as before at every state
+where the former bench converged, 60.74 to 65.67 deg at tt, 61.46 to
+66.40 deg at slow and 59.07 to 63.77 deg at fast. The idle state at
+slow_bcs, window 1, then failed in the transient fallback as well, because
+the first iteration from zero drove the reference diode's gate so far
+below ground that the transistor model returned no number. A nodeset of
+0.4 V on that gate starts it inside the supply. With both changes every
+state of every corner and crossing has its margin, for the class-A stage
+and the class-AB stage alike. The nodeset alone, with the choke and
+capacitor kept, still left three runs without a margin.
+
+The fold comes from the keepers of the pump's steering chains, each a weak
+NMOS on d1 gated by d2, which latch d1 against its NOR. With both keepers
+taken out, gmin stepping completed in every failing state tried (the
+buffer bench at fast and typical_wcs and the startup bench's operating
+point at fast_cold_high). With the class-AB stage the startup bench finds
+no operating point at full supply at fast_cold_high, where its transient
+fallback also stops at the reference diode's gate, so that crossing has
+no figure (``signoff sim crossings/drumcp.toml startup --corner
+fast_cold_high``). The class-A stage finds one there, and with the
+class-AB stage both ramps settle with dum within 0.22 mV of vctrl. This
+crossing is on the pending list.

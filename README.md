@@ -173,11 +173,11 @@ The blocks are listed below with their files and ports, in order.
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| pfd | cells/pfd.spice | ref div up dn vdd vss | Two TSPC flip-flops with D tied high, each reset inside its first stage by a three-device stack; only rising edges are delayed, by an rppd and cap_cmim ramp into an NMOS threshold trip |
-| cp | cells/cp.spice | up dn out dum ibp vcn vcp trim0 trim1 vdd vss | Trim mirror, matched NMOS and PMOS sources, switched cascodes to out and dum, make-before-break drivers |
+| pfd | cells/pfd.spice | ref div up dn up_drive dn_drive up_overlap dn_overlap vdd vss | Two TSPC flip-flops with D tied high, each reset inside its first stage by a two-device stack with no delay, and inverters of their own on the second stages for the pump's steering and overlap inputs |
+| cp | cells/cp.spice | up dn up_overlap dn_overlap out dum ibp vcn vcp trim0 trim1 vdd vss | Trim mirror, matched NMOS and PMOS sources, switched cascodes to out and dum, make-before-break drivers, and one overlap stretch (rppd ramp into a PMOS trip) ORed into both steering chains |
 | core | cells/core.spice | ref div out dum ibp vcn vcp trim0 trim1 vdd vss | pfd and cp, the drawn part (layout/core.py) |
 | bias | cells/bias.spice | iref ibp vcn vcp iogate iload vdd vddio vss | Reference diode and cascoded unit sinks, vcn and vcp lines each held by an hv error amplifier driving one output device, the buffer's tail gate line and load current |
-| buf | cells/buf.spice | inp inn out iogate iload vdd vddio vss | Two-stage Miller buffer at unity gain, 2.5 uA hv input stage on vddio, 80 uA output stage on vdd, 3 pF on out |
+| buf | cells/buf.spice | inp inn out iogate iload vdd vddio vss | Two-stage Miller buffer at unity gain, 2.5 uA hv input stage on vddio, output stage on vdd whose push device carries what a 1:8 copy of the pull device leaves of iload (about 28 uA each at idle), 3 pF on out |
 | lf | cells/lf.spice | vctrl vss | 8 kohm rppd in series with 20 pF, 2 pF across |
 | drumcp | cells/drumcp.spice | ref div trim0 trim1 iref vctrl vdd vddio vss | The whole circuit |
 
