@@ -339,22 +339,19 @@ the fix and the run that covers it.
        blind zone of 0.55 ns and a pump window of 0.6 ns at fast cannot
        both come from the detector.
      - medium
-     - A detector that resets through a two-device stack with no delay,
-       with the overlap stretched in the pump. It is kept as
-       explore/short_reset.patch and not yet in the design, because it
-       misses power at tt and the buffer bench's operating point at fast
-       (design failures, section 7).
-     - open; the patch's row blind_zone read 0.40, 0.62 and 0.28 ns at tt,
-       slow and fast in its sign-off run, and the present detector's blind
-       bench (``signoff sim sweeps/drumcp.toml blind``) reads 0.76 ns at tt
+     - The detector resets through a two-device stack with no delay, and
+       the overlap is stretched in the pump by one rppd ramp into a PMOS
+       trip (design failures, section 7).
+     - row blind_zone at every corner and the blind bench at the eight
+       crossings (crossings document)
    * - P3
      - One stretch cell a side puts the random mismatch of two delays, about
        1 fC at 3 sigma, into the charge at zero phase.
      - medium
      - One stretch of the overlap, ORed into both steering chains, so both
-       windows end on one edge (explore/short_reset.patch).
-     - open with the patch; ``make charge-zero-mc`` records the present
-       circuit's charge at zero phase over 40 mismatch samples at tt
+       windows end on one edge.
+     - row charge_zero at every corner; ``make charge-zero-mc`` was last run
+       on commit ccee085, before the stretch, and has not been run on it
    * - P4
      - A drawn bias block closes its sense nets inside the cell, so the
        regulator benches have no loop to open, and benches that hold the
@@ -395,11 +392,11 @@ severity, the fix and the run that covers it.
      - The detector was ready again 0.96 ns after the later edge at ss,
        105 C, 1.08 V, 37 ps before the next edge at -9 ns.
      - high
-     - Short reset in the detector and one overlap stretch in the pump,
-       kept as explore/short_reset.patch until its power and the buffer
-       bench's operating point at fast are met (design failures, sections
-       1.7 and 7).
-     - open; the wide crossing at slow_hot_low stays on the pending list
+     - Short reset in the detector and one overlap stretch in the pump
+       (design failures, sections 1.7 and 7), with the buffer's output
+       stage made class AB to keep the power row (section 8).
+     - rows blind_zone, wide_sign and wide_monotonic at every corner, and
+       the blind and wide benches at the eight crossings
    * - X3
      - The buffer and regulator benches measured every steering state into
        the same vectors, so a state whose measurement failed printed the

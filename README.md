@@ -303,23 +303,24 @@ only. This is on the pending list. Over the last five cycles the charge
 still moved by 0.020 fC on average and by 0.049 fC at most. The same bench
 lengthened to 80 cycles, without mismatch, settles at -0.497 fC, 0.022 fC
 below its 25th cycle, so 25 cycles leave an error far under the spread.
-The run took 69 CPU-minutes, 104 s a sample, two at a time.
+The run took 69 CPU-minutes, 104 s a sample, two at a time. It has not
+been run again on the short reset and overlap stretch of section 2.
 
-The blind bench, `signoff sim sweeps/drumcp.toml blind --corner NAME`,
-holds each side 1.5 ns short of a whole period and times the earlier
-clock's flip-flop from the later edge until its output has fallen and its
-first stage is back within 10 % of vdd. The present detector reads
-0.764 ns at tt on commit 2b900b0 and 1.058 ns at slow_hot_low with the
-circuits of commit 705ccb2 (drawn core extracted), which is why the wide
-crossing at slow_hot_low loses its -9 ns edge. A detector that resets
-through a two-device stack with no delay, with the overlap stretched once
-in the pump for both steering chains, is kept as
-`explore/short_reset.patch`. In its own sign-off run (commit c472bdf,
-drawn core extracted) it read 0.40, 0.62 and 0.28 ns at tt, slow and fast,
-and it meets inl, the steps, the charge at zero phase, lock and drive, but
-it missed power at tt (523.6 uW), wide_monotonic at slow with its longest
-stretch and the buffer bench's operating point at fast, so it is not in the
-design yet (design failures, section 7).
+The blind bench holds each side 1.5 ns short of a whole period and times
+the earlier clock's flip-flop from the later edge until its output has
+fallen and its first stage is back within 10 % of vdd. Its row,
+blind_zone, holds the figure to 0.7 ns at every corner (section 1). The
+detector resets through a two-device stack with no delay, and the pump
+stretches the overlap once for both steering chains, so both out windows
+end on one edge. The detector of commit 2b900b0, which delayed its reset
+by an rppd ramp, read 0.764 ns at tt and 1.058 ns at slow_hot_low. At the
+eight crossings the blind bench reads 0.27 to 0.63 ns, the longest at
+slow_hot_low (crossings document, section 2). The pump window at zero
+phase, from the fall of d1 to its rise, is 1.28 ns at slow_hot_low in an
+exploratory run of the drawn core, above the 1 ns that drumcp
+architecture, section 8.1, asks for, because the steps next to zero at slow need the longer
+stretch (design failures, sections 7.10 to 7.12). The wide sweep still
+keeps its sign and order there.
 
 `make mismatch-300` ran the mismatch bench with 300 samples at typical on
 commit 7257b0a (pump on its schematic): mismatch_window 1.115 % (limit 2),
