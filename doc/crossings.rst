@@ -83,23 +83,76 @@ writes each log and values to build/crossings, and prints the table with
 2 Results
 =========
 
-The table below was made by ``make -j2 crossings`` on commit 7257b0a, which
-ends with ``python3 doc/crossings_table.py buffer regulator startup drive
-wide``. The buffer, regulator and startup benches hold the pump's
-schematic, and drive and wide hold the drawn core extracted with the other
-blocks on their schematics.
+The circuit of the present design was run at the crossings as follows.
+The blind bench ran at all eight by ``signoff sim crossings/drumcp.toml
+blind --corner CROSSING`` on the circuits of commit 310b8de (drawn core
+extracted, other blocks on their schematics), and ``python3
+doc/crossings_table.py blind`` printed the table below.
 
 .. csv-table::
    :header: "Bench", "Crossing", "Row", "Figure", "Limit", "Status"
 
-   "buffer", "slow_cold_high", "buffer_pm", "60.55 to 67.82", ">= 55 deg", "met"
-   "buffer", "slow_hot_low", "buffer_pm", "63.95 to 66.91", ">= 55 deg", "met"
-   "buffer", "fast_hot_low", "buffer_pm", "59.8 to 62.95", ">= 55 deg", "met"
-   "buffer", "fast_cold_high", "buffer_pm", "55.94 to 63.45", ">= 55 deg", "met"
-   "buffer", "typical_wcs", "buffer_pm", "62.41 to 67.47", ">= 55 deg", "met"
-   "buffer", "typical_bcs", "buffer_pm", "58.97 to 63.75", ">= 55 deg", "met"
-   "buffer", "slow_bcs", "buffer_pm", "57.78 to 62.42", ">= 55 deg", "met"
-   "buffer", "fast_wcs", "buffer_pm", "62.23 to 67.19", ">= 55 deg", "met"
+   "blind", "slow_cold_high", "blind_zone", "0.3811", "<= 0.7 ns", "met"
+   "blind", "slow_hot_low", "blind_zone", "0.6272", "<= 0.7 ns", "met"
+   "blind", "fast_hot_low", "blind_zone", "0.3943", "<= 0.7 ns", "met"
+   "blind", "fast_cold_high", "blind_zone", "0.2667", "<= 0.7 ns", "met"
+   "blind", "typical_wcs", "blind_zone", "0.3996", "<= 0.7 ns", "met"
+   "blind", "typical_bcs", "blind_zone", "0.3987", "<= 0.7 ns", "met"
+   "blind", "slow_bcs", "blind_zone", "0.6168", "<= 0.7 ns", "met"
+   "blind", "fast_wcs", "blind_zone", "0.2826", "<= 0.7 ns", "met"
+
+The detector is ready again within 0.63 ns of the later edge at every
+crossing, the longest at slow_hot_low and slow_bcs.
+
+The wide bench ran at the eight crossings and the inl bench at
+slow_hot_low by the same command on the same circuits. The inl bench was
+started at the other seven crossings too, but those runs were stopped
+unfinished to leave the machine to a CI run, so they have no figure.
+
+.. csv-table::
+   :header: "Bench", "Crossing", "Row", "Figure", "Limit", "Status"
+
+   "wide", "slow_cold_high", "wide_sign", "0", "<= 0 points", "met"
+   "wide", "slow_cold_high", "wide_monotonic", "41.47", ">= 0 fC", "met"
+   "wide", "slow_hot_low", "wide_sign", "0", "<= 0 points", "met"
+   "wide", "slow_hot_low", "wide_monotonic", "11.76", ">= 0 fC", "met"
+   "wide", "fast_hot_low", "wide_sign", "0", "<= 0 points", "met"
+   "wide", "fast_hot_low", "wide_monotonic", "39.81", ">= 0 fC", "met"
+   "wide", "fast_cold_high", "wide_sign", "0", "<= 0 points", "met"
+   "wide", "fast_cold_high", "wide_monotonic", "51.27", ">= 0 fC", "met"
+   "wide", "typical_wcs", "wide_sign", "0", "<= 0 points", "met"
+   "wide", "typical_wcs", "wide_monotonic", "37.48", ">= 0 fC", "met"
+   "wide", "typical_bcs", "wide_sign", "0", "<= 0 points", "met"
+   "wide", "typical_bcs", "wide_monotonic", "43.71", ">= 0 fC", "met"
+   "wide", "slow_bcs", "wide_sign", "0", "<= 0 points", "met"
+   "wide", "slow_bcs", "wide_monotonic", "34.12", ">= 0 fC", "met"
+   "wide", "fast_wcs", "wide_sign", "0", "<= 0 points", "met"
+   "wide", "fast_wcs", "wide_monotonic", "34.78", ">= 0 fC", "met"
+   "inl", "slow_hot_low", "inl", "0.2534", "<= 2 %FS", "met"
+   "inl", "slow_hot_low", "step_min", "48.01", ">= 45 uA", "met"
+   "inl", "slow_hot_low", "step_max", "53", "<= 55 uA", "met"
+   "inl", "slow_hot_low", "charge_zero", "-0.6457", ">= -1 and <= 1 fC", "met"
+
+The wide sweep keeps its sign and order from -9 to +9 ns at every crossing
+that ran, slow_hot_low included, where the detector of commit 7257b0a lost
+the -9 ns edge.
+
+The buffer bench with the class-AB output stage reads 72.11 to 76.00 deg
+at the eight crossings, and the startup bench is met at seven of them with
+0.64 to 3.06 us. At fast_cold_high the startup bench finds no operating
+point at full supply, so that crossing has no startup figure (design
+failures, section 8.3, and ``signoff/pending``). These figures come from
+``signoff sim crossings/drumcp.toml buffer`` and ``startup`` at each
+crossing with the buffer of commit 310b8de and the overlap stretch of
+commit 4079d33, whose restoring NAND and 22 kohm the present pump no
+longer has (design failures, sections 7.10 and 7.12).
+The regulator and drive benches have not been run at the crossings on the
+present circuit. Their figures below are those of commit 7257b0a, with
+the detector's rppd reset delay and the class-A buffer.
+
+.. csv-table::
+   :header: "Bench", "Crossing", "Row", "Figure", "Limit", "Status"
+
    "regulator", "slow_cold_high", "vcn_pm", "69.06", ">= 55 deg", "met"
    "regulator", "slow_cold_high", "vcp_pm", "76.32", ">= 55 deg", "met"
    "regulator", "slow_hot_low", "vcn_pm", "71.3", ">= 55 deg", "met"
@@ -116,14 +169,6 @@ blocks on their schematics.
    "regulator", "slow_bcs", "vcp_pm", "76.87", ">= 55 deg", "met"
    "regulator", "fast_wcs", "vcn_pm", "68.25", ">= 55 deg", "met"
    "regulator", "fast_wcs", "vcp_pm", "77.61", ">= 55 deg", "met"
-   "startup", "slow_cold_high", "startup", "1.22 to 2.1", "<= 5 us", "met"
-   "startup", "slow_hot_low", "startup", "0.94 to 2.62", "<= 5 us", "met"
-   "startup", "fast_hot_low", "startup", "0.96 to 1.98", "<= 5 us", "met"
-   "startup", "fast_cold_high", "startup", "1.18 to 1.54", "<= 5 us", "met"
-   "startup", "typical_wcs", "startup", "1.1 to 2.32", "<= 5 us", "met"
-   "startup", "typical_bcs", "startup", "0.96 to 1.86", "<= 5 us", "met"
-   "startup", "slow_bcs", "startup", "0.64 to 1.34", "<= 5 us", "met"
-   "startup", "fast_wcs", "startup", "1.72 to 3", "<= 5 us", "met"
    "drive", "slow_cold_high", "drive_up", "51.34", ">= 45 and <= 55 uA", "met"
    "drive", "slow_cold_high", "drive_dn", "50.64", ">= 45 and <= 55 uA", "met"
    "drive", "slow_hot_low", "drive_up", "50.68", ">= 45 and <= 55 uA", "met"
@@ -140,46 +185,3 @@ blocks on their schematics.
    "drive", "slow_bcs", "drive_dn", "50.54", ">= 45 and <= 55 uA", "met"
    "drive", "fast_wcs", "drive_up", "52.91", ">= 45 and <= 55 uA", "met"
    "drive", "fast_wcs", "drive_dn", "51.71", ">= 45 and <= 55 uA", "met"
-   "wide", "slow_cold_high", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "slow_cold_high", "wide_monotonic", "50.73", ">= 0 fC", "met"
-   "wide", "slow_hot_low", "wide_sign", "1", "<= 0 points", "MISSED"
-   "wide", "slow_hot_low", "wide_monotonic", "-452.6", ">= 0 fC", "MISSED"
-   "wide", "fast_hot_low", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "fast_hot_low", "wide_monotonic", "51.04", ">= 0 fC", "met"
-   "wide", "fast_cold_high", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "fast_cold_high", "wide_monotonic", "51.56", ">= 0 fC", "met"
-   "wide", "typical_wcs", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "typical_wcs", "wide_monotonic", "50.48", ">= 0 fC", "met"
-   "wide", "typical_bcs", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "typical_bcs", "wide_monotonic", "50.71", ">= 0 fC", "met"
-   "wide", "slow_bcs", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "slow_bcs", "wide_monotonic", "50.06", ">= 0 fC", "met"
-   "wide", "fast_wcs", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "fast_wcs", "wide_monotonic", "51.68", ">= 0 fC", "met"
-
-Every row of buffer, regulator, startup and drive is met at every
-crossing, and the UP current at 200 MHz stays within 50.3 to 52.9 uA. The
-wide sweep loses the -9 ns edge at slow_hot_low, where ss devices at
-105 C and 1.08 V leave the blind zone longer than the 1 ns that the edge
-allows (design failures, section 4.6). That miss stands in
-``signoff/pending`` under the crossings item.
-
-The inl bench joined the crossings after that run and has been run at one
-crossing so far, slow_hot_low, by ``signoff sim crossings/drumcp.toml inl
---corner slow_hot_low`` on commit ccee085 (drawn core extracted, other
-blocks on their schematics), whose analysis took 526 s. The rows below are
-those that ``python3 doc/crossings_table.py inl`` prints from that run,
-which lists the other seven crossings as not run.
-
-.. csv-table::
-   :header: "Bench", "Crossing", "Row", "Figure", "Limit", "Status"
-
-   "inl", "slow_hot_low", "inl", "0.2514", "<= 2 %FS", "met"
-   "inl", "slow_hot_low", "step_min", "47.31", ">= 45 uA", "met"
-   "inl", "slow_hot_low", "step_max", "52.99", "<= 55 uA", "met"
-   "inl", "slow_hot_low", "charge_zero", "-1.265", ">= -1 and <= 1 fC", "MISSED"
-
-The transfer stays linear at slow_hot_low, but the charge at zero phase
-reads -1.265 fC against the 1 fC of the charge_zero row, where the CI run
-of commit 7257b0a read -0.48 fC at tt and 0.93 fC at slow. That miss also
-stands under the crossings item of ``signoff/pending``.

@@ -33,54 +33,55 @@ transistors and kit passives, sized from gm/ID and delay tables that
 
 The table below gives every row of the limits with its figure at each
 corner, from `signoff run signoff/drumcp.toml` in the CI run of commit
-2b900b0 (`.ci/run` on a clean clone with an empty HOME), whose circuits,
-benches and model this commit leaves unchanged. The circuits are those of
-commit 7257b0a, and the drawn core has its trim mirror in one
-common-centroid row (section 2). The benches that hold the core (inl, wide,
-freq, power, lock, drive) simulate the drawn core extracted (capacitance
-only) with the other blocks on their schematics; the static benches
-(mismatch, buffer, startup, regulator, noise) hold the pump's schematic.
-The model row compares the model with the transistors, the drawn core
-extracted. The table was typed out by `python3 doc/results_table.py` from
-that run's values. A range gives the least and the greatest figure over
-the row's conditions (fref and ratio, window, ramp_io) or its mismatch
-samples.
+f14fec1 (`.ci/run` on a clean clone with an empty HOME), whose circuits,
+benches and model this commit leaves unchanged. The detector resets
+through a two-device stack with no delay, the pump stretches the overlap
+once for both steering chains, and the buffer's output stage is class AB
+(section 2). The benches that hold the core (inl, wide, blind, freq,
+power, lock, drive) simulate the drawn core extracted (capacitance only)
+with the other blocks on their schematics; the static benches (mismatch,
+buffer, startup, regulator, noise) hold the pump's schematic. The model
+row compares the model with the transistors, the drawn core extracted.
+The table was typed out by `python3 doc/results_table.py` from that run's
+values. A range gives the least and the greatest figure over the row's
+conditions (fref and ratio, window, ramp_io) or its mismatch samples.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
-| inl | inl.inl_pct | <= 2 | %FS | 0.2643 | 0.254 | 0.2952 | extracted core, schematic rest |
-| step_min | inl.step_min_ua | >= 45 | uA | 48.26 | 46.59 | 50.11 | extracted core, schematic rest |
-| step_max | inl.step_max_ua | <= 55 | uA | 53.06 | 53.45 | 54.65 | extracted core, schematic rest |
+| inl | inl.inl_pct | <= 2 | %FS | 0.2227 | 0.3055 | 0.2481 | extracted core, schematic rest |
+| step_min | inl.step_min_ua | >= 45 | uA | 49.43 | 45.95 | 51.71 | extracted core, schematic rest |
+| step_max | inl.step_max_ua | <= 55 | uA | 53.68 | 53.18 | 54.69 | extracted core, schematic rest |
 | mismatch_window | mismatch.window_pct | <= 2 | % | 1.115 | 0.5825 | 1.511 | schematic |
-| mismatch_random | mismatch.mid_pct | >= -5 and <= 5 | % | -2.723 to 3.335 (mean +- 3 sigma, 40 samples) |  |  | schematic |
+| mismatch_random | mismatch.mid_pct | >= -5 and <= 5 | % | -2.337 to 2.988 (mean +- 3 sigma, 40 samples) |  |  | schematic |
 | wide_sign | wide.sign_errors | <= 0 | points | 0 | 0 | 0 | extracted core, schematic rest |
-| wide_monotonic | wide.step_min_fc | >= 0 | fC | 50.57 | 49.95 | 51.7 | extracted core, schematic rest |
-| frequency | freq.detect_pct | >= 25 | % | 47.18 to 67.44 | 46.33 to 66.25 | 48.56 to 69.25 | extracted core, schematic rest |
-| buffer_pm | buffer.pm_deg | >= 55 | deg | 60.74 to 65.67 | 61.46 to 66.4 | 59.07 to 63.77 | schematic |
-| startup | startup.settle_us | <= 5 | us | 1.08 to 2.1 | 0.9 to 1.66 | 1.34 to 2.42 | schematic |
-| power | power.total_uw | <= 500 | uW | 487.2 |  |  | extracted core, schematic rest |
-| function_typical | lock.phase_error_ps | <= 50 | ps | 13.56 |  |  | extracted core, schematic rest |
-| function_corners | lock.phase_error_ps | <= 50 | ps | 13.56 | 13.76 | 8.897 | extracted core, schematic rest |
-| model | model.error_pct | <= 3 | %FS | 0.5853 | 0.319 |  | model against extracted core |
-| noise (stretch) | noise.out_pa | <= 5 | pA/rtHz | 21.9 | 20.82 | 22.61 | schematic |
-| drive_up | drive.up_ua | >= 45 and <= 55 | uA | 51.52 | 50.26 | 53.12 | extracted core, schematic rest |
-| drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 50.58 | 50.39 | 51.9 | extracted core, schematic rest |
+| wide_monotonic | wide.step_min_fc | >= 0 | fC | 40.51 | 16.51 | 43.73 | extracted core, schematic rest |
+| frequency | freq.detect_pct | >= 25 | % | 46.96 to 67.5 | 46.39 to 66.31 | 48.4 to 69.32 | extracted core, schematic rest |
+| buffer_pm | buffer.pm_deg | >= 55 | deg | 74.45 to 74.51 | 74.93 to 75.16 | 73.95 to 73.96 | schematic |
+| startup | startup.settle_us | <= 5 | us | 1.08 to 2.12 | 0.9 to 1.7 | 1.34 to 2.46 | schematic |
+| power | power.total_uw | <= 500 | uW | 461.7 |  |  | extracted core, schematic rest |
+| function_typical | lock.phase_error_ps | <= 50 | ps | 5.628 |  |  | extracted core, schematic rest |
+| function_corners | lock.phase_error_ps | <= 50 | ps | 5.628 | 4.162 | 3.147 | extracted core, schematic rest |
+| model | model.error_pct | <= 3 | %FS | 0.7263 | 0.5534 |  | model against extracted core |
+| noise (stretch) | noise.out_pa | <= 5 | pA/rtHz | 21.89 | 20.82 | 22.61 | schematic |
+| drive_up | drive.up_ua | >= 45 and <= 55 | uA | 51.65 | 50.72 | 53.26 | extracted core, schematic rest |
+| drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 50.87 | 50.04 | 52.28 | extracted core, schematic rest |
 | vcn_pm | regulator.vcn_pm_deg | >= 55 | deg | 68.41 | 73.39 | 67.37 | schematic |
 | vcp_pm | regulator.vcp_pm_deg | >= 55 | deg | 76.78 | 77.55 | 76.98 | schematic |
-| charge_zero | inl.charge_zero_fc | >= -1 and <= 1 | fC | -0.4777 | 0.9208 | -0.394 | extracted core, schematic rest |
+| blind_zone | blind.blind_ns | <= 0.7 | ns | 0.3989 | 0.6176 | 0.2823 | extracted core, schematic rest |
+| charge_zero | inl.charge_zero_fc | >= -1 and <= 1 | fC | 0.2033 | 0.5582 | 0.09989 | extracted core, schematic rest |
 
-Every row is met at every corner. The whole circuit locks within 14 ps at
-every corner, the wide sweep keeps its sign and order from -9 to +9 ns,
-startup settles within 2.42 us after either supply ramps, and the model
-follows the transistors within 0.59 and 0.32 % of full scale at tt and
-slow. The rows with the least margin are the largest step at fast
-(54.65 uA against 55), the charge at zero phase at slow (0.92 fC against
-1 fC) and the power (487.2 uW against 500). The run ended in SIGNOFF PASS.
-The items of `signoff/pending` are outside the sign-off rows: the wide
-crossing at slow_hot_low with the blind zone behind it, the tight inl run,
-the noise stretch row and the charge at zero phase over mismatch. The rows
-drive_up, drive_dn, vcn_pm, vcp_pm and charge_zero are the project's own.
-The noise row is a stretch goal, estimated from .noise.
+Every row is met at every corner, and the run ended in SIGNOFF PASS. The
+whole circuit locks within 6 ps at every corner, the detector is ready
+again within 0.62 ns of the later edge, the wide sweep keeps its sign and
+order from -9 to +9 ns, and the power at tt is 461.7 uW. The rows with the
+least margin are the largest step at fast and the smallest step at slow
+(section 5 and design failures, section 7.12). The items of
+`signoff/pending` are outside the sign-off rows: the crossings not yet run
+on this circuit and the startup crossing at fast_cold_high, the tight inl
+run, the noise stretch row and the charge at zero phase over mismatch.
+The rows drive_up, drive_dn, vcn_pm, vcp_pm, blind_zone and charge_zero
+are the project's own. The noise row is a stretch goal, estimated from
+.noise.
 
 The buffer and regulator benches measure each steering state on its own
 and print none for a state that is not steered as asked or has no unity-gain
@@ -129,37 +130,45 @@ matches too.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
-| gain | core.gain_ua | >= 45 and <= 55 | uA | 50.97 | 50.04 | 52.53 | extracted |
+| gain | core.gain_ua | >= 45 and <= 55 | uA | 51.23 | 50.14 | 52.85 | extracted |
 
-Each block's shortest bench was also run at the eight crossings of the
-supply, temperature and passive ranges outside CI (`make -j2 crossings`,
-configuration `crossings/drumcp.toml`). Their figures are in the crossings
-document, section 2; one wide crossing misses there and is on the
-pending list. The inl bench now runs at the crossings too, and has been run
-at slow_hot_low only (`signoff sim crossings/drumcp.toml inl --corner
-slow_hot_low` on commit ccee085), where inl, step_min and step_max are met
-and charge_zero reads -1.265 fC against 1 fC, which is on the pending list.
-The other seven inl crossings have not been run.
+The benches were also run at the eight crossings of the supply,
+temperature and passive ranges outside CI (configuration
+`crossings/drumcp.toml`, crossings document, section 2). On the present
+circuit the blind bench reads 0.27 to 0.63 ns and the wide bench keeps its
+sign and order at all eight, slow_hot_low included (11.76 fC as smallest
+step), where the detector with the rppd reset delay lost the -9 ns edge.
+The inl bench is met at slow_hot_low (0.253 %FS, steps 48.01 to 53.00 uA,
+-0.646 fC at zero phase) and has no figure at the other seven crossings,
+whose runs were stopped unfinished. The buffer bench is met at all eight
+and the startup bench at seven, with no operating point at fast_cold_high.
+The regulator and drive benches have not been run at the crossings on the
+present circuit. These open items are on the pending list.
 
-CI's simulation took 89.5 CPU-minutes by ngspice's own analysis times in
-the CI run of commit 2b900b0 (`python3 doc/cpu_table.py`, 8 workers on 8
-cores, with no other work on the machine), within the 100 CPU-minutes that
-a 2-core machine allows but above the 85 that would leave room for the
-modes and the drawn macro. The table below gives each bench's share.
+The 85 CPU-minutes of simulation that would leave room for the modes and
+the drawn macro are not shown. In the CI run of commit f14fec1 ngspice's
+own analysis times sum to 150.8 minutes (`python3 doc/cpu_table.py`), but
+the machine was shared with two exploratory runs and other simulations
+during most of it, and those times grew with the load. The inl bench alone
+read 29 minutes a corner against about 11 on a quiet machine. An estimate
+from the runs of the benches before and after they were shortened, scaled
+for the larger core, is about 92 CPU-minutes, within the 100 that a 2-core
+machine allows. The table below gives each bench's share in that run.
 
-| Bench | Runs | CPU-minutes |
+| Bench | Runs | Analysis minutes |
 |---|---|---|
-| inl | 3 | 26.9 |
-| drive | 3 | 14.1 |
-| wide | 3 | 11.7 |
-| freq | 18 | 11.5 |
-| lock | 3 | 8.8 |
-| mismatch | 43 | 6.1 |
-| model | 10 | 5.0 |
-| core (configuration of the drawn core) | 3 | 1.5 |
-| faults (both configurations) | 6 | 1.9 |
-| every other bench | 19 | 1.9 |
-| total | 111 | 89.5 |
+| inl | 3 | 47.6 |
+| mismatch | 43 | 20.4 |
+| wide | 3 | 19.4 |
+| freq | 18 | 19.1 |
+| drive | 3 | 11.6 |
+| lock | 3 | 10.9 |
+| model | 10 | 7.5 |
+| blind | 3 | 4.3 |
+| core (configuration of the drawn core) | 3 | 2.2 |
+| faults (both configurations) | 6 | 4.3 |
+| every other bench | 19 | 3.5 |
+| total | 114 | 150.8 |
 
 The lock, wide, freq and model decks run with the simulator's default
 charge tolerance, and the lock bench starts 0.2 % off and reads the last
