@@ -71,36 +71,29 @@ conditions (fref and ratio, window, ramp_io) or its mismatch samples.
 | charge_zero | inl.charge_zero_fc | >= -1 and <= 1 | fC | 0.2033 | 0.5582 | 0.09989 | extracted core, schematic rest |
 
 Every row is met at every corner, and the run ended in SIGNOFF PASS. The
-whole circuit locks within 6 ps at every corner, the detector is ready
-again within 0.62 ns of the later edge, the wide sweep keeps its sign and
-order from -9 to +9 ns, and the power at tt is 461.7 uW. The rows with the
-least margin are the largest step at fast and the smallest step at slow
-(section 5 and design failures, section 7.12). The items of
-`signoff/pending` are outside the sign-off rows: the crossings not yet run
-on this circuit and the startup crossing at fast_cold_high, the tight inl
-run, the noise stretch row and the charge at zero phase over mismatch.
-The rows drive_up, drive_dn, vcn_pm, vcp_pm, blind_zone and charge_zero
-are the project's own. The noise row is a stretch goal, estimated from
-.noise.
+whole circuit locks at every corner within the 50 ps of the
+function_corners row. The lock figures, here and in the datasheet, section
+4, are taken over cycles 25 to 45 of the lock bench, while the phase still
+settles by a few ps. The detector is ready again within 0.62 ns of the
+later edge, the wide sweep keeps its sign and order from -9 to +9 ns, and
+the power at tt is 461.7 uW. The rows with the least margin are the
+largest step at fast and the smallest step at slow (section 5 and design
+failures, section 7.12). The items of `signoff/pending` are outside the
+sign-off rows: the crossings not yet run on this circuit and the startup
+crossing at fast_cold_high, the tight inl run, the noise stretch row and
+the charge at zero phase over mismatch. The rows drive_up, drive_dn,
+vcn_pm, vcp_pm, blind_zone and charge_zero are the project's own. The
+noise row is a stretch goal, estimated from .noise.
 
 The buffer and regulator benches measure each steering state on its own
 and print none for a state that is not steered as asked or has no unity-gain
 crossing, which fails the row. The buffer's worst state is UP on at trim
 11 at every corner and both window ends.
 
-Two more figures of the whole circuit are printed without a limit. The lock
-bench takes the component of vctrl at the reference frequency over its last
-20 cycles and estimates the reference spur from it by narrow-band FM with
-the bench VCO's 100 MHz/V. The inl bench gives the largest output current
-within the measured cycle at zero phase, which comes from the out
-cascodes' gate swings. The table below holds both from the same run (drawn
-core extracted, other blocks on their schematics).
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| vctrl ripple at fref (mV, amplitude) | 0.138 | 0.068 | 0.144 |
-| reference spur, estimate with 100 MHz/V (dBc) | -83.2 | -89.3 | -82.9 |
-| largest output current at zero phase (uA) | 206.6 | 126.8 | 232.8 |
+Two more figures of the whole circuit are printed without a limit: the
+ripple of vctrl at the reference frequency with the reference spur
+estimated from it, and the largest output current at zero phase. The
+datasheet, section 4, gives both from the same run.
 
 The same run passes the planted fault of `signoff/drumcp.toml`: the DN out
 cascode drawn at 0.13 um in place of 0.25 um (a patch in tests/faults),
