@@ -2,10 +2,11 @@
 * =============================================================================
 * wide.sp    sign and monotonic charge over +-9 ns
 * =============================================================================
-* 100 reference cycles of 10 ns (15 warm-up, then 19 points, each entered
-* from zero phase and, but for the last, left again at no more than 2 ns a
-* cycle, held for two cycles and measured in the second), stop at 1005 ns.
-* The post reads wide.dat.
+* 99 reference cycles of 10 ns, the first 15 at zero phase, stop at 995 ns.
+* Within +-7 ns each point is entered from zero phase. Each side beyond is
+* walked 8, 8.5, 9 and 8.5 ns out, so 8.5 ns is reached from both sides.
+* Every point is held for two cycles and measured in the second, and no
+* cycle of the divided clock is shorter than 8 ns. The post reads wide.dat.
 
 .include cells/drumcp.spice
 .include benches/frame.spice
@@ -31,7 +32,7 @@ Xdut     ref div trim0 trim1 iref vctrl vdd vddio 0  drumcp
 
 .control
 save v(ref) v(div) i(vhold)
-tran 50p 1005n
+tran 50p 995n
 wrdata wide.dat v(ref) v(div) i(vhold)
 let points = length(time)
 echo "tran_points = $&points"

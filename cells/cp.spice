@@ -135,6 +135,23 @@ XMsin  tripped   tripped_b vss     vss sg13_lv_nmos w=1u   l=0.13u ng=1
 XMscp  stretch   tripped vdd       vdd sg13_lv_pmos w=6u   l=0.13u ng=2   $ both chains' NOR and the wire across the axis, about 30 fF
 XMscn  stretch   tripped vss       vss sg13_lv_nmos w=3u   l=0.13u ng=1
 
+* cuts
+* Each chain's cut is the other side's input, enabled two stages after
+* stretch rises. It acts on a pulse that starts while the stretch runs and
+* never on the overlap that starts the stretch.
+XMsdp  stretch_b    stretch      vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMsdn  stretch_b    stretch      vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMslp  stretch_late stretch_b    vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XMsln  stretch_late stretch_b    vss   vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XMcup1 dn_cut_b     up_overlap   vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ DN cut, nand(up, stretch_late)
+XMcup2 dn_cut_b     stretch_late vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMcun1 dn_cut_b     up_overlap   dn_cut_x vss sg13_lv_nmos w=2u l=0.13u ng=1  $ fast fall into the wire across the axis
+XMcun2 dn_cut_x     stretch_late vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1
+XMcdp1 up_cut_b     dn_overlap   vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ UP cut, nand(dn, stretch_late)
+XMcdp2 up_cut_b     stretch_late vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMcdn1 up_cut_b     dn_overlap   up_cut_x vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMcdn2 up_cut_x     stretch_late vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1
+
 * ============================================================================
 * Steering logic
 * ============================================================================
@@ -146,6 +163,14 @@ XMscn  stretch   tripped vss       vss sg13_lv_nmos w=3u   l=0.13u ng=1
 * NOR, because it rises while the lagging side's d1 is still falling and
 * would start that side's window by a time that depends on the phase. A
 * weak keeper holds d1 low while stretch alone is high.
+*
+* Near a whole period of phase the stretch runs into the leading side's
+* next pulse. That side's windows then merge and the output gets its current
+* for the whole cycle, so the charge would stop rising with the phase if the
+* lagging window kept its length. A PMOS beside each stretch PMOS ends the
+* stretch for its chain when the other side's input rises while the stretch
+* runs, and the lagging window then shortens as the phase grows. Over the
+* reset the chain's own input and held copy keep that PMOS from acting.
 *
 * Each switch-over is a weak turn-on of one cascode followed three stages
 * later by the strong turn-off of the other. The out cascode turns on at d1
@@ -166,6 +191,7 @@ XMde2n dn_early dn_early_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMdi1p dn_nor1 dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMdi1q dn_nor2 dn_early dn_nor1 vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMdi1s dn_d1 stretch dn_nor2 vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMdi1c dn_d1 dn_cut_b dn_nor2 vdd sg13_lv_pmos w=4u l=0.13u ng=1     $ cut, as fast as the stretch
 XMdi1n dn_d1 dn vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1          $ starts the window
 XMdi1o dn_d1 dn_early vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 XMdi1k dn_d1 dn_d2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1           $ keeper, holds d1 while only stretch is high
@@ -256,6 +282,7 @@ XMue2n up_early up_early_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMui1p up_nor1 up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMui1q up_nor2 up_early up_nor1 vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMui1s up_d1 stretch up_nor2 vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMui1c up_d1 up_cut_b up_nor2 vdd sg13_lv_pmos w=4u l=0.13u ng=1     $ cut, as fast as the stretch
 XMui1n up_d1 up vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1          $ starts the window
 XMui1o up_d1 up_early vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 XMui1k up_d1 up_d2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1           $ keeper, holds d1 while only stretch is high

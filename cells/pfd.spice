@@ -48,8 +48,8 @@ XMN8U foot_up    first_up   vss        vss sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ 
 * output
 XMP9U up         second_up  vdd        vdd sg13_lv_pmos w=3u    l=0.13u ng=1  $ both reset stacks and the precharge, about 15 fF
 XMN9U up         second_up  vss        vss sg13_lv_nmos w=3u    l=0.13u ng=1  $ fast fall, it ends the reset
-XMP10U up_drive  second_up  vdd        vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ pump steering
-XMN10U up_drive  second_up  vss        vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+XMP10U up_drive  second_up  vdd        vdd sg13_lv_pmos w=3.5u  l=0.13u ng=1  $ pump steering, its wiring sets little of the window start
+XMN10U up_drive  second_up  vss        vss sg13_lv_nmos w=1.75u l=0.13u ng=1
 XMP11U up_overlap second_up vdd        vdd sg13_lv_pmos w=2u    l=0.13u ng=1  $ pump's stretch, a pulse as short as the overlap
 XMN11U up_overlap second_up vss        vss sg13_lv_nmos w=1u    l=0.13u ng=1
 
@@ -74,8 +74,8 @@ XMN8D foot_dn    first_dn   vss        vss sg13_lv_nmos w=1.5u  l=0.13u ng=1
 * output
 XMP9D dn         second_dn  vdd        vdd sg13_lv_pmos w=3u    l=0.13u ng=1
 XMN9D dn         second_dn  vss        vss sg13_lv_nmos w=3u    l=0.13u ng=1
-XMP10D dn_drive  second_dn  vdd        vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ pump steering
-XMN10D dn_drive  second_dn  vss        vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+XMP10D dn_drive  second_dn  vdd        vdd sg13_lv_pmos w=3.5u  l=0.13u ng=1  $ pump steering, its wiring sets little of the window start
+XMN10D dn_drive  second_dn  vss        vss sg13_lv_nmos w=1.75u l=0.13u ng=1
 XMP11D dn_overlap second_dn vdd        vdd sg13_lv_pmos w=2u    l=0.13u ng=1  $ pump's stretch, a pulse as short as the overlap
 XMN11D dn_overlap second_dn vss        vss sg13_lv_nmos w=1u    l=0.13u ng=1
 

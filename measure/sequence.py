@@ -46,32 +46,45 @@ INL_POINTS = [round((-20 + j) * 100e-12, 15) for j in range(41)]
 INL = _build("inl", 10e-9, 5, INL_POINTS, 2, warmup_phase=INL_POINTS[0])
 
 
-def _wide(name, period, warmup, points, slew):
-    """Each point entered from zero phase and left again at most slew a cycle.
+def _wide(name, period, warmup, points, outer, slew):
+    """Inner points entered from zero phase, each outer group walked in order.
 
-    A divided clock 20 % off moves 2 ns a cycle at 100 MHz, so no cycle of
-    the divided clock is shorter than the period less slew.
+    Each inner point and each outer group starts from zero phase, and the
+    phase moves at most slew a cycle towards a negative target and away from
+    a positive one. A divided clock 20 % off moves 2 ns a cycle at 100 MHz,
+    so no cycle of the divided clock is shorter than the period less slew.
+    Every point is held for two cycles and measured in the second.
     """
+    groups = [[phase] for phase in points] + [list(group) for group in outer]
+    groups.sort(key=lambda group: group[0] if group[0] < 0 else group[0] + 1e-3)
     phases = [0.0] * warmup
     measured = []
-    for phase in points:
+    for group in groups:
         phases.append(0.0)
-        steps = int(abs(phase) // slew)
-        if phase < 0:
-            phases += [round(-k * slew, 15) for k in range(1, steps + 1) if k * slew < -phase]
-        phases += [phase] * 2
-        measured.append((len(phases) - 1, phase))
-        if phase > 0:
-            phases += [round(phase - k * slew, 15) for k in range(1, steps + 1)
-                       if phase - k * slew > 0]
+        first = group[0]
+        if first < 0:
+            steps = int(-first // slew)
+            phases += [round(-k * slew, 15) for k in range(1, steps + 1) if k * slew < -first]
+        for phase in group:
+            phases += [phase] * 2
+            measured.append((len(phases) - 1, phase))
+        last = group[-1]
+        if last > 0:
+            steps = int(last // slew)
+            phases += [round(last - k * slew, 15) for k in range(1, steps + 1) if last - k * slew > 0]
 
     # the last point is not left again
     phases = phases[:measured[-1][0] + 1]
     return Sequence(name, period, 5e-9, tuple(phases), tuple(measured))
 
 
-# wide: 19 points 1 ns apart over +-9 ns, each entered from zero phase
-WIDE = _wide("wide", 10e-9, 15, [round((-9 + j) * 1e-9, 15) for j in range(19)], 2e-9)
+# wide: 1 ns apart within +-7 ns, each point entered from zero phase. Beyond,
+# each side is walked out from 8 ns to 9 ns in 0.5 ns steps and back to
+# 8.5 ns, so the point whose windows come nearest to merging at the next
+# edge is reached from both sides.
+WIDE_INNER = [round((-7 + j) * 1e-9, 15) for j in range(15)]
+WIDE_OUTER = ([-8e-9, -8.5e-9, -9e-9, -8.5e-9], [8e-9, 8.5e-9, 9e-9, 8.5e-9])
+WIDE = _wide("wide", 10e-9, 15, WIDE_INNER, WIDE_OUTER, 2e-9)
 
 # drive: UP and DN charge at 200 MHz. The bench holds vcn and vcp under the
 # drivers' mean load for the 15 cycles at zero phase.

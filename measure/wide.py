@@ -11,19 +11,40 @@ from measure.record import run_folder, run_post
 from measure.sequence import WIDE
 
 
-def figures(record):
+def readings(record):
+    """Charges of every measured cycle, grouped by nominal phase."""
+    grouped = {}
     points = clocked.measured_charges(record, WIDE)
-    phase = np.array([point[0] for point in points])
-    charge = np.array([point[1] for point in points])
+    for (_, nominal), (_, charge) in zip(WIDE.measured, points):
+        grouped.setdefault(nominal, []).append(charge)
+    return grouped
+
+
+def smallest_step(grouped):
+    """Least charge rise between adjacent phases over every pair of readings.
+
+    A phase reached from both sides has two readings, and each is paired
+    with each reading of its neighbours.
+    """
+    ordered = sorted(grouped)
+    return min(upper - lower
+               for below, above in zip(ordered, ordered[1:])
+               for lower in grouped[below]
+               for upper in grouped[above])
+
+
+def figures(record):
+    grouped = readings(record)
+    ordered = sorted(grouped)
 
     # zero phase has no wrong sign
-    signed = np.abs(phase) > 1e-12
-    wrong = np.sign(charge[signed]) != np.sign(phase[signed])
+    wrong = [phase for phase in ordered if phase != 0
+             and any(np.sign(charge) != np.sign(phase) for charge in grouped[phase])]
     return {
-        "sign_errors": int(np.count_nonzero(wrong)),
-        "step_min_fc": float(np.min(np.diff(charge))) * 1e15,
-        "charge_min_fc": float(charge[0]) * 1e15,
-        "charge_max_fc": float(charge[-1]) * 1e15,
+        "sign_errors": len(wrong),
+        "step_min_fc": smallest_step(grouped) * 1e15,
+        "charge_min_fc": min(grouped[ordered[0]]) * 1e15,
+        "charge_max_fc": max(grouped[ordered[-1]]) * 1e15,
     }
 
 

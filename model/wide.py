@@ -38,7 +38,7 @@ def main():
         difference = 100 * (predicted - measured) / span
         worst[corner] = float(np.max(np.abs(difference)))
         for phase, model_charge, charge, error in zip(phases, predicted, measured, difference):
-            print(f"| {corner} | {round(phase * 1e9) + 0:+d} | {model_charge * 1e15:.1f} | {charge * 1e15:.1f} | {error:+.2f} |")
+            print(f"| {corner} | {phase * 1e9 + 0:+.1f} | {model_charge * 1e15:.1f} | {charge * 1e15:.1f} | {error:+.2f} |")
     for corner, value in worst.items():
         print(f"largest difference at {corner}: {value:.2f} %FS of the model's line over 18 ns")
     return 0

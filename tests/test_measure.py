@@ -188,22 +188,37 @@ def test_inl_switch_peak_fails_on_a_thinned_cycle():
 def test_wide_ideal_pump():
     values = wide.figures(synth.sequence_record(WIDE, 50e-6, 50e-6))
     assert values["sign_errors"] == 0
-    assert values["step_min_fc"] == pytest.approx(50, abs=0.5)
+    assert values["step_min_fc"] == pytest.approx(25, abs=0.5)
     assert values["charge_max_fc"] == pytest.approx(450, abs=1)
     assert values["charge_min_fc"] == pytest.approx(-450, abs=1)
 
 
 def test_wide_counts_wrong_signs():
-    # a reversed pump is wrong at all 18 signed points and falls at every step
+    # a reversed pump is wrong at all 20 signed points and falls most over 1 ns
     values = wide.figures(synth.sequence_record(WIDE, -50e-6, -50e-6))
-    assert values["sign_errors"] == 18
+    assert values["sign_errors"] == 20
     assert values["step_min_fc"] == pytest.approx(-50, abs=0.5)
 
 
-@pytest.mark.parametrize("i_up, i_dn, smallest", [(50e-6, 20e-6, 20), (20e-6, 50e-6, 20)])
+@pytest.mark.parametrize("i_up, i_dn, smallest", [(50e-6, 20e-6, 10), (20e-6, 50e-6, 10)])
 def test_wide_smallest_step_in_both_orders(i_up, i_dn, smallest):
     values = wide.figures(synth.sequence_record(WIDE, i_up, i_dn))
     assert values["step_min_fc"] == pytest.approx(smallest, abs=0.5)
+
+
+def test_wide_reads_8p5_ns_from_both_sides():
+    grouped = wide.readings(synth.sequence_record(WIDE, 50e-6, 50e-6))
+    assert len(grouped[8.5e-9]) == 2 and len(grouped[-8.5e-9]) == 2
+    assert len(grouped[9e-9]) == 1 and len(grouped[0.0]) == 1
+
+
+@pytest.mark.parametrize("from_below, from_above", [(425e-15, 410e-15), (410e-15, 425e-15)])
+def test_wide_step_takes_each_reading_of_a_point(from_below, from_above):
+    # the lower reading at 8.5 ns sets the step below it, the higher the step above
+    grouped = {8e-9: [400e-15], 8.5e-9: [from_below, from_above], 9e-9: [415e-15]}
+    assert wide.smallest_step(grouped) == pytest.approx(-10e-15)
+    grouped[9e-9] = [440e-15]
+    assert wide.smallest_step(grouped) == pytest.approx(10e-15)
 
 
 # -----------------------------------------------------------------------------
