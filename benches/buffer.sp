@@ -28,6 +28,13 @@ Vvddio   vddio  0  {vddio}
 Xiref    iref   vdd  reference
 .nodeset v(xiref.ref_gate)=0.4
 
+* A held state leaves some nodes with no DC path, the inner nodes of the
+* pump's cut NANDs among them. 1 Tohm from every node to ground, 1.3 pA at
+* 1.32 V, gives each one, and the DN state at trim 01 then finds its
+* operating point at ff, 1.32 V, -40 C, where gmin and source stepping
+* otherwise failed.
+.option rshunt=1e12
+
 * steering and trim, held through resistors
 Vup      up_source  0  {sel_up*vdd}
 Vdn      dn_source  0  {sel_dn*vdd}

@@ -40,6 +40,12 @@ Vload_on  load_on   0        1
 
 .option chgtol=1e-16
 
+* Some nodes have no DC path at the operating point, the inner nodes of the
+* pump's cut NANDs among them. 1 Tohm from every node to ground, 1.3 pA at
+* 1.32 V, gives each one, and the operating point is then found at ss,
+* 1.32 V, -40 C, where gmin and source stepping otherwise failed.
+.option rshunt=1e12
+
 * TSPC nodes have no DC path at the operating point
 .ic v(xdut.xcore.up) = 0 v(xdut.xcore.dn) = 0 v(xdut.xcore.up_drive) = 0 v(xdut.xcore.dn_drive) = 0
 +    v(xdut.xcore.up_overlap) = 0 v(xdut.xcore.dn_overlap) = 0

@@ -24,6 +24,12 @@ Iset     ref_gate 0  10u
 XMset    ref_gate ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
 XMref    iref     ref_gate vdd vdd  sg13_lv_pmos w=4u l=2u
 
+* A held state leaves some nodes with no DC path, the inner nodes of the
+* pump's cut NANDs among them. 1 Tohm from every node to ground, 1.3 pA at
+* 1.32 V, gives each one, and the operating point is then found at ff,
+* 1.32 V, -40 C, where gmin and source stepping otherwise failed.
+.option rshunt=1e12
+
 * steering and default trim, held through resistors
 Vup      up_source  0  {sel_up*vdd}
 Vdn      dn_source  0  {sel_dn*vdd}
