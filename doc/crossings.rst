@@ -72,7 +72,7 @@ the same limits.
 
 Each block is run at every crossing with its shortest bench: buffer for the
 buffer, regulator and startup for the bias, drive for the core with its
-lines, and wide for the phase detector's blind zone. The inl bench is run at
+lines, and wide and blind for the phase detector. The inl bench is run at
 every crossing too, so that the main figure is shown at each one with its
 rows inl, step_min, step_max and charge_zero. ``make -j2 crossings``
 runs
@@ -83,76 +83,83 @@ writes each log and values to build/crossings, and prints the table with
 2 Results
 =========
 
-The circuit of the present design was run at the crossings as follows.
-The blind bench ran at all eight by ``signoff sim crossings/drumcp.toml
-blind --corner CROSSING`` on the circuits of commit 310b8de (drawn core
-extracted, other blocks on their schematics), and ``python3
-doc/crossings_table.py blind`` printed the table below.
+The circuits of commit f912580, with the benches of commit 79173c2, were
+run at the eight crossings by ``signoff sim crossings/drumcp.toml BENCH
+--corner CROSSING`` for every bench of ``make crossings``, the core drawn
+and extracted and the other blocks on their schematics. The buffer,
+regulator and drive benches hold 1 Tohm from every node to ground (design
+failures, section 9.8). The runs went up to ten at a time, each crossing of
+the inl and drive benches in its own copy of the project, and ``python3
+doc/crossings_table.py blind wide inl buffer regulator startup drive``
+printed the table below from their values.
 
 .. csv-table::
    :header: "Bench", "Crossing", "Row", "Figure", "Limit", "Status"
 
-   "blind", "slow_cold_high", "blind_zone", "0.3811", "<= 0.7 ns", "met"
-   "blind", "slow_hot_low", "blind_zone", "0.6272", "<= 0.7 ns", "met"
-   "blind", "fast_hot_low", "blind_zone", "0.3943", "<= 0.7 ns", "met"
-   "blind", "fast_cold_high", "blind_zone", "0.2667", "<= 0.7 ns", "met"
-   "blind", "typical_wcs", "blind_zone", "0.3996", "<= 0.7 ns", "met"
-   "blind", "typical_bcs", "blind_zone", "0.3987", "<= 0.7 ns", "met"
-   "blind", "slow_bcs", "blind_zone", "0.6168", "<= 0.7 ns", "met"
-   "blind", "fast_wcs", "blind_zone", "0.2826", "<= 0.7 ns", "met"
-
-The detector is ready again within 0.63 ns of the later edge at every
-crossing, the longest at slow_hot_low and slow_bcs.
-
-The wide bench ran at the eight crossings and the inl bench at
-slow_hot_low by the same command on the same circuits. The inl bench was
-started at the other seven crossings too, but those runs were stopped
-unfinished to leave the machine to a CI run, so they have no figure.
-
-.. csv-table::
-   :header: "Bench", "Crossing", "Row", "Figure", "Limit", "Status"
-
+   "blind", "slow_cold_high", "blind_zone", "0.4053", "<= 0.7 ns", "met"
+   "blind", "slow_hot_low", "blind_zone", "0.6688", "<= 0.7 ns", "met"
+   "blind", "fast_hot_low", "blind_zone", "0.4197", "<= 0.7 ns", "met"
+   "blind", "fast_cold_high", "blind_zone", "0.2848", "<= 0.7 ns", "met"
+   "blind", "typical_wcs", "blind_zone", "0.4259", "<= 0.7 ns", "met"
+   "blind", "typical_bcs", "blind_zone", "0.4259", "<= 0.7 ns", "met"
+   "blind", "slow_bcs", "blind_zone", "0.6605", "<= 0.7 ns", "met"
+   "blind", "fast_wcs", "blind_zone", "0.3005", "<= 0.7 ns", "met"
    "wide", "slow_cold_high", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "slow_cold_high", "wide_monotonic", "41.47", ">= 0 fC", "met"
+   "wide", "slow_cold_high", "wide_monotonic", "2.91", ">= 0 fC", "met"
    "wide", "slow_hot_low", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "slow_hot_low", "wide_monotonic", "11.76", ">= 0 fC", "met"
+   "wide", "slow_hot_low", "wide_monotonic", "4.418", ">= 0 fC", "met"
    "wide", "fast_hot_low", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "fast_hot_low", "wide_monotonic", "39.81", ">= 0 fC", "met"
+   "wide", "fast_hot_low", "wide_monotonic", "4.585", ">= 0 fC", "met"
    "wide", "fast_cold_high", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "fast_cold_high", "wide_monotonic", "51.27", ">= 0 fC", "met"
+   "wide", "fast_cold_high", "wide_monotonic", "15.36", ">= 0 fC", "met"
    "wide", "typical_wcs", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "typical_wcs", "wide_monotonic", "37.48", ">= 0 fC", "met"
+   "wide", "typical_wcs", "wide_monotonic", "4.447", ">= 0 fC", "met"
    "wide", "typical_bcs", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "typical_bcs", "wide_monotonic", "43.71", ">= 0 fC", "met"
+   "wide", "typical_bcs", "wide_monotonic", "2.938", ">= 0 fC", "met"
    "wide", "slow_bcs", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "slow_bcs", "wide_monotonic", "34.12", ">= 0 fC", "met"
+   "wide", "slow_bcs", "wide_monotonic", "3.298", ">= 0 fC", "met"
    "wide", "fast_wcs", "wide_sign", "0", "<= 0 points", "met"
-   "wide", "fast_wcs", "wide_monotonic", "34.78", ">= 0 fC", "met"
-   "inl", "slow_hot_low", "inl", "0.2534", "<= 2 %FS", "met"
-   "inl", "slow_hot_low", "step_min", "48.01", ">= 45 uA", "met"
-   "inl", "slow_hot_low", "step_max", "53", "<= 55 uA", "met"
-   "inl", "slow_hot_low", "charge_zero", "-0.6457", ">= -1 and <= 1 fC", "met"
-
-The wide sweep keeps its sign and order from -9 to +9 ns at every crossing
-that ran, slow_hot_low included, where the detector of commit 7257b0a lost
-the -9 ns edge.
-
-The buffer bench with the class-AB output stage reads 72.11 to 76.00 deg
-at the eight crossings, and the startup bench is met at seven of them with
-0.64 to 3.06 us. At fast_cold_high the startup bench finds no operating
-point at full supply, so that crossing has no startup figure (design
-failures, section 8.3, and ``signoff/pending``). These figures come from
-``signoff sim crossings/drumcp.toml buffer`` and ``startup`` at each
-crossing with the buffer of commit 310b8de and the overlap stretch of
-commit 4079d33, whose restoring NAND and 22 kohm the present pump no
-longer has (design failures, sections 7.10 and 7.12).
-The regulator and drive benches have not been run at the crossings on the
-present circuit. Their figures below are those of commit 7257b0a, with
-the detector's rppd reset delay and the class-A buffer.
-
-.. csv-table::
-   :header: "Bench", "Crossing", "Row", "Figure", "Limit", "Status"
-
+   "wide", "fast_wcs", "wide_monotonic", "8.942", ">= 0 fC", "met"
+   "inl", "slow_cold_high", "inl", "0.1872", "<= 2 %FS", "met"
+   "inl", "slow_cold_high", "step_min", "49.75", ">= 45 uA", "met"
+   "inl", "slow_cold_high", "step_max", "52.6", "<= 55 uA", "met"
+   "inl", "slow_cold_high", "charge_zero", "0.3069", ">= -1 and <= 1 fC", "met"
+   "inl", "slow_hot_low", "inl", "0.1837", "<= 2 %FS", "met"
+   "inl", "slow_hot_low", "step_min", "48.1", ">= 45 uA", "met"
+   "inl", "slow_hot_low", "step_max", "52.53", "<= 55 uA", "met"
+   "inl", "slow_hot_low", "charge_zero", "-0.732", ">= -1 and <= 1 fC", "met"
+   "inl", "fast_hot_low", "inl", "0.1959", "<= 2 %FS", "met"
+   "inl", "fast_hot_low", "step_min", "51.07", ">= 45 uA", "met"
+   "inl", "fast_hot_low", "step_max", "53.13", "<= 55 uA", "met"
+   "inl", "fast_hot_low", "charge_zero", "-0.2393", ">= -1 and <= 1 fC", "met"
+   "inl", "fast_cold_high", "inl", "0.2229", "<= 2 %FS", "met"
+   "inl", "fast_cold_high", "step_min", "50.67", ">= 45 uA", "met"
+   "inl", "fast_cold_high", "step_max", "53.65", "<= 55 uA", "met"
+   "inl", "fast_cold_high", "charge_zero", "0.7237", ">= -1 and <= 1 fC", "met"
+   "inl", "typical_wcs", "inl", "0.1943", "<= 2 %FS", "met"
+   "inl", "typical_wcs", "step_min", "50.23", ">= 45 uA", "met"
+   "inl", "typical_wcs", "step_max", "52.65", "<= 55 uA", "met"
+   "inl", "typical_wcs", "charge_zero", "-0.06384", ">= -1 and <= 1 fC", "met"
+   "inl", "typical_bcs", "inl", "0.1969", "<= 2 %FS", "met"
+   "inl", "typical_bcs", "step_min", "50.14", ">= 45 uA", "met"
+   "inl", "typical_bcs", "step_max", "52.62", "<= 55 uA", "met"
+   "inl", "typical_bcs", "charge_zero", "0.05751", ">= -1 and <= 1 fC", "met"
+   "inl", "slow_bcs", "inl", "0.2012", "<= 2 %FS", "met"
+   "inl", "slow_bcs", "step_min", "46.71", ">= 45 uA", "met"
+   "inl", "slow_bcs", "step_max", "52.59", "<= 55 uA", "met"
+   "inl", "slow_bcs", "charge_zero", "0.1962", ">= -1 and <= 1 fC", "met"
+   "inl", "fast_wcs", "inl", "0.227", "<= 2 %FS", "met"
+   "inl", "fast_wcs", "step_min", "51.81", ">= 45 uA", "met"
+   "inl", "fast_wcs", "step_max", "54.42", "<= 55 uA", "met"
+   "inl", "fast_wcs", "charge_zero", "-0.1666", ">= -1 and <= 1 fC", "met"
+   "buffer", "slow_cold_high", "buffer_pm", "74.66 to 74.93", ">= 55 deg", "met"
+   "buffer", "slow_hot_low", "buffer_pm", "75.95 to 75.96", ">= 55 deg", "met"
+   "buffer", "fast_hot_low", "buffer_pm", "74.2 to 74.27", ">= 55 deg", "met"
+   "buffer", "fast_cold_high", "buffer_pm", "72.11 to 72.16", ">= 55 deg", "met"
+   "buffer", "typical_wcs", "buffer_pm", "75.5 to 75.57", ">= 55 deg", "met"
+   "buffer", "typical_bcs", "buffer_pm", "73.29 to 73.34", ">= 55 deg", "met"
+   "buffer", "slow_bcs", "buffer_pm", "72.45 to 72.77", ">= 55 deg", "met"
+   "buffer", "fast_wcs", "buffer_pm", "76 to 76.04", ">= 55 deg", "met"
    "regulator", "slow_cold_high", "vcn_pm", "69.06", ">= 55 deg", "met"
    "regulator", "slow_cold_high", "vcp_pm", "76.32", ">= 55 deg", "met"
    "regulator", "slow_hot_low", "vcn_pm", "71.3", ">= 55 deg", "met"
@@ -169,19 +176,39 @@ the detector's rppd reset delay and the class-A buffer.
    "regulator", "slow_bcs", "vcp_pm", "76.87", ">= 55 deg", "met"
    "regulator", "fast_wcs", "vcn_pm", "68.25", ">= 55 deg", "met"
    "regulator", "fast_wcs", "vcp_pm", "77.61", ">= 55 deg", "met"
-   "drive", "slow_cold_high", "drive_up", "51.34", ">= 45 and <= 55 uA", "met"
-   "drive", "slow_cold_high", "drive_dn", "50.64", ">= 45 and <= 55 uA", "met"
-   "drive", "slow_hot_low", "drive_up", "50.68", ">= 45 and <= 55 uA", "met"
-   "drive", "slow_hot_low", "drive_dn", "49.68", ">= 45 and <= 55 uA", "met"
-   "drive", "fast_hot_low", "drive_up", "52.24", ">= 45 and <= 55 uA", "met"
-   "drive", "fast_hot_low", "drive_dn", "51.18", ">= 45 and <= 55 uA", "met"
-   "drive", "fast_cold_high", "drive_up", "52.51", ">= 45 and <= 55 uA", "met"
-   "drive", "fast_cold_high", "drive_dn", "51.98", ">= 45 and <= 55 uA", "met"
-   "drive", "typical_wcs", "drive_up", "51.43", ">= 45 and <= 55 uA", "met"
-   "drive", "typical_wcs", "drive_dn", "50.48", ">= 45 and <= 55 uA", "met"
-   "drive", "typical_bcs", "drive_up", "51.59", ">= 45 and <= 55 uA", "met"
-   "drive", "typical_bcs", "drive_dn", "50.71", ">= 45 and <= 55 uA", "met"
-   "drive", "slow_bcs", "drive_up", "50.31", ">= 45 and <= 55 uA", "met"
-   "drive", "slow_bcs", "drive_dn", "50.54", ">= 45 and <= 55 uA", "met"
-   "drive", "fast_wcs", "drive_up", "52.91", ">= 45 and <= 55 uA", "met"
-   "drive", "fast_wcs", "drive_dn", "51.71", ">= 45 and <= 55 uA", "met"
+   "startup", "slow_cold_high", "startup", "1.22 to 2.12", "<= 5 us", "met"
+   "startup", "slow_hot_low", "startup", "0.94 to 2.84", "<= 5 us", "met"
+   "startup", "fast_hot_low", "startup", "0.96 to 2.2", "<= 5 us", "met"
+   "startup", "fast_cold_high", "startup", "1.18 to 1.56", "<= 5 us", "met"
+   "startup", "typical_wcs", "startup", "1.1 to 2.36", "<= 5 us", "met"
+   "startup", "typical_bcs", "startup", "0.96 to 1.88", "<= 5 us", "met"
+   "startup", "slow_bcs", "startup", "0.64 to 1.34", "<= 5 us", "met"
+   "startup", "fast_wcs", "startup", "1.72 to 3.06", "<= 5 us", "met"
+   "drive", "slow_cold_high", "drive_up", "51.37", ">= 45 and <= 55 uA", "met"
+   "drive", "slow_cold_high", "drive_dn", "50.69", ">= 45 and <= 55 uA", "met"
+   "drive", "slow_hot_low", "drive_up", "51.28", ">= 45 and <= 55 uA", "met"
+   "drive", "slow_hot_low", "drive_dn", "50.32", ">= 45 and <= 55 uA", "met"
+   "drive", "fast_hot_low", "drive_up", "52.55", ">= 45 and <= 55 uA", "met"
+   "drive", "fast_hot_low", "drive_dn", "51.67", ">= 45 and <= 55 uA", "met"
+   "drive", "fast_cold_high", "drive_up", "52.3", ">= 45 and <= 55 uA", "met"
+   "drive", "fast_cold_high", "drive_dn", "51.58", ">= 45 and <= 55 uA", "met"
+   "drive", "typical_wcs", "drive_up", "51.67", ">= 45 and <= 55 uA", "met"
+   "drive", "typical_wcs", "drive_dn", "50.91", ">= 45 and <= 55 uA", "met"
+   "drive", "typical_bcs", "drive_up", "51.64", ">= 45 and <= 55 uA", "met"
+   "drive", "typical_bcs", "drive_dn", "50.87", ">= 45 and <= 55 uA", "met"
+   "drive", "slow_bcs", "drive_up", "50.84", ">= 45 and <= 55 uA", "met"
+   "drive", "slow_bcs", "drive_dn", "50.11", ">= 45 and <= 55 uA", "met"
+   "drive", "fast_wcs", "drive_up", "53.24", ">= 45 and <= 55 uA", "met"
+   "drive", "fast_wcs", "drive_dn", "52.33", ">= 45 and <= 55 uA", "met"
+
+Every row is met at every crossing. The detector is ready again within
+0.67 ns of the later edge, the longest at slow_hot_low and slow_bcs. The
+wide bench keeps its sign and order at its points at every crossing, with
+2.91 fC as its smallest step, at slow_cold_high; between its points near
+8.5 ns the charge is flat over a few tenths of a nanosecond at slow_hot_low
+(design failures, section 9.7). The inl bench reads steps from 46.71 uA at
+slow_bcs to 54.42 uA at fast_wcs, and the charge at zero phase from
+-0.732 fC at slow_hot_low to +0.724 fC at fast_cold_high. The startup bench
+finds an operating point at full supply at fast_cold_high, which it did
+not on the circuits of commit f14fec1 (design failures, section 8.3); the
+cause of the difference has not been probed.

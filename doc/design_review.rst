@@ -350,8 +350,8 @@ the fix and the run that covers it.
      - medium
      - One stretch of the overlap, ORed into both steering chains, so both
        windows end on one edge.
-     - row charge_zero at every corner; ``make charge-zero-mc`` was last run
-       on commit ccee085, before the stretch, and has not been run on it
+     - row charge_zero at every corner; ``make charge-zero-mc`` on commit
+       f912580 reads 10 of 40 samples outside 1 fC (pending list)
    * - P4
      - A drawn bias block closes its sense nets inside the cell, so the
        regulator benches have no loop to open, and benches that hold the
@@ -433,3 +433,10 @@ severity, the fix and the run that covers it.
        the largest output current at zero phase, and the datasheet gives
        both at every corner.
      - lock and inl at every corner, datasheet section 4
+   * - X7
+     - Walked out in 0.5 ns steps, charge fell 3.05 fC from +8.5 to +9 ns
+       at ss, 105 C, 1.08 V.
+     - medium
+     - The other side's next pulse cuts the lagging stretch (design
+       failures, section 9).
+     - wide bench, corners and crossings

@@ -1112,5 +1112,155 @@ no operating point at full supply at fast_cold_high, where its transient
 fallback also stops at the reference diode's gate, so that crossing has
 no figure (``signoff sim crossings/drumcp.toml startup --corner
 fast_cold_high``). The class-A stage finds one there, and with the
-class-AB stage both ramps settle with dum within 0.22 mV of vctrl. This
-crossing is on the pending list.
+class-AB stage both ramps settle with dum within 0.22 mV of vctrl. The
+circuits of commit f912580, with the cut gates of section 9.6, find an
+operating point there, and the startup bench is met at every crossing
+(crossings document, section 2); why the cut gates change that has not
+been probed.
+
+9 Charge near a whole period
+============================
+
+The figures of this section come from ``signoff sim`` runs of the named
+project benches on snapshots of the netlists, drawn core extracted and the
+other blocks on their schematics. Where no project bench is named they come
+from decks outside the project on the same netlists: the short deck of
+section 7, a probe deck that saves the steering nodes at fixed phases, and
+walk decks that hold each phase near a whole period in 0.1 ns steps.
+
+9.1 Charge flat from 8.5 to 9 ns at slow
+----------------------------------------
+
+The wide bench, walked out from 8 to 9 ns in 0.5 ns steps and back to
+8.5 ns on each side, read -3.05 fC as its smallest step at slow_hot_low
+and -1.06 fC at slow on the circuits of commit f14fec1. At slow_hot_low
++8.5 ns read 430.66 fC from below and 428.54 fC from above, and +9 ns
+427.60 fC. The stretched window ran into the leading side's next pulse.
+That side's d1 never rose, so its windows merged and the output took its
+current for the whole cycle, while the lagging window kept the length of
+the overlap and the stretch. The charge was therefore Icp T less a fixed
+lagging charge. The earlier wide bench stepped from 8 ns straight to 9 ns
+and held each point for two cycles, so it sampled on either side of the
+flat part. The fix, after the attempts of sections 9.2 to 9.5, is a cut
+that ends the stretch for a chain when the other side's input rises while
+the stretch runs (section 9.6).
+
+9.2 Cut that delayed the lagging window
+---------------------------------------
+
+The first cut was a PMOS beside each chain's stretch PMOS, gated by an
+inverter of the other side's steering input. It conducted all through the
+leading pulse, so the lagging chain's first stage fell only once its held
+copy rose: at slow and +1 ns the lagging d1 fell 431 ps after its steering
+input against 248 ps for the leading d1 (probe deck). The wide bench read
+7.23 fC at slow_hot_low, but the charge at +1 ns was 59.70 fC there against
+50.23 fC, and 64.55 fC at slow against 50.99 fC.
+
+9.3 Cut enabled by the chain's own d3
+-------------------------------------
+
+A second PMOS in series, gated by d3 and standing in for the d3 tap load,
+kept the cut off until the chain's own window was on, and the inverter
+moved into the stretch cell on the overlap input. The wide bench read
+5.25 fC at slow_hot_low and 3.10 fC at slow, and the inl bench at slow
+48.28 to 54.64 uA, but the inl bench at fast read 58.66 uA as its largest
+step against at most 55 (54.69 uA before).
+
+9.4 Cut enabled by the stretch two stages late
+----------------------------------------------
+
+A single cut PMOS a chain, gated by a NAND of the other side's overlap
+input and the stretch two stages late, both NANDs in the stretch cell. The
+cut ended the lagging window 234 ps after the next edge at slow_hot_low,
+as fast as the stretch itself (probe deck), and the inl bench at slow read
+48.66 to 53.89 uA, but at fast 56.99 uA. With the NANDs alone the inl
+bench at fast read 55.12 uA and with the cut PMOS alone, gated off, 55.04
+uA. Together they moved the tracks of the steering inputs, whose wiring
+grew from 8.89 to 11.0 fF (extraction), and the step just above zero at
+fast follows the load on those inputs: a NAND on the steering input
+itself gave 62.29 uA on the short deck.
+
+9.5 One cut at the stretch output
+---------------------------------
+
+The cut was then made once for both chains, in the stretch cell, which
+pulled stretch low whenever either input was high once the stretch had
+run for four stages. The short deck at fast read 54.67 uA as its largest
+step, but the lagging d1 rose 0.46 ns after the next edge at slow_hot_low
+(probe deck), and the wide bench at slow read -0.82 fC.
+
+9.6 Cut of section 9.4 with stronger steering inverters
+-------------------------------------------------------
+
+The cut of section 9.4 is kept, and the detector's steering inverters are
+widened so that their wiring sets less of the window start. On the short
+deck the largest step at fast and the smallest at slow read 55.91 and
+48.15 uA with inverters of 1.8/0.9 um, 55.05 and 47.52 uA with 2.5/1.25 um,
+54.65 and 47.01 uA with 3/1.5 um, 54.39 and 46.63 uA with 3.5/1.75 um and
+54.25 and 46.30 uA with 4/2 um, against 54.54 and 45.70 uA on the circuits
+of commit f14fec1. The wider inverters load the second stages, and the
+blind bench at slow read 0.650, 0.661 and 0.671 ns with the last three,
+against 0.618 ns. The design uses 3.5/1.75 um.
+
+In the CI run of commit f912580 the wide bench reads 3.438, 3.367 and 8.758
+fC as its smallest step at tt, slow and fast, and at the eight crossings of
+the ranges it keeps its sign with 2.91 to 15.36 fC (crossings document,
+section 2). The inl bench there reads 46.78 uA as the smallest step at slow
+and 54.57 uA as the largest at fast, against 45.95 and 54.69 uA in the CI
+run of commit f14fec1, and the blind bench 0.4257, 0.661 and 0.3002 ns at
+tt, slow and fast, against 0.3989, 0.6176 and 0.2823 ns. The power at tt
+rose from 461.7 to 479.0 uW with the wider inverters and the cut gates.
+The two listed misses do not grow: the noise bench reads 21.89, 20.82 and
+22.61 pA/rtHz as before, and ``make charge-zero-mc`` reads a mean of
+-0.050 fC and a sigma of 0.821 fC over its 40 samples, 10 of them outside
+1 fC, against +0.029 fC, 0.963 fC and 10 samples on the circuits of
+commit f14fec1 (both mismatch runs outside CI, drawn core extracted).
+
+9.7 Flat charge between the wide bench's points
+-----------------------------------------------
+
+The walk deck holds each phase from 8.0 to 9.0 ns in 0.1 ns steps for ten
+cycles, and a longer one each phase from 8.4 to 9.0 ns for thirty cycles;
+both take the mean of the last five. On the circuits of commit f912580 they
+find the charge flat or falling over a few tenths of a nanosecond on each
+side, where the points compared moved by less than 0.1 fC a cycle. At
+slow_hot_low (ten cycles) they read 419.23, 419.09, 418.84 and 418.65 fC
+from +8.2 to +8.5 ns, and -417.25, -417.46 and -417.48 fC from -8.5 to
+-8.3 ns. At slow (ten cycles) they read 423.13, 423.04, 423.09, 423.06 and
+422.88 fC from +8.3 to +8.7 ns, and -421.36, -421.47, -421.60, -421.60 and
+-421.65 fC from -8.7 to -8.3 ns. At tt (thirty cycles) they read 447.19
+and 446.88 fC at +8.7 and +8.8 ns, and -443.99 and -444.48 fC at -8.8 and
+-8.7 ns. At fast (thirty cycles) they read 464.71 and 464.08 fC at +8.8
+and +8.9 ns, and -459.01 and -459.44 fC at -8.9 and -8.8 ns. The largest
+fall between neighbouring points is 0.63 fC, from +8.8 to +8.9 ns at fast.
+The wide bench's points at 8, 8.5 and 9 ns keep their order at every
+corner. With ten cycles a point some points at tt and fast still moved by
+up to 1.4 fC a cycle, so those corners were walked again with thirty.
+
+The probe deck at slow_hot_low shows the cause. At +8.4 ns the stretch
+falls 0.05 ns after the next reference edge, and the leading side's next
+pulse reaches its steering input 0.17 ns after that edge, before that
+side's d1 has risen, so its windows merge. The stretch two stages late
+falls 0.25 ns after the edge, too soon for the cut's NAND to fall, so the
+lagging d1 rises 0.19 ns after the edge, at the stretch's own end, and the
+charge is Icp T less a lagging window that no longer shortens with the
+phase. At +8.8 ns the cut falls 0.30 ns after the edge and the lagging d1
+rises at 0.46 ns, 0.02 ns after the stretch falls. This flat part is on
+the pending list.
+
+9.8 Operating points of the held states at fast_cold_high
+---------------------------------------------------------
+
+With the cut gates in the pump the buffer bench found no operating point
+in its DN state at trim 01 at fast_cold_high, window 0, the regulator
+bench none at all there, and the drive bench none for its run under the
+lines' mean load at slow_cold_high: gmin and source stepping failed, and
+the transient fallback failed too, although the circuits of commit
+f14fec1 found all three (72.105 deg; 66.88 and 75.62 deg; 51.36 and
+50.66 uA). Some nodes have no DC path in these states, the inner nodes of
+the cut NANDs among them. With 1 Tohm from every node to ground
+(``.option rshunt=1e12`` in the three benches, commit 79173c2) they
+converge to 72.105 deg, to 66.88 and 75.62 deg and to 51.37 and 50.69 uA.
+The buffer and regulator benches read the same figures at tt, slow and
+fast as before to four digits, the drive bench moves by less than 0.005 uA,
+and all three are met at all eight crossings.

@@ -33,62 +33,71 @@ transistors and kit passives, sized from gm/ID and delay tables that
 
 The table below gives every row of the limits with its figure at each
 corner, from `signoff run signoff/drumcp.toml` in the CI run of commit
-f14fec1 (`.ci/run` on a clean clone with an empty HOME), whose circuits,
+79173c2 (`.ci/run` on a clean clone with an empty HOME), whose circuits,
 benches and model this commit leaves unchanged. The detector resets
 through a two-device stack with no delay, the pump stretches the overlap
-once for both steering chains, and the buffer's output stage is class AB
-(section 2). The benches that hold the core (inl, wide, blind, freq,
-power, lock, drive) simulate the drawn core extracted (capacitance only)
-with the other blocks on their schematics; the static benches (mismatch,
-buffer, startup, regulator, noise) hold the pump's schematic. The model
-row compares the model with the transistors, the drawn core extracted.
-The table was typed out by `python3 doc/results_table.py` from that run's
-values. A range gives the least and the greatest figure over the row's
-conditions (fref and ratio, window, ramp_io) or its mismatch samples.
+once for both steering chains and cuts the stretch for the lagging chain
+when the other side's next pulse starts during it, and the buffer's output
+stage is class AB (section 2). The benches that hold the core (inl, wide,
+blind, freq, power, lock, drive) simulate the drawn core extracted
+(capacitance only) with the other blocks on their schematics; the static
+benches (mismatch, buffer, startup, regulator, noise) hold the pump's
+schematic. The model row compares the model with the transistors, the
+drawn core extracted. The table was typed out by `python3
+doc/results_table.py` from that run's values. A range gives the least and
+the greatest figure over the row's conditions (fref and ratio, window,
+ramp_io) or its mismatch samples.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
-| inl | inl.inl_pct | <= 2 | %FS | 0.2227 | 0.3055 | 0.2481 | extracted core, schematic rest |
-| step_min | inl.step_min_ua | >= 45 | uA | 49.43 | 45.95 | 51.71 | extracted core, schematic rest |
-| step_max | inl.step_max_ua | <= 55 | uA | 53.68 | 53.18 | 54.69 | extracted core, schematic rest |
+| inl | inl.inl_pct | <= 2 | %FS | 0.197 | 0.1982 | 0.2369 | extracted core, schematic rest |
+| step_min | inl.step_min_ua | >= 45 | uA | 50.18 | 46.78 | 51.71 | extracted core, schematic rest |
+| step_max | inl.step_max_ua | <= 55 | uA | 52.6 | 52.61 | 54.57 | extracted core, schematic rest |
 | mismatch_window | mismatch.window_pct | <= 2 | % | 1.115 | 0.5825 | 1.511 | schematic |
 | mismatch_random | mismatch.mid_pct | >= -5 and <= 5 | % | -2.337 to 2.988 (mean +- 3 sigma, 40 samples) |  |  | schematic |
 | wide_sign | wide.sign_errors | <= 0 | points | 0 | 0 | 0 | extracted core, schematic rest |
-| wide_monotonic | wide.step_min_fc | >= 0 | fC | 40.51 | 16.51 | 43.73 | extracted core, schematic rest |
-| frequency | freq.detect_pct | >= 25 | % | 46.96 to 67.5 | 46.39 to 66.31 | 48.4 to 69.32 | extracted core, schematic rest |
+| wide_monotonic | wide.step_min_fc | >= 0 | fC | 3.438 | 3.367 | 8.758 | extracted core, schematic rest |
+| frequency | freq.detect_pct | >= 25 | % | 46.77 to 67.5 | 45.95 to 66.39 | 48.19 to 69.35 | extracted core, schematic rest |
 | buffer_pm | buffer.pm_deg | >= 55 | deg | 74.45 to 74.51 | 74.93 to 75.16 | 73.95 to 73.96 | schematic |
 | startup | startup.settle_us | <= 5 | us | 1.08 to 2.12 | 0.9 to 1.7 | 1.34 to 2.46 | schematic |
-| power | power.total_uw | <= 500 | uW | 461.7 |  |  | extracted core, schematic rest |
-| function_typical | lock.phase_error_ps | <= 50 | ps | 5.628 |  |  | extracted core, schematic rest |
-| function_corners | lock.phase_error_ps | <= 50 | ps | 5.628 | 4.162 | 3.147 | extracted core, schematic rest |
-| model | model.error_pct | <= 3 | %FS | 0.7263 | 0.5534 |  | model against extracted core |
+| power | power.total_uw | <= 500 | uW | 479 |  |  | extracted core, schematic rest |
+| function_typical | lock.phase_error_ps | <= 50 | ps | 9.709 |  |  | extracted core, schematic rest |
+| function_corners | lock.phase_error_ps | <= 50 | ps | 9.709 | 10.01 | 6.99 | extracted core, schematic rest |
+| model | model.error_pct | <= 3 | %FS | 0.6389 | 0.6598 |  | model against extracted core |
 | noise (stretch) | noise.out_pa | <= 5 | pA/rtHz | 21.89 | 20.82 | 22.61 | schematic |
-| drive_up | drive.up_ua | >= 45 and <= 55 | uA | 51.65 | 50.72 | 53.26 | extracted core, schematic rest |
-| drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 50.87 | 50.04 | 52.28 | extracted core, schematic rest |
+| drive_up | drive.up_ua | >= 45 and <= 55 | uA | 51.65 | 50.8 | 53.22 | extracted core, schematic rest |
+| drive_dn | drive.dn_ua | >= 45 and <= 55 | uA | 50.89 | 50.13 | 52.31 | extracted core, schematic rest |
 | vcn_pm | regulator.vcn_pm_deg | >= 55 | deg | 68.41 | 73.39 | 67.37 | schematic |
 | vcp_pm | regulator.vcp_pm_deg | >= 55 | deg | 76.78 | 77.55 | 76.98 | schematic |
-| blind_zone | blind.blind_ns | <= 0.7 | ns | 0.3989 | 0.6176 | 0.2823 | extracted core, schematic rest |
-| charge_zero | inl.charge_zero_fc | >= -1 and <= 1 | fC | 0.2033 | 0.5582 | 0.09989 | extracted core, schematic rest |
+| blind_zone | blind.blind_ns | <= 0.7 | ns | 0.4257 | 0.661 | 0.3002 | extracted core, schematic rest |
+| charge_zero | inl.charge_zero_fc | >= -1 and <= 1 | fC | -0.01676 | 0.2621 | -0.1127 | extracted core, schematic rest |
 
 Every row is met at every corner, and the run ended in SIGNOFF PASS. The
 whole circuit locks at every corner within the 50 ps of the
 function_corners row. The lock figures, here and in the datasheet, section
 4, are taken over cycles 25 to 45 of the lock bench, while the phase still
-settles by a few ps. The detector is ready again within 0.62 ns of the
-later edge, the wide sweep keeps its sign and order from -9 to +9 ns, and
-the power at tt is 461.7 uW. The rows with the least margin are the
-largest step at fast and the smallest step at slow (section 5 and design
-failures, section 7.12). The items of `signoff/pending` are outside the
-sign-off rows: the crossings not yet run on this circuit and the startup
-crossing at fast_cold_high, the tight inl run, the noise stretch row and
-the charge at zero phase over mismatch. The rows drive_up, drive_dn,
+settles by a few ps. The detector is ready again within 0.67 ns of the
+later edge, and the power at tt is 479.0 uW. The wide sweep keeps its sign
+and order at its points, 1 ns apart within +-7 ns and 0.5 ns apart from 8
+to 9 ns on each side, where each side is walked out to 9 ns and back to
+8.5 ns. Between those points walks in 0.1 ns steps outside the project
+find the charge flat or falling over a few tenths of a nanosecond of each
+side, between 8.2 and 8.9 ns, at tt, slow, fast and slow_hot_low, with
+falls of up to 0.63 fC between neighbouring points (design failures,
+section 9.7). The rows with the least margin are the largest step at
+fast, the smallest step at slow and the blind zone at slow (section 5 and
+design failures, sections 7.12 and 9.6). The items of `signoff/pending` are
+outside the sign-off rows: the flat charge between the wide bench's
+points, the tight inl run, the noise stretch row, the charge at zero
+phase over mismatch and the CI's simulation time. The rows drive_up, drive_dn,
 vcn_pm, vcp_pm, blind_zone and charge_zero are the project's own. The
 noise row is a stretch goal, estimated from .noise.
 
 The buffer and regulator benches measure each steering state on its own
 and print none for a state that is not steered as asked or has no unity-gain
-crossing, which fails the row. The buffer's worst state is UP on at trim
-11 at every corner and both window ends.
+crossing, which fails the row. The buffer's worst state is DN on at trim
+01 at the low end of the output window at every corner, and at the high
+end DN on at trim 01 at tt and UP on at trim 11 at slow and fast.
 
 Two more figures of the whole circuit are printed without a limit: the
 ripple of vctrl at the reference frequency with the reference spur
@@ -111,11 +120,11 @@ the same CI run passes the kit's KLayout DRC with no error, an LVS match,
 the extraction, its gain row below and both planted faults (a via left out
 of stubs whose track lies below them, caught by LVS, and a trim switch
 gated from the wrong net, caught by the gain row), and ends in SIGNOFF
-PASS. The core's area is 23 203 um2 and its extracted wiring 861 fF,
-against 22 788 um2 and 812 fF with the trim mirror in two rows of the DN
-half (commit 705ccb2, extraction of `signoff/core.toml`). The mirror's unit
-drains now run the length of its row, which adds 11 to 20 fF to each of
-them and 16 fF to ibp, and no switching net changes. The project's
+PASS. The core's area is 31 896 um2 (its core.area_um2 figure, 80.0 by
+398.8 um), and its extraction holds 1057 fF of wiring capacitance in all,
+against 29 440 um2 (the drawn GDS's bounding box) and 977 fF (`signoff run
+signoff/core.toml --only pex`) on commit f14fec1, before the cut gates and
+the wider steering inverters. The project's
 `layout/rules.py`, run by `make layout`, measures its largest distance from
 N+ to a substrate tie as 18.4 um (LU.b, at most 20 um) and finds no
 wide-line spacing violation. The kit's own KLayout LVS (`make lvs-kit`)
@@ -123,51 +132,43 @@ matches too.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | From |
 |---|---|---|---|---|---|---|---|
-| gain | core.gain_ua | >= 45 and <= 55 | uA | 51.23 | 50.14 | 52.85 | extracted |
+| gain | core.gain_ua | >= 45 and <= 55 | uA | 51.21 | 50.2 | 52.83 | extracted |
 
 The benches were also run at the eight crossings of the supply,
 temperature and passive ranges outside CI (configuration
 `crossings/drumcp.toml`, crossings document, section 2). On the present
-circuit the blind bench reads 0.27 to 0.63 ns and the wide bench keeps its
-sign and order at all eight, slow_hot_low included (11.76 fC as smallest
-step), where the detector with the rppd reset delay lost the -9 ns edge.
-The inl bench is met at slow_hot_low (0.253 %FS, steps 48.01 to 53.00 uA,
--0.646 fC at zero phase) and has no figure at the other seven crossings,
-whose runs were stopped unfinished. The buffer bench is met at all eight
-and the startup bench at seven, with no operating point at fast_cold_high.
-The regulator and drive benches have not been run at the crossings on the
-present circuit. These open items are on the pending list.
+circuit every bench of `make crossings` is met at all eight. The blind
+bench reads 0.28 to 0.67 ns, the wide bench keeps its sign and order with
+2.91 to 15.36 fC as smallest step, and the inl bench reads steps from
+46.71 to 54.42 uA and the charge at zero phase from -0.732 to +0.724 fC.
 
 The 85 CPU-minutes of simulation that would leave room for the modes and
-the drawn macro are not shown. In the CI run of commit f14fec1 ngspice's
-own analysis times sum to 150.8 minutes (`python3 doc/cpu_table.py`), but
-the machine was shared with two exploratory runs and other simulations
-during most of it, and those times grew with the load. The inl bench alone
-read 29 minutes a corner against about 11 on a quiet machine. An estimate
-from the runs of the benches before and after they were shortened, scaled
-for the larger core, is about 92 CPU-minutes, within the 100 that a 2-core
-machine allows. The table below gives each bench's share in that run.
+the drawn macro are not met. In the CI run of commit 79173c2, on an 8-core
+machine that ran nothing else, ngspice's own analysis times sum to 100.5
+minutes (`python3 doc/cpu_table.py`), 0.5 over the 100 that a 2-core
+machine allows, and this is on the pending list. The table below gives
+each bench's share in that run.
 
 | Bench | Runs | Analysis minutes |
 |---|---|---|
-| inl | 3 | 47.6 |
-| mismatch | 43 | 20.4 |
-| wide | 3 | 19.4 |
-| freq | 18 | 19.1 |
-| drive | 3 | 11.6 |
-| lock | 3 | 10.9 |
-| model | 10 | 7.5 |
-| blind | 3 | 4.3 |
-| core (configuration of the drawn core) | 3 | 2.2 |
-| faults (both configurations) | 6 | 4.3 |
-| every other bench | 19 | 3.5 |
-| total | 114 | 150.8 |
+| inl | 3 | 32.1 |
+| wide | 3 | 16.5 |
+| freq | 18 | 14.5 |
+| drive | 3 | 8.3 |
+| lock | 3 | 7.4 |
+| mismatch | 43 | 7.2 |
+| model | 10 | 4.9 |
+| blind | 3 | 3.1 |
+| core (configuration of the drawn core) | 3 | 2.0 |
+| faults (both configurations) | 6 | 2.2 |
+| every other bench | 19 | 2.2 |
+| total | 114 | 100.5 |
 
 The lock, wide, freq and model decks run with the simulator's default
 charge tolerance, and the lock bench starts 0.2 % off and reads the last
 20 of 45 cycles. The drive bench holds vcn and vcp under the drivers'
 mean load for its first 15 cycles (design failures, section 4.8). The
-whole CI run took about 22 minutes on 8 cores.
+whole CI run took about 18 minutes on 8 cores.
 
 ## 2 Blocks
 
@@ -176,7 +177,7 @@ The blocks are listed below with their files and ports, in order.
 | Block | File | Ports | Function |
 |---|---|---|---|
 | pfd | cells/pfd.spice | ref div up dn up_drive dn_drive up_overlap dn_overlap vdd vss | Two TSPC flip-flops with D tied high, each reset inside its first stage by a two-device stack with no delay, and inverters of their own on the second stages for the pump's steering and overlap inputs |
-| cp | cells/cp.spice | up dn up_overlap dn_overlap out dum ibp vcn vcp trim0 trim1 vdd vss | Trim mirror, matched NMOS and PMOS sources, switched cascodes to out and dum, make-before-break drivers, and one overlap stretch (rppd ramp into a PMOS trip) ORed into both steering chains |
+| cp | cells/cp.spice | up dn up_overlap dn_overlap out dum ibp vcn vcp trim0 trim1 vdd vss | Trim mirror, matched NMOS and PMOS sources, switched cascodes to out and dum, make-before-break drivers, and one overlap stretch (rppd ramp into a PMOS trip) ORed into both steering chains, cut for the lagging chain by a NAND of the other side's overlap input and the stretch two stages late |
 | core | cells/core.spice | ref div out dum ibp vcn vcp trim0 trim1 vdd vss | pfd and cp, the drawn part (layout/core.py) |
 | bias | cells/bias.spice | iref ibp vcn vcp iogate iload vdd vddio vss | Reference diode and cascoded unit sinks, vcn and vcp lines each held by an hv error amplifier driving one output device, the buffer's tail gate line and load current |
 | buf | cells/buf.spice | inp inn out iogate iload vdd vddio vss | Two-stage Miller buffer at unity gain, 2.5 uA hv input stage on vddio, output stage on vdd whose push device carries what a 1:8 copy of the pull device leaves of iload (about 28 uA each at idle), 3 pF on out |
@@ -267,8 +268,7 @@ datasheet from that run into build/datasheet.
 | model | the model of the transfer and noise, its command bench, the wide comparison and the datasheet generator |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | crossings | the configuration of the crossings of the ranges, run outside CI |
-| sweeps | the configuration of the trim sweep, the block power bench, the charge at zero phase over mismatch and the blind zone, run outside CI |
-| explore | a circuit change kept as a patch until it meets every row (the short reset) |
+| sweeps | the configuration of the trim sweep, the block power bench and the charge at zero phase over mismatch, run outside CI |
 | doc | datasheet (generated) and its plots, design review, design failures, crossings, and the scripts that type out their tables |
 | tests | pytest of the measurement code and the rule measurement, with their own inputs in tests/cases and the planted faults in tests/faults |
 
@@ -294,19 +294,19 @@ of the step figures against tight settings is therefore still open and is
 listed in `signoff/pending`.
 
 `make charge-zero-mc` ran the charge at zero phase over 40 mismatch
-samples at typical on commit ccee085, with the drawn core extracted and the
+samples at typical on commit f912580, with the drawn core extracted and the
 other blocks on their schematics, every transistor drawn from the kit's
 mismatch models (seeds 1 to 40). Its bench holds the whole circuit at zero
 phase for 25 cycles of 100 MHz with the output at vdd/2, and measures the
-last cycle. The samples give a mean of -0.364 fC and a sigma of 0.781 fC,
-from -1.957 fC (seed 32) to +1.749 fC (seed 11), and 13 of the 40 lie
+last cycle. The samples give a mean of -0.050 fC and a sigma of 0.821 fC,
+from -1.524 fC (seed 14) to +1.812 fC (seed 27), and 10 of the 40 lie
 outside the 1 fC of the charge_zero row, which is met without mismatch
 only. This is on the pending list. Over the last five cycles the charge
-still moved by 0.020 fC on average and by 0.049 fC at most. The same bench
-lengthened to 80 cycles, without mismatch, settles at -0.497 fC, 0.022 fC
-below its 25th cycle, so 25 cycles leave an error far under the spread.
-The run took 69 CPU-minutes, 104 s a sample, two at a time. It has not
-been run again on the short reset and overlap stretch of section 2.
+still moved by 0.019 fC on average and by 0.043 fC at most. On commit
+ccee085 the same bench lengthened to 80 cycles, without mismatch, settled
+at -0.497 fC, 0.022 fC below its 25th cycle, so 25 cycles leave an error
+far under the spread. The run took 97 CPU-minutes, 145 s a sample, two at
+a time beside other simulations.
 
 The blind bench holds each side 1.5 ns short of a whole period and times
 the earlier clock's flip-flop from the later edge until its output has
@@ -316,13 +316,18 @@ detector resets through a two-device stack with no delay, and the pump
 stretches the overlap once for both steering chains, so both out windows
 end on one edge. The detector of commit 2b900b0, which delayed its reset
 by an rppd ramp, read 0.764 ns at tt and 1.058 ns at slow_hot_low. At the
-eight crossings the blind bench reads 0.27 to 0.63 ns, the longest at
+eight crossings the blind bench reads 0.28 to 0.67 ns, the longest at
 slow_hot_low (crossings document, section 2). The pump window at zero
-phase, from the fall of d1 to its rise, is 1.28 ns at slow_hot_low in an
-exploratory run of the drawn core, above the 1 ns that drumcp
-architecture, section 8.1, asks for, because the steps next to zero at slow need the longer
-stretch (design failures, sections 7.10 to 7.12). The wide sweep still
-keeps its sign and order there.
+phase, from the fall of d1 to its rise, was 1.28 ns at slow_hot_low in an
+exploratory run of the drawn core before the cut gates, above the 1 ns
+that drumcp architecture, section 8.1, asks for, because the steps next to
+zero at slow need the longer stretch (design failures, sections 7.10 to
+7.12). Near a whole period of phase the stretch runs into the leading
+side's next pulse, whose windows then merge, and a NAND of that pulse and
+the stretch two stages late cuts the stretch for the lagging chain, so
+the lagging window shortens as the phase grows (design failures, section
+9). Where the stretch ends close to the next edge the cut does not yet act
+and the charge is flat or falls by up to 0.63 fC (section 1).
 
 `make mismatch-300` ran the mismatch bench with 300 samples at typical on
 commit 7257b0a (pump on its schematic): mismatch_window 1.115 % (limit 2),
@@ -336,12 +341,12 @@ unit, gave -3.253 to +4.030 % (design failures, section 2.14).
 `make model-wide` ran the model bench and the wide bench at tt, slow and
 fast on commit 7257b0a (drawn core extracted, the other blocks on their
 schematics) and compared the model's transfer with the transistors at the
-19 points of the wide sweep, from -9 to +9 ns. Within +-8 ns the model
-stays within 0.52, 0.36 and 0.42 % of its line's span over 18 ns at tt,
-slow and fast. At +-9 ns, where a pulse ends 1 ns before the next
-reference edge, the transistors give up to 1.56 % more charge than the
-model (slow, -9 ns), and the model has no term for that. The full table is
-written to build/sweeps/model-wide.md.
+19 points of that commit's wide sweep, 1 ns apart from -9 to +9 ns. Within
++-8 ns the model stays within 0.52, 0.36 and 0.42 % of its line's span
+over 18 ns at tt, slow and fast. At +-9 ns, where a pulse ends 1 ns before
+the next reference edge, the transistors give up to 1.56 % more charge
+than the model (slow, -9 ns), and the model has no term for that. The full
+table is written to build/sweeps/model-wide.md.
 
 `make trim` ran the gain of the whole circuit from -1 to +1 ns at every
 trim code on commit 2b900b0, with the trim mirror in its common-centroid
