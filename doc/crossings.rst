@@ -210,5 +210,5 @@ wide bench keeps its sign and order at its points at every crossing, with
 slow_bcs to 54.42 uA at fast_wcs, and the charge at zero phase from
 -0.732 fC at slow_hot_low to +0.724 fC at fast_cold_high. The startup bench
 finds an operating point at full supply at fast_cold_high, which it did
-not on the circuits of commit f14fec1 (design failures, section 8.3); the
-cause of the difference has not been probed.
+not on the circuits of design failures, section 8.3; the cause of the
+difference has not been probed.
