@@ -37,11 +37,12 @@ def div_points(sequence):
 
 def pwl_source(name, points):
     # Both clocks are written from the same rounded times, so edges that
-    # coincide give one breakpoint and not two a femtosecond apart.
+    # coincide give one breakpoint and not two a femtosecond apart. Nine
+    # digits keep 1 ps up to 100 us; six would round to 10 ps past 1 us.
     lines = [f"{name} PWL("]
     for time, level in points:
         value = "{vdd}" if level else "0"
-        lines.append(f"+ {time:.6g} {value}")
+        lines.append(f"+ {time:.9g} {value}")
     lines.append("+ )")
     return lines
 

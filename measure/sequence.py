@@ -56,7 +56,7 @@ def _wide(name, period, warmup, points, outer, slew):
     Every point is held for two cycles and measured in the second.
     """
     groups = [[phase] for phase in points] + [list(group) for group in outer]
-    groups.sort(key=lambda group: group[0] if group[0] < 0 else group[0] + 1e-3)
+    groups.sort(key=lambda group: group[0])
     phases = [0.0] * warmup
     measured = []
     for group in groups:

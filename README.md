@@ -81,17 +81,18 @@ later edge, and the power at tt is 479.0 uW. The wide sweep keeps its sign
 and order at its points, 1 ns apart within +-7 ns and 0.5 ns apart from 8
 to 9 ns on each side, where each side is walked out to 9 ns and back to
 8.5 ns. Between those points walks in 0.1 ns steps outside the project
-find the charge flat or falling over a few tenths of a nanosecond of each
-side, between 8.2 and 8.9 ns, at tt, slow, fast and slow_hot_low, with
-falls of up to 0.63 fC between neighbouring points (design failures,
-section 9.7). The rows with the least margin are the largest step at
-fast, the smallest step at slow and the blind zone at slow (section 5 and
-design failures, sections 7.12 and 9.6). The items of `signoff/pending` are
-outside the sign-off rows: the flat charge between the wide bench's
-points, the tight inl run, the noise stretch row, the charge at zero
-phase over mismatch and the CI's simulation time. The rows drive_up, drive_dn,
-vcn_pm, vcp_pm, blind_zone and charge_zero are the project's own. The
-noise row is a stretch goal, estimated from .noise.
+(decks of their own on commit f912580, drawn core extracted) find the
+charge flat or falling over a few tenths of a nanosecond of each side,
+between 8.2 and 8.9 ns, at tt, slow, fast and slow_hot_low, with falls of
+up to 0.63 fC between neighbouring points (design failures, section 9.7).
+The rows with the least margin are the largest step at fast, the smallest
+step at slow and the blind zone at slow (section 5 and design failures,
+sections 7.12 and 9.6). The items of `signoff/pending` are outside the
+sign-off rows: the flat charge between the wide bench's points, the tight
+inl run, the noise stretch row, the charge at zero phase over mismatch and
+the CI's simulation time. The rows drive_up, drive_dn, vcn_pm, vcp_pm,
+blind_zone and charge_zero are the project's own. The noise row is a
+stretch goal, estimated from .noise.
 
 The buffer and regulator benches measure each steering state on its own
 and print none for a state that is not steered as asked or has no unity-gain
