@@ -44,6 +44,19 @@ SWITCHING = [
     ("inl.switch_peak_ua", "Largest output current in the measured zero-phase cycle",  "uA",  ".0f"),
 ]
 
+# meanings that say more than the limits file's wording: the wide bench's
+# points (measure/sequence.py, WIDE) are not spaced evenly over +-9 ns
+MEANINGS = {
+    "wide_monotonic": "Smallest net-charge step between the wide bench's points, 1 ns apart within "
+                      "+-7 ns and 0.5 ns apart from 8 to 9 ns",
+}
+
+# what the wide bench's points miss, from the walks of design failures,
+# section 9.7, in 0.1 ns steps outside the sign-off run
+WIDE_FLAT = ["Between the wide bench's points, from 8.2 to 8.9 ns on each side, the charge",
+             "is flat or falls by up to 0.63 fC at tt, slow and fast, so monotonic charge",
+             "up to 90 % of the period is not met there (open item wide_flat)."]
+
 # trim mirror: eight input units, seven fixed branch units, one on trim0, two on trim1
 TRIM_UNITS = {(0, 0): 7, (0, 1): 8, (1, 0): 9, (1, 1): 10}
 
@@ -298,13 +311,14 @@ def write(run, out, commit, sweeps=None):
     for row in rows:
         name = row["name"]
         corners = [figure_text(values[name].get(corner, [])) for corner in CORNERS]
-        about = row.get("about", name) + (" (stretch)" if row.get("stretch") else "")
+        about = MEANINGS.get(name, row.get("about", name)) + (" (stretch)" if row.get("stretch") else "")
         lines.append((name, about, limit_text(row), row.get("unit", ""), *corners,
                       source_text(name, netlist, core_rows)))
     text += [""] + table(["Row", "Meaning", "Limit", "Unit", "tt", "slow", "fast", "Source"], lines) + [""]
     text += ["A dash marks a corner that the row does not ask for, or a figure that the",
              "run did not give. The project's list of open items holds every row that is",
              "missed, with its reason.", ""]
+    text += WIDE_FLAT + [""]
 
     text += ["The output also carries a ripple at the reference frequency and the current",
              "spikes of the out cascodes' gate swings, which are given in the table below",

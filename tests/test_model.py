@@ -3,6 +3,7 @@
 # =============================================================================
 
 import dataclasses
+import re
 import shutil
 from pathlib import Path
 
@@ -230,3 +231,15 @@ def test_switching_table_of_a_run_without_the_figures_fails(tmp_path):
     write_post(tmp_path, "lock", "tt", "phase_error_ps = 13.6\n")
     with pytest.raises(SystemExit):
         datasheet.switching_table(tmp_path, {"lock", "inl"})
+
+
+def test_datasheet_meanings_name_rows_of_the_limits():
+    names = {row["name"] for row in datasheet.read_rows()}
+    assert set(datasheet.MEANINGS) <= names
+
+
+def test_open_item_named_under_the_table_is_on_the_list():
+    keys = {line.split()[0] for line in (datasheet.ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+    named = re.findall(r"open item (\w+)", " ".join(datasheet.WIDE_FLAT))
+    assert named and set(named) <= keys
