@@ -51,11 +51,12 @@ MEANINGS = {
                       "+-7 ns and 0.5 ns apart from 8 to 9 ns",
 }
 
-# what the wide bench's points miss, from the walks of design failures,
-# section 9.7, in 0.1 ns steps outside the sign-off run
+# what the wide bench's points miss (design failures, section 9.7)
 WIDE_FLAT = ["Between the wide bench's points, from 8.2 to 8.9 ns on each side, the charge",
-             "is flat or falls by up to 0.63 fC at tt, slow and fast, so monotonic charge",
-             "up to 90 % of the period is not met there (open item wide_flat)."]
+             "is flat or falls by up to 0.63 fC at tt, slow and fast (walks in 0.1 ns steps",
+             "outside the sign-off run, on the circuits of commit f912580 with the drawn",
+             "core extracted; design failures, section 9.7), so monotonic charge up to",
+             "90 % of the period is not met there (open item wide_flat)."]
 
 # trim mirror: eight input units, seven fixed branch units, one on trim0, two on trim1
 TRIM_UNITS = {(0, 0): 7, (0, 1): 8, (1, 0): 9, (1, 1): 10}
